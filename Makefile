@@ -2,7 +2,7 @@ SHELL := /bin/bash
 # Novarail build and check targets. `make run` is the main job, `make test` the whole check.
 PYTHON ?= python3
 CONFIG := signoff/novarail.toml
-GENERATED := spice/decoder.spice spice/column.spice spice/novarail.spice \
+GENERATED := spice/decoder.spice spice/core.spice spice/novarail.spice \
 	benches/function.sp benches/access.sp benches/leakage.sp benches/energy.sp benches/tunemap.sp
 
 .PHONY: all generate check-generated pytest signoff pending run test clean

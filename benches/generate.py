@@ -101,10 +101,10 @@ def dut_lines(data=None):
     lines.append("* Every cell and flop starts from a held state. Left free, the operating point puts all")
     lines.append("* 256 cells on their metastable point, and the transient stalls when they resolve together.")
     if data is None:
-        held = "v(xcolumn{c}.xcell{r}.d)=0.1 v(xcolumn{c}.xcell{r}.db)=1"
+        held = "v(xcore.xcell{r}_{c}.d)=0.1 v(xcore.xcell{r}_{c}.db)=1"
     else:
-        held = ("v(xcolumn{c}.xcell{r}.d)={{vtune+data*(vdd-2*vtune)}} "
-                "v(xcolumn{c}.xcell{r}.db)={{vdd-vtune-data*(vdd-2*vtune)}}")
+        held = ("v(xcore.xcell{r}_{c}.d)={{vtune+data*(vdd-2*vtune)}} "
+                "v(xcore.xcell{r}_{c}.db)={{vdd-vtune-data*(vdd-2*vtune)}}")
     lines += [".ic " + held.format(c=c, r=r) for r in range(ROWS) for c in range(COLUMNS)]
     flops = ["cs", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(COLUMNS)]
     lines += [f".ic v(xflop_{name}.m1)=0 v(xflop_{name}.s1)=1" for name in flops]
@@ -201,7 +201,7 @@ def access_deck():
     lines.append("")
     lines += dut_lines()
     saves = ([f"v(DOUT{i})" for i in range(COLUMNS)] + ["v(VDD)", "v(WL15)", "v(WLEN)", "v(SAE)", "v(SO15)",
-             "v(SOB15)", "v(BL15)", "v(BLB15)", "v(VDD_LO)", "v(GND_HI)"] + [f"v({r})" for r in rails]
+             "v(SOB15)", "v(BL15)", "v(BLB15)", "v(VDD_LO)", "v(GND_HI)"] + [f"v(xcore.{r})" for r in rails]
              + [f"v({bus.lower()}_src)" for bus in TUNE_BUSES])
     lines += control_start(saves, stop)
     lines.append("* rail levels and TUNE bits of the state, read back from the supplies")
@@ -220,8 +220,8 @@ def access_deck():
         lines.append(f"meas tran at_sae_blb{n} find v(BLB15) when v(SAE)=$&half rise=1 td={td}")
         lines.append(f"let split{n} = abs(at_sae_bl{n} - at_sae_blb{n})")
         start, end = seconds(k * PERIOD), seconds((k + 1) * PERIOD)
-        lines.append(f"meas tran peak_gndl{n} max v(GNDL15) from={start} to={end}")
-        lines.append(f"meas tran peak_gndr{n} max v(GNDR15) from={start} to={end}")
+        lines.append(f"meas tran peak_gndl{n} max v(xcore.GNDL15) from={start} to={end}")
+        lines.append(f"meas tran peak_gndr{n} max v(xcore.GNDR15) from={start} to={end}")
     lines.append("* GND rail rise above the level of the state, worst of both reads")
     lines.append("let gndl_level = tbit2*ghi")
     lines.append("let gndr_level = tbit3*ghi")
@@ -237,7 +237,7 @@ def access_deck():
             bitname = "tbit2" if rail.startswith("GNDL") else "tbit3"
             target = f"{bitname}*ghi"
         name = f"at_{rail.lower()}"
-        lines.append(f"meas tran {name} find v({rail}) at=$&twlen")
+        lines.append(f"meas tran {name} find v(xcore.{rail}) at=$&twlen")
         lines.append(f"let error = abs({name} - ({target}))")
         lines += ["if error > rail_error", "  let rail_error = error", "end"]
     lines += ["* worst of the two reads",
@@ -267,8 +267,8 @@ def leakage_deck():
     lines.append("")
     lines += dut_lines(data=True)
     saves = ["i(vvdd)", "i(vvdd_hi)", "i(vvdd_lo)", "i(vgnd_hi)", "v(VDD)", "v(VDD_HI)", "v(VDD_LO)",
-             "v(GND_HI)", "v(CSR)", "v(ACTIVE)", "v(xcolumn0.xcell0.d)", "v(xcolumn15.xcell15.d)",
-             "v(xcolumn7.xcell9.d)"]
+             "v(GND_HI)", "v(CSR)", "v(ACTIVE)", "v(xcore.xcell0_0.d)", "v(xcore.xcell15_15.d)",
+             "v(xcore.xcell9_7.d)"]
     lines += ["", "* no clock edge, so the registered CS stays low from its held start",
               ".control", "save " + " ".join(saves), "tran 0.5n 50n 0 1n", "write leakage.raw", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -321,7 +321,7 @@ def tunemap_deck():
     lines += dut_lines()
     rails = [(k, i) for k in range(4) for i in range(16)]
     names = {0: "VDDL", 1: "VDDR", 2: "GNDL", 3: "GNDR"}
-    saves = ["v(VDD)", "v(WLEN)", "v(VDD_LO)", "v(GND_HI)"] + [f"v({names[k]}{i})" for k, i in rails]
+    saves = ["v(VDD)", "v(WLEN)", "v(VDD_LO)", "v(GND_HI)"] + [f"v(xcore.{names[k]}{i})" for k, i in rails]
     lines += control_start(saves, stop)
     lines += ["meas tran vlo find v(VDD_LO) at=1n", "meas tran ghi find v(GND_HI) at=1n",
               "let margin = (supply - vlo)/2", "let wrong_rails = 0", "let checked = 0"]
@@ -336,7 +336,7 @@ def tunemap_deck():
             else:
                 target = "ghi" if tuned else "0"
             name = f"r{access}_{bus}_{i}"
-            lines.append(f"meas tran {name} find v({rail}) at=$&twl{access}")
+            lines.append(f"meas tran {name} find v(xcore.{rail}) at=$&twl{access}")
             lines.append(f"let wrong_rails = wrong_rails + (abs({name} - {target}) gt margin)")
             lines.append(f"let checked = checked + 1 + 0*{name}")
     lines += [f"if checked = {64 * TUNEMAP_ACCESSES}", "  print wrong_rails", "end", "quit", ".endc", ".end"]

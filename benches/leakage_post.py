@@ -10,7 +10,7 @@ from novarail import benchio, supply  # noqa: E402
 from novarail.errors import MeasureError  # noqa: E402
 
 WINDOW = 10e-9
-HELD_CELLS = ("v(xcolumn0.xcell0.d)", "v(xcolumn15.xcell15.d)", "v(xcolumn7.xcell9.d)")
+HELD_CELLS = ("v(xcore.xcell0_0.d)", "v(xcore.xcell15_15.d)", "v(xcore.xcell9_7.d)")
 
 
 def main():

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the repetitive netlists: decoder, column slice and the novarail top level."""
+"""Writes the repetitive netlists: decoder, core and the novarail top level."""
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -61,23 +61,35 @@ def decoder():
     return "\n".join(out) + "\n"
 
 
-def column():
-    ports = (["BL", "BLB"] + bus("WL", ROWS) + bus("GNDL", ROWS) + bus("GNDR", ROWS)
-             + ["VDDL", "VDDR", "TUNE_VDDL", "TUNE_VDDR", "ACTIVE", "VDD_HI", "VDD_LO", "GND_LO"])
-    out = [BANNER, "* Novarail column slice: 16 bitcells on one bitline pair, with the headers of its two VDD rails",
-           wrap([".subckt column"] + ports)]
-    out.append("xhead_l VDDL TUNE_VDDL ACTIVE VDD_HI VDD_LO GND_LO header")
-    out.append("xhead_r VDDR TUNE_VDDR ACTIVE VDD_HI VDD_LO GND_LO header")
+def core_ports():
+    return (bus("BL", COLUMNS) + bus("BLB", COLUMNS) + bus("WL", ROWS)
+            + bus("TUNE_VDDL", COLUMNS) + bus("TUNE_VDDR", COLUMNS) + bus("TUNE_GNDL", ROWS) + bus("TUNE_GNDR", ROWS)
+            + ["ACTIVE"] + bus("ROWACT", ROWS) + ["VDD_HI", "VDD_LO", "GND_LO", "GND_HI"])
+
+
+def core():
+    out = [BANNER, "* Novarail core: 16 x 16 bitcells, two headers a column, two footers a row",
+           wrap([".subckt core"] + core_ports())]
+    out.append("* headers along the top, awake on every access")
+    for c in range(COLUMNS):
+        out.append(f"xhead_l{c} VDDL{c} TUNE_VDDL{c} ACTIVE VDD_HI VDD_LO GND_LO header")
+        out.append(f"xhead_r{c} VDDR{c} TUNE_VDDR{c} ACTIVE VDD_HI VDD_LO GND_LO header")
+    out.append("* footers along the right edge, woken by their own row only")
     for r in range(ROWS):
-        out.append(f"xcell{r} BL BLB WL{r} VDDL VDDR GNDL{r} GNDR{r} VDD_HI GND_LO bitcell")
-    out.append(".ends column")
+        out.append(f"xfoot_l{r} GNDL{r} TUNE_GNDL{r} ROWACT{r} GND_LO GND_HI VDD_HI footer")
+        out.append(f"xfoot_r{r} GNDR{r} TUNE_GNDR{r} ROWACT{r} GND_LO GND_HI VDD_HI footer")
+    out.append("* array, cell r_c at row r and column c")
+    for r in range(ROWS):
+        for c in range(COLUMNS):
+            out.append(f"xcell{r}_{c} BL{c} BLB{c} WL{r} VDDL{c} VDDR{c} GNDL{r} GNDR{r} VDD_HI GND_LO bitcell")
+    out.append(".ends core")
     return "\n".join(out) + "\n"
 
 
 def top():
     out = [BANNER, "* Novarail top level, 16 words x 16 bits",
-           "* This is the netlist at deck level, on nets named as the macro ports. It is no .subckt",
-           "* because ngspice drops every port past the 99th of a subcircuit once a .param is defined."]
+           "* This is the netlist at deck level, on nets named as the macro ports, so that the drawn",
+           "* core stays a leaf of the listed cells."]
     out.append("* input flops")
     out.append("xflop_cs CS CLK CSR VDD GND_LO flop")
     out.append("xflop_we WE CLK WER VDD GND_LO flop")
@@ -88,17 +100,13 @@ def top():
     out.append("* control and decoder")
     out.append("xcontrol CLK CSR WER ACTIVE PCB WLEN WREN SAE VDD GND_LO control")
     out.append(wrap(["xdecoder"] + bus("AR", 4) + ["WLEN"] + bus("WL", ROWS) + ["VDD", "GND_LO", "decoder"]))
-    out.append("* core: column slices with their headers, footers along the right edge")
-    for c in range(COLUMNS):
-        out.append(wrap([f"xcolumn{c}", f"BL{c}", f"BLB{c}"] + bus("WL", ROWS) + bus("GNDL", ROWS) + bus("GNDR", ROWS)
-                        + [f"VDDL{c}", f"VDDR{c}", f"TUNE_VDDL{c}", f"TUNE_VDDR{c}", "ACTIVE", "VDD_HI", "VDD_LO",
-                           "GND_LO", "column"]))
-    for r in range(ROWS):
-        for side in ("L", "R"):
-            out.append(f"xfoot_{side.lower()}{r} GND{side}{r} TUNE_GND{side}{r} ACTIVE GND_LO GND_HI VDD_HI footer")
+    out.append("* core")
+    out.append("* every row wakes with ACTIVE")
+    ports = [("ACTIVE" if name.startswith("ROWACT") else name) for name in core_ports()]
+    out.append(wrap(["xcore"] + ports + ["core"]))
     out.append("* estimated wiring of column c and row c")
     for i in range(COLUMNS):
-        out.append(f"xwires{i} BL{i} BLB{i} VDDL{i} VDDR{i} WL{i} GNDL{i} GNDR{i} GND_LO core_wires")
+        out.append(f"xwires{i} BL{i} BLB{i} xcore.VDDL{i} xcore.VDDR{i} WL{i} xcore.GNDL{i} xcore.GNDR{i} GND_LO core_wires")
     out.append("* column periphery")
     for c in range(COLUMNS):
         out.append(f"xprecharge{c} BL{c} BLB{c} PCB VDD_HI precharge")
@@ -109,7 +117,7 @@ def top():
 
 
 def main():
-    for name, text in [("decoder", decoder()), ("column", column()), ("novarail", top())]:
+    for name, text in [("decoder", decoder()), ("core", core()), ("novarail", top())]:
         (HERE / f"{name}.spice").write_text(text)
 
 
