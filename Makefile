@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/novarail.toml
 GENERATED := spice/decoder.spice spice/core.spice spice/novarail.spice \
-	benches/function.sp benches/access.sp benches/leakage.sp benches/energy.sp benches/tunemap.sp
+	benches/function.sp benches/access.sp benches/leakage.sp benches/energy.sp benches/tunemap.sp benches/pattern.sp
 
 .PHONY: all generate check-generated pytest signoff pending run test clean
 

@@ -164,6 +164,39 @@ def function_deck():
     return "\n".join(lines) + "\n"
 
 
+# The TUNE pattern that the reference's repair table gives for a ZERO-weak cell at row 2,
+# column 5 and a ONE-weak cell at row 9, column 11, so that four cells sit in mixed states
+PATTERN_TUNE = {"TUNE_VDDL": 1 << 5, "TUNE_VDDR": 1 << 11, "TUNE_GNDL": 1 << 9, "TUNE_GNDR": 1 << 2}
+
+
+def row_word(row):
+    """A word of its own in every row, with both values in every column across the rows."""
+    return (row * 0x1111) ^ 0x5A3C
+
+
+def pattern_cycles():
+    cycles = [Cycle("standby")]
+    cycles += [Cycle("write", r, row_word(r), PATTERN_TUNE) for r in range(ROWS)]
+    cycles.append(Cycle("standby", tune=PATTERN_TUNE))
+    cycles += [Cycle("read", r, row_word(r), PATTERN_TUNE) for r in range(ROWS)]
+    cycles.append(Cycle("standby", tune=PATTERN_TUNE))
+    return cycles
+
+
+def pattern_deck():
+    cycles = pattern_cycles()
+    stop = len(cycles) * PERIOD + CLOCK_DELAY
+    lines = header("Novarail address pattern testbench: a word of its own in every row, under a repair pattern")
+    lines += input_lines(cycles, tune_static=PATTERN_TUNE)
+    lines.append("")
+    lines += dut_lines()
+    lines += control_tran([f"v(DOUT{i})" for i in range(COLUMNS)] + ["v(VDD)"], stop)
+    lines += read_checks(cycles)
+    lines += [f"if checked = {read_check_count(cycles)}", "  let bit_errors = errors", "  print bit_errors", "end",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 TUNE_BUSES = ("TUNE_VDDL", "TUNE_VDDR", "TUNE_GNDL", "TUNE_GNDR")
 
 
@@ -349,6 +382,7 @@ def main():
     (HERE / "leakage.sp").write_text(leakage_deck())
     (HERE / "energy.sp").write_text(energy_deck())
     (HERE / "tunemap.sp").write_text(tunemap_deck())
+    (HERE / "pattern.sp").write_text(pattern_deck())
 
 
 if __name__ == "__main__":

@@ -99,3 +99,28 @@ def test_generated_files_match_the_generator():
                        ("tunemap.sp", generate.tunemap_deck()), ("leakage.sp", generate.leakage_deck()),
                        ("energy.sp", generate.energy_deck())]:
         assert (generate.HERE / name).read_text() == text, name
+
+
+def test_pattern_gives_every_row_its_own_word_and_reads_each_back():
+    words = [generate.row_word(r) for r in range(16)]
+    assert len(set(words)) == 16
+    # a decoder that maps row r onto r xor k returns another row's word for every k
+    for k in range(1, 16):
+        assert all(words[r] != words[r ^ k] for r in range(16))
+    for i in range(16):
+        assert {(w >> i) & 1 for w in words} == {0, 1}
+    cycles = generate.pattern_cycles()
+    reads = [(c.row, c.data) for c in cycles if c.kind == "read"]
+    writes = [(c.row, c.data) for c in cycles if c.kind == "write"]
+    assert reads == writes and len(reads) == 16
+    assert generate.read_check_count(cycles) == 256
+    assert "if checked = 256\n  let bit_errors = errors" in generate.pattern_deck()
+
+
+def test_pattern_holds_the_repair_tune_bits_still():
+    deck = generate.pattern_deck()
+    assert "vtie_tune_vddl5 TUNE_VDDL5 tune_vddl_1 0" in deck
+    assert "vtie_tune_vddl4 TUNE_VDDL4 tune_vddl_0 0" in deck
+    assert "vtie_tune_gndr2 TUNE_GNDR2 tune_gndr_1 0" in deck
+    assert "vtie_tune_gndl9 TUNE_GNDL9 tune_gndl_1 0" in deck
+    assert "vtie_tune_vddr11 TUNE_VDDR11 tune_vddr_1 0" in deck
