@@ -5,7 +5,7 @@ CONFIG := signoff/novarail.toml
 GENERATED := spice/decoder.spice spice/core.spice spice/novarail.spice \
 	benches/function.sp benches/access.sp benches/leakage.sp benches/energy.sp benches/tunemap.sp benches/pattern.sp
 
-.PHONY: all generate check-generated pytest signoff pending run test clean
+.PHONY: all generate check-generated pytest signoff pending run test clean crossings
 
 all: generate
 
@@ -36,6 +36,14 @@ run: generate
 	signoff sim $(CONFIG) function --corner tt
 
 test: check-generated pytest signoff pending
+
+# crossings of the ranges, outside CI: fast and hot at the low supply. Slow and cold is
+# the ss corner itself (1.08 V, 0 C), which CI runs.
+CROSSING := --corner ff --at vdd=1.08 --at temp=70
+crossings: generate
+	signoff sim $(CONFIG) access $(CROSSING) --at tuning=0,15 -j 2 --out build/crossings/access
+	signoff sim $(CONFIG) offset $(CROSSING) -j 2 --out build/crossings/offset
+	signoff sim $(CONFIG) sample $(CROSSING) -j 2 --out build/crossings/sample
 
 clean:
 	rm -rf build

@@ -30,11 +30,14 @@ xd4a_n D4A C3 GND GND sg13_lv_nmos w=0.15u l=0.80u
 xd4b_p C4 D4A VDD VDD sg13_lv_pmos w=0.15u l=0.80u
 xd4b_n C4 D4A GND GND sg13_lv_nmos w=0.15u l=0.80u
 
-* C4 to C5, write driver off after the wordline has fallen
-xd5a_p D5A C4 VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-xd5a_n D5A C4 GND GND sg13_lv_nmos w=0.15u l=0.40u
-xd5b_p C5 D5A VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-xd5b_n C5 D5A GND GND sg13_lv_nmos w=0.15u l=0.40u
+* C4 to C5, write driver off after the wordline has fallen. The wordline falls about
+* 0.26 ns after WLEN at sf, through the row NAND3 and its driver, so 0.4 um stages let
+* WREN fall first and the write ended on floating bitlines; 1 um stages keep it on
+* until the wordline is off.
+xd5a_p D5A C4 VDD VDD sg13_lv_pmos w=0.15u l=1.00u
+xd5a_n D5A C4 GND GND sg13_lv_nmos w=0.15u l=1.00u
+xd5b_p C5 D5A VDD VDD sg13_lv_pmos w=0.15u l=1.00u
+xd5b_n C5 D5A GND GND sg13_lv_nmos w=0.15u l=1.00u
 
 * C5 to C6, precharge back on once the write driver has let go
 xd6a_p D6A C5 VDD VDD sg13_lv_pmos w=0.15u l=0.40u
