@@ -36,6 +36,7 @@ TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
 
 W, H = 3420, 1620          # bitcell pitch
 A, P = 420, 1340           # x of the NMOS and PMOS strips of the left half
+BL = A + 200               # BL on Metal2, off its contact to leave room for the pads on the cell edge
 YG, YD = 570, H - 570      # left gate row and left drain row
 AW, AH = COLUMNS * W, ROWS * H
 FOOTER_TRACKS = [860, 1270, 1680, 2090]   # M4 rail track of each footer slot, cell y
@@ -56,12 +57,15 @@ class Cell:
     def cont(self, x, y):
         self.square("cont", x, y, 160)
 
-    def stack(self, x, y, top):
-        """Vias from Metal1 up to metal `top` at (x, y), each with its landing pads."""
-        self.box("m1", x - 105, y - 145, x + 105, y + 145)
-        for level in range(2, top + 1):
-            self.square(f"v{level - 1}", x, y, 190)
-            self.box(f"m{level}", x - 145, y - 100, x + 145, y + 100)
+    def stack(self, x, y, top, bottom=1, **pads):
+        """Vias from metal `bottom` up to metal `top` at (x, y), with a landing pad on each metal;
+        pads={"m2": (width, height)} overrides a pad that would be too small or too wide."""
+        sizes = {"m1": (210, 290), "m2": (290, 200), "m3": (290, 200), "m4": (290, 200)} | pads
+        for level in range(bottom, top + 1):
+            width, height = sizes[f"m{level}"]
+            self.box(f"m{level}", x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+            if level > bottom:
+                self.square(f"v{level - 1}", x, y, 190)
 
     def label(self, layer, name, x, y):
         self.square(layer, x, y, 100)
@@ -82,17 +86,17 @@ def bitcell(layout):
         ("poly", A - 330, YG - 65, W // 2 + 150, YG + 65), ("poly", W // 2 - 150, YG - 150, W // 2 + 150, YG + 150),
         ("poly", -150, H - 350, A + 255, H - 220), ("poly", -150, H - 435, 150, H - 135),
         # D line to the gate of the right inverter, and pads for the vias
-        ("m1", A - 130, YD - 80, W // 2 + 130, YD + 80), ("m1", -105, 125, 105, 415),
-        ("m1", -80, 665, 80, H - 155), ("m1", -105, 665, 105, 955),
-        ("m1", A - 105, H - 145, A + 105, H + 145), ("m1", P - 105, -145, P + 105, 145),
-        ("m2", A - 100, -150, A + 100, H + 150), ("m2", P - 100, -150, P + 100, H + 150),
-        ("m2", -100, 125, 100, 415), ("m2", -100, 665, 100, 955),
+        ("m1", A - 130, YD - 80, W // 2 + 130, YD + 80),
+        ("m1", -80, 665, 80, H - 155), ("m1", -105, 665, 105, 955), ("m1", -160, 125, 160, 415),
+        ("m1", A - 105, H - 145, BL + 105, H + 145), ("m1", P - 105, -215, P + 105, 215),
+        ("m2", BL - 100, -150, BL + 100, H + 150), ("m2", P - 100, -150, P + 100, H + 150),
+        ("m2", -310, 125, 310, 415), ("m2", -310, 665, 310, 955),
         ("m3", -150, 170, W + 150, 370), ("m3", -150, 710, W + 150, 910),
-        ("nwell", P - 460, 0, W // 2, H), ("psd", P - 300, -300, W // 2, H + 300),
+        ("nwell", P - 460, 0, W // 2, H), ("psd", P - 400, -350, W // 2, H + 350),
     ]
     cuts = [("cont", 0, 270), ("cont", A, YD), ("cont", A, H), ("cont", P, 0), ("cont", P, YD),
             ("cont", W // 2, YG), ("cont", 0, H - 285),
-            ("v1", 0, 270), ("v1", 0, 810), ("v1", A, H), ("v1", P, 0), ("v2", 0, 270), ("v2", 0, 810)]
+            ("v1", 0, 270), ("v1", 0, 810), ("v1", BL, H), ("v1", P, 0), ("v2", 0, 270), ("v2", 0, 810)]
     turn = db.Trans(2, False, W, H)
     for layer, x1, y1, x2, y2 in half:
         for box in (db.Box(x1, y1, x2, y2), db.Box(x1, y1, x2, y2).transformed(turn)):
@@ -110,23 +114,24 @@ def switch_cell(layout, name, kind, sizes, finger, hs, track):
     cross the cell on Metal2, and the drains rise to the M4 rail track at y = track."""
     cell = Cell(layout, name)
     pmos_switch = kind == "header"
-    nb, pt = 650, hs - 600                      # bottom of the NMOS logic, top of the PMOS logic
+    nb, pt = 650, hs - 700                      # bottom of the NMOS logic, top of the PMOS logic
     nf = {k: round(sizes[k] / finger) for k in ("sw_lo", "sw_hi")}
     assert all(abs(nf[k] * finger - sizes[k]) < 1e-9 for k in nf), "switch width is no whole number of fingers"
     hf = round(finger * 1000)
-    sb = pt - hf if pmos_switch else 500         # bottom of the switch fingers
+    sb = pt - hf if pmos_switch else 600         # bottom of the switch fingers
     top = sb + hf
     y_pad = sb - 250 if pmos_switch else top + 250
 
-    # columns: switch, inverter of SELA, inverter of TUNE, NAND, switch
+    # columns: switch, inverter of SELA, inverter of TUNE, NAND, switch; the TUNE and ACTIVE
+    # contacts sit between the islands
     x_lo = 300
     ks = x_lo + nf["sw_lo"] * 520 + 920
     cs, kv = ks + 360, ks + 720
-    k5, cu, k6 = kv + 600, kv + 960, kv + 1320
-    k2, ca, k3, ct, k4 = k6 + 600, k6 + 960, k6 + 1320, k6 + 1680, k6 + 2040
+    k5, cu, k6 = ks + 1620, ks + 1980, ks + 2340
+    k2, ca, k3, ct, k4 = ks + 3240, ks + 3600, ks + 3960, ks + 4320, ks + 4680
+    x_tune, x_active = kv + 450, k6 + 450
     x_hi = k4 + 920
     length = x_hi + nf["sw_hi"] * 520 + 300
-    gates = {cs: "sinv", cu: "tinv", ca: "nand_a", ct: "nand_t"}
     wn = {cs: sizes["sinv_n"], cu: sizes["tinv_n"], ca: sizes["nand_na"], ct: sizes["nand_nt"]}
     wp = {cs: sizes["sinv_p"], cu: sizes["tinv_p"], ca: sizes["nand_pa"], ct: sizes["nand_pt"]}
     wn = {c: round(w * 1000) for c, w in wn.items()}
@@ -134,12 +139,13 @@ def switch_cell(layout, name, kind, sizes, finger, hs, track):
     islands = [(ks, cs, kv), (k5, cu, k6), (k2, ca, k3, ct, k4)]
     n_top = nb + max(300, *wn.values())
     p_bottom = pt - max(300, *wp.values())
-    y_sela, y_tuneb = pt - 820, n_top + 300
+    y_sela = pt - 820
+    y_tuneb = y_sela - 400
 
     # logic diffusions: N bottom-aligned, P top-aligned
     for island in islands:
         for i, x in enumerate(island):
-            if x in gates:
+            if x in wn:
                 cell.box("activ", x - 210, nb, x + 210, nb + wn[x])
                 cell.box("activ", x - 210, pt - wp[x], x + 210, pt)
             else:
@@ -151,13 +157,19 @@ def switch_cell(layout, name, kind, sizes, finger, hs, track):
     for x in (ks, kv, k5, k6, k2, k3, k4):
         cell.cont(x, pt - 150)
 
-    # logic gates; TUNE and ACTIVE are contacted below the NMOS, the others in the middle
-    for x in gates:
-        bottom = 280 if x in (cu, ca) else nb - 180
+    # logic gates; TUNE and ACTIVE reach their contacts under the NMOS diffusion
+    for x in wn:
+        bottom = 450 if x in (cu, ca) else nb - 180
         cell.box("poly", x - 65, bottom, x + 65, pt + 180)
-    for x, y in ((cu, 430), (ca, 430), (cs, y_sela), (ct, y_tuneb)):
+    for x_pin, x_gate in ((x_tune, cu), (x_active, ca)):
+        cell.box("poly", x_pin, 450, x_gate + 65, 580)
+        cell.box("poly", x_pin - 150, 280, x_pin + 150, 580)
+        cell.cont(x_pin, 430)
+        cell.box("m1", x_pin - 150, 300, x_pin + 150, 600)
+    for x, y in ((cs, y_sela), (ct, y_tuneb)):
         cell.box("poly", x - 150, y - 150, x + 150, y + 150)
         cell.cont(x, y)
+        cell.box("m1", x - 80, y - 130, x + 80, y + 130)
 
     # supplies of the logic
     for x in (kv, k6, k4):
@@ -174,26 +186,22 @@ def switch_cell(layout, name, kind, sizes, finger, hs, track):
     cell.box("m1", ks - 80, min(nb + 20, y_pad - 80), ks + 80, max(pt - 20, y_pad + 80))
     cell.box("m1", xp_lo - 130, y_pad - 80, ks + 80, y_pad + 80)
     cell.box("m1", k2 - 80, nb + 20, k2 + 80, pt - 20)
-    cell.box("m1", cs - 130, y_sela - 80, k4 + 80, y_sela + 80)
+    cell.box("m1", cs - 80, y_sela - 80, k4 + 80, y_sela + 80)
     cell.box("m1", k4 - 80, min(y_sela, y_pad) - 80, k4 + 80, max(pt - 20, y_pad + 80))
     cell.box("m1", k4 - 80, y_pad - 80, xp_hi + 130, y_pad + 80)
 
-    # TUNEB on Metal2 from the TUNE inverter to the NAND gate
-    cell.stack(k5, nb + 150, 2)
-    cell.stack(k5, pt - 150, 2)
+    # TUNEB on Metal2 from the TUNE inverter to the NAND gate, landing in the free NMID column
+    cell.stack(k5, nb + 150, 2, m1=(210, 430))
+    cell.stack(k5, pt - 150, 2, m1=(210, 430))
     cell.box("m2", k5 - 100, nb + 150, k5 + 100, pt - 150)
-    cell.stack(ct, y_tuneb, 2)
-    cell.box("m2", k5 - 100, y_tuneb - 100, ct + 145, y_tuneb + 100)
+    cell.stack(k3, y_tuneb, 2, m1=(290, 210))
+    cell.box("m1", k3, y_tuneb - 105, ct + 80, y_tuneb + 105)
+    cell.box("m2", k5 - 100, y_tuneb - 100, k3 + 145, y_tuneb + 100)
 
-    # inputs: TUNE on Metal1, ACTIVE up to Metal3
-    cell.box("m1", cu - 80, 300, cu + 80, 560)
-    cell.box("m1", ca - 105, 300, ca + 105, 590)
-    cell.square("v1", ca, 445, 190)
-    cell.box("m2", ca - 145, 345, ca + 145, 545)
-    cell.square("v2", ca, 445, 190)
-    cell.box("m3", ca - 145, 345, ca + 145, 545)
+    # ACTIVE up to Metal3
+    cell.stack(x_active, 450, 3, m2=(380, 380), m3=(290, 200))
     if pmos_switch:
-        cell.box("m3", ca - 100, 0, ca + 100, hs)     # ACTIVE is shared by every header
+        cell.box("m3", x_active - 100, 0, x_active + 100, hs)     # ACTIVE is shared by every header
 
     # rail switches
     for x0, count, xp, source_to_rail in ((x_lo, nf["sw_lo"], xp_lo, not pmos_switch),
@@ -207,12 +215,12 @@ def switch_cell(layout, name, kind, sizes, finger, hs, track):
             cell.box("m1", x - 80, 0 if (k % 2 == 0 and source_to_rail) else ys[0] - 130, x + 80, ys[-1] + 130)
             if k % 2 == 0:
                 cell.box("m2", x - 100, 0, x + 100, hs)
-                cell.stack(x, ys[0], 2)
-                cell.stack(x, ys[-1], 2)
+                cell.stack(x, ys[0], 2, m2=(200, 290))
+                cell.stack(x, ys[-1], 2, m2=(200, 290))
                 if pmos_switch and x0 == x_hi:
-                    cell.stack(x, hs, 2)
+                    cell.stack(x, hs, 2, m2=(200, 290))
             else:
-                cell.stack(x, track, 4)
+                cell.stack(x, track, 4, m2=(380, 380), m3=(740, 200))
         gate_x = [x0 + 260 + 520 * k for k in range(count)]
         if pmos_switch:
             bar = (sb - 230, sb - 100)
@@ -235,17 +243,18 @@ def switch_cell(layout, name, kind, sizes, finger, hs, track):
         cell.cont(x, 0)
     if pmos_switch:
         well = (0, length)
-        cell.box("nwell", -100, sb - 310, length + 100, hs + 450)
-        cell.box("psd", -100, sb - 200, length + 100, pt + 200)
+        cell.box("nwell", -300, sb - 310, length + 300, hs + 450)
+        cell.box("psd", -100, sb - 300, length + 100, pt + 300)
     else:
         well = (ks - 150, k4 + 150)
         cell.box("nwell", ks - 460, p_bottom - 310, k4 + 460, hs + 450)
-        cell.box("psd", ks - 350, p_bottom - 200, k4 + 350, pt + 200)
+        cell.box("psd", ks - 350, p_bottom - 300, k4 + 350, pt + 300)
     cell.box("activ", well[0], hs - 150, well[1], hs + 150)
-    for x in range(well[0] + 200, well[1] - 100, 400):
+    for x in range(well[0] + 200, well[1] - 149, 400):
         cell.cont(x, hs)
 
-    pins = {"tune": (cu, 430), "active": (ca, 445), "kv": kv, "lo_sources": [x_lo + 520 * k for k in range(0, nf["sw_lo"] + 1, 2)],
+    pins = {"tune": (x_tune, 450), "active": (x_active, 450), "kv": kv,
+            "lo_sources": [x_lo + 520 * k for k in range(0, nf["sw_lo"] + 1, 2)],
             "hi_sources": [x_hi + 520 * k for k in range(0, nf["sw_hi"] + 1, 2)], "length": length}
     return cell.cell, pins
 
@@ -258,7 +267,7 @@ def tap_row(top, y0, sign):
         x = c * W
         top.box("nwell", x + 880, y(0), x + 2540, y(1100))
         top.box("activ", x + 1190, y(550), x + 2230, y(850))
-        for xc in range(x + 1310, x + 2230 - 100, 400):
+        for xc in range(x + 1340, x + 2230 - 149, 400):
             top.cont(xc, y(700))
     top.box("activ", -150, y(1350), AW + 150, y(1650))
     top.box("psd", -250, y(1250), AW + 250, y(1750))
@@ -321,8 +330,8 @@ def write(layout, top, heads, foots, y_head, x_foot):
         y_vdd, y_gnd = y0 + sign * 700, y0 + sign * 1500
         top.box("m1", -1300, y_vdd - 80, x_vdd + 145 if sign < 0 else AW, y_vdd + 80)
         top.box("m1", -700, y_gnd - 80, x_end if sign < 0 else AW, y_gnd + 80)
-        top.stack(-1200, y_vdd, 3)
-        top.stack(-600, y_gnd, 3)
+        top.stack(-1200, y_vdd, 3, m2=(380, 380))
+        top.stack(-600, y_gnd, 3, m2=(380, 380))
 
     # header rails: VDDL and VDDR leave the array on Metal2 and jog on Metal4 to their tracks
     for c in range(COLUMNS):
@@ -332,7 +341,7 @@ def write(layout, top, heads, foots, y_head, x_foot):
             x_rail, track = c * W + x_rail, c * W + track
             y_jog = AH + 1800 + (1000 if s == 0 else 400)
             top.box("m2", x_rail - 100, AH, x_rail + 100, y_jog + 145)
-            top.stack(x_rail, y_jog, 4)
+            top.stack(x_rail, y_jog, 4, bottom=2, m3=(740, 200))
             if x_rail < track:
                 top.box("m4", x_rail - 145, y_jog - 100, track + 100, y_jog + 100)
             else:
@@ -369,7 +378,7 @@ def write(layout, top, heads, foots, y_head, x_foot):
                 top.box("m4", x_jog - 100, y_track - 100, x_jog + 100, y_rail + 145)
             top.box("m4", x_jog - 100, y_track - 100, x_foot + s * foot_length + fp["length"] - 300 + 145, y_track + 100)
         # ROWACT links each row's two footers
-        y_link = base + 445 if b % 2 == 0 else base + 2 * H - 445
+        y_link = base + fp["active"][1] if b % 2 == 0 else base + 2 * H - fp["active"][1]
         for first in (0, 2):
             top.box("m3", x_foot + first * foot_length + fp["active"][0] - 145, y_link - 100,
                     x_foot + (first + 1) * foot_length + fp["active"][0] + 145, y_link + 100)
@@ -391,7 +400,7 @@ def write(layout, top, heads, foots, y_head, x_foot):
 
     # ports
     for c in range(COLUMNS):
-        bl, blb = (c * W + W - A, c * W + A) if c % 2 else (c * W + A, c * W + W - A)
+        bl, blb = (c * W + W - BL, c * W + BL) if c % 2 else (c * W + BL, c * W + W - BL)
         top.label("m2", f"BL{c}", bl, 8 * H + 810)
         top.label("m2", f"BLB{c}", blb, 8 * H + 810)
         for s, bus in enumerate(("TUNE_VDDL", "TUNE_VDDR")):
@@ -403,11 +412,11 @@ def write(layout, top, heads, foots, y_head, x_foot):
         base = b * 2 * H
         rows = {0: (2 * b, "L"), 1: (2 * b, "R"), 2: (2 * b + 1, "R"), 3: (2 * b + 1, "L")}
         slots = [0, 1, 2, 3] if b % 2 == 0 else [3, 2, 1, 0]
-        y_pin = base + 430 if b % 2 == 0 else base + 2 * H - 430
+        y_pin = base + fp["tune"][1] if b % 2 == 0 else base + 2 * H - fp["tune"][1]
         for k, s in enumerate(slots):
             row, side = rows[k]
             top.label("m1", f"TUNE_GND{side}{row}", x_foot + s * foot_length + fp["tune"][0], y_pin)
-        y_link = base + 445 if b % 2 == 0 else base + 2 * H - 445
+        y_link = base + fp["active"][1] if b % 2 == 0 else base + 2 * H - fp["active"][1]
         for k, s in ((0, slots[0]), (2, slots[2])):
             row = rows[k][0]
             first = min(s, slots[k + 1])
