@@ -1,11 +1,14 @@
 SHELL := /bin/bash
 # Novarail build and check targets. `make run` is the main job, `make test` the whole check.
 PYTHON ?= python3
+# the layout scripts need the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIG := signoff/novarail.toml
 GENERATED := spice/decoder.spice spice/core.spice spice/novarail.spice \
-	benches/function.sp benches/access.sp benches/leakage.sp benches/energy.sp benches/tunemap.sp
+	benches/function.sp benches/access.sp benches/leakage.sp benches/energy.sp benches/tunemap.sp \
+	benches/core_tunemap.sp
 
-.PHONY: all generate check-generated pytest signoff pending run test clean
+.PHONY: all generate layout picture check-generated pytest signoff pending run test clean
 
 all: generate
 
@@ -13,6 +16,14 @@ all: generate
 generate:
 	$(PYTHON) spice/generate.py
 	$(PYTHON) benches/generate.py
+
+# the core's GDS, drawn by its script every time (it takes a fraction of a second)
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py
+
+# picture of the core layout for the documents
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py
 
 # the committed netlists and decks must be what the generators write now
 check-generated: generate
@@ -22,7 +33,7 @@ pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider --runslow tests
 
 # the whole sign-off; SIGNOFF FAIL or ERROR stops the build, OPEN lists what is pending
-signoff: generate
+signoff: generate layout
 	mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'

@@ -343,12 +343,82 @@ def tunemap_deck():
     return "\n".join(lines) + "\n"
 
 
+def core_tunemap_codes():
+    """Input levels of each operating point: the seven codes of the whole-macro tuning map with every
+    row awake, then each row woken alone with its GND bits at (1, 0) and (0, 1) and every other
+    GND bit opposite. Returns (name, levels) with levels by core port."""
+    codes = []
+    for access in range(TUNEMAP_ACCESSES):
+        levels = {"ACTIVE": 1} | {f"ROWACT{r}": 1 for r in range(ROWS)}
+        for k, bus in enumerate(TUNE_BUSES):
+            levels |= {f"{bus}{i}": tunemap_code(16 * k + i, access) for i in range(16)}
+        codes.append((f"tuning map code {access}, every row awake", levels))
+    for row in range(ROWS):
+        for left, right in ((1, 0), (0, 1)):
+            levels = {"ACTIVE": 1} | {f"ROWACT{r}": int(r == row) for r in range(ROWS)}
+            levels |= {f"TUNE_VDDL{i}": 0 for i in range(16)} | {f"TUNE_VDDR{i}": 0 for i in range(16)}
+            levels |= {f"TUNE_GNDL{r}": left if r == row else 1 - left for r in range(ROWS)}
+            levels |= {f"TUNE_GNDR{r}": right if r == row else 1 - right for r in range(ROWS)}
+            codes.append((f"row {row} awake alone, its GNDL and GNDR bits {left} and {right}", levels))
+    return codes
+
+
+def core_rail_target(rail, levels):
+    """Expected level of a rail under the input levels: 'vhi', 'vlo', 'ghi' or '0'."""
+    if rail.startswith("VDD"):
+        return "vlo" if levels["ACTIVE"] and levels[f"TUNE_{rail}"] else "vhi"
+    row = rail[4:]
+    awake = levels["ACTIVE"] and levels[f"ROWACT{row}"]
+    return "ghi" if not awake or levels[f"TUNE_{rail}"] else "0"
+
+
+CORE_RAILS = [f"{bus[5:]}{i}" for bus in TUNE_BUSES for i in range(16)]
+
+
+def core_tunemap_deck():
+    codes = core_tunemap_codes()
+    inputs = list(codes[0][1])
+    lines = ["Novarail core tuning map testbench: every TUNE bit and row wake input reaches its own rail, core alone",
+             BANNER] + [f".include spice/{name}.spice" for name in ("bitcell", "header", "footer", "core")] + [""]
+    lines += ["* supplies; the bench buffers have their own", "vbench VBENCH 0 {vdd}", "vvdd_hi VDD_HI 0 {vdd}",
+              "vvdd_lo VDD_LO 0 {vdd-vtune}", "vgnd_lo GND_LO 0 0", "vgnd_hi GND_HI 0 {vtune}", ""]
+    lines.append("* every input from a kit buffer; b_NAME is its logic level, set code by code below")
+    for name in inputs:
+        lines.append(f".param b_{name.lower()}=0")
+        lines.append(f"v{name.lower()} {name.lower()}_src 0 {{vdd*b_{name.lower()}}}")
+        lines.append(f"xbuf_{name.lower()} {name} {name.lower()}_src VBENCH 0 sg13g2_buf_2")
+    lines += ["", "* bitlines held at VDD_HI and wordlines low, so no cell is accessed"]
+    ports = (["VDD_HI"] * 32 + ["GND_LO"] * ROWS + [f"TUNE_{r}" for r in CORE_RAILS]
+             + ["ACTIVE"] + [f"ROWACT{r}" for r in range(ROWS)] + ["VDD_HI", "VDD_LO", "GND_LO", "GND_HI"])
+    lines.append("xcore " + " ".join(ports) + " core")
+    lines += ["", ".control", "* counts live in variables, since each operating point starts from an empty plot",
+              "set wrong = 0", "set checked = 0"]
+    state = {name: 0 for name in inputs}
+    for name, levels in codes:
+        lines.append(f"* {name}")
+        lines += [f"alterparam b_{key.lower()} = {value}" for key, value in levels.items() if state[key] != value]
+        state = dict(levels)
+        lines += ["reset", "destroy all", "op", "let vhi = v(VDD_HI)", "let vlo = v(VDD_LO)", "let ghi = v(GND_HI)",
+                  "let margin = (vhi - vlo)/2", "let bad = 0", "let n = 0"]
+        for rail in CORE_RAILS:
+            node = f"v(xcore.{rail})"
+            lines.append(f"let bad = bad + (abs({node} - {core_rail_target(rail, levels)}) gt margin)")
+            lines.append(f"let n = n + 1 + 0*{node}")
+        lines += ["let total = $wrong + bad", 'set wrong = "$&total"',
+                  "let total = $checked + n", 'set checked = "$&total"']
+    lines += ["* a rail that was not read leaves the count short, and no figure is printed",
+              f"if $checked = {len(codes) * len(CORE_RAILS)}", "  let wrong_rails = $wrong", "  print wrong_rails", "end",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     (HERE / "function.sp").write_text(function_deck())
     (HERE / "access.sp").write_text(access_deck())
     (HERE / "leakage.sp").write_text(leakage_deck())
     (HERE / "energy.sp").write_text(energy_deck())
     (HERE / "tunemap.sp").write_text(tunemap_deck())
+    (HERE / "core_tunemap.sp").write_text(core_tunemap_deck())
 
 
 if __name__ == "__main__":

@@ -97,5 +97,29 @@ def test_access_deck_times_each_read_to_the_output_that_must_rise():
 def test_generated_files_match_the_generator():
     for name, text in [("function.sp", generate.function_deck()), ("access.sp", generate.access_deck()),
                        ("tunemap.sp", generate.tunemap_deck()), ("leakage.sp", generate.leakage_deck()),
-                       ("energy.sp", generate.energy_deck())]:
+                       ("energy.sp", generate.energy_deck()), ("core_tunemap.sp", generate.core_tunemap_deck())]:
         assert (generate.HERE / name).read_text() == text, name
+
+
+def test_core_tunemap_wakes_each_row_alone_with_both_gnd_bit_orders():
+    codes = generate.core_tunemap_codes()
+    assert len(codes) == generate.TUNEMAP_ACCESSES + 2 * generate.ROWS
+    for _, levels in codes:
+        assert len(levels) == 64 + 1 + generate.ROWS
+    _, levels = codes[generate.TUNEMAP_ACCESSES + 2 * 5 + 1]     # row 5, bits (0, 1)
+    assert [levels[f"ROWACT{r}"] for r in range(16)] == [int(r == 5) for r in range(16)]
+    assert (levels["TUNE_GNDL5"], levels["TUNE_GNDR5"]) == (0, 1)
+    assert (levels["TUNE_GNDL4"], levels["TUNE_GNDR4"]) == (1, 0)
+
+
+def test_core_rail_targets_follow_bit_and_wake_input():
+    _, levels = generate.core_tunemap_codes()[generate.TUNEMAP_ACCESSES]   # row 0 awake, bits (1, 0)
+    assert generate.core_rail_target("GNDL0", levels) == "ghi"
+    assert generate.core_rail_target("GNDR0", levels) == "0"
+    # a sleeping row sits on GND_HI whatever its bits
+    assert levels["TUNE_GNDR1"] == 1 and levels["TUNE_GNDL1"] == 0
+    assert generate.core_rail_target("GNDL1", levels) == "ghi"
+    assert generate.core_rail_target("GNDR1", levels) == "ghi"
+    _, levels = generate.core_tunemap_codes()[0]
+    assert generate.core_rail_target("VDDL0", levels) == "vlo"      # rail 0 is tuned in code 0
+    assert generate.core_rail_target("VDDL1", levels) == "vhi"
