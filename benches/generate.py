@@ -391,6 +391,9 @@ def core_tunemap_deck():
     ports = (["VDD_HI"] * 32 + ["GND_LO"] * ROWS + [f"TUNE_{r}" for r in CORE_RAILS]
              + ["ACTIVE"] + [f"ROWACT{r}" for r in range(ROWS)] + ["VDD_HI", "VDD_LO", "GND_LO", "GND_HI"])
     lines.append("xcore " + " ".join(ports) + " core")
+    lines.append("* Every cell starts its operating point from a held state. Left free, the cells settle on their")
+    lines.append("* metastable point, and their crowbar current pulls the VDD rails 40 to 55 mV down.")
+    lines += [f".nodeset v(xcore.xcell{r}_{c}.d)=0" for r in range(ROWS) for c in range(COLUMNS)]
     lines += ["", ".control", "* counts live in variables, since each operating point starts from an empty plot",
               "set wrong = 0", "set checked = 0"]
     state = {name: 0 for name in inputs}
