@@ -391,9 +391,11 @@ def core_tunemap_deck():
     ports = (["VDD_HI"] * 32 + ["GND_LO"] * ROWS + [f"TUNE_{r}" for r in CORE_RAILS]
              + ["ACTIVE"] + [f"ROWACT{r}" for r in range(ROWS)] + ["VDD_HI", "VDD_LO", "GND_LO", "GND_HI"])
     lines.append("xcore " + " ".join(ports) + " core")
-    lines.append("* Every cell starts its operating point from a held state. Left free, the cells settle on their")
-    lines.append("* metastable point, and their crowbar current pulls the VDD rails 40 to 55 mV down.")
-    lines += [f".nodeset v(xcore.xcell{r}_{c}.d)=0" for r in range(ROWS) for c in range(COLUMNS)]
+    lines.append("* Each operating point is a two-point sweep of vhold: at the first a bench switch pulls D of every")
+    lines.append("* cell low, at the second the switches are open and the cells keep that state. A plain op settles")
+    lines.append("* every cell on its metastable point, and their crowbar current pulls the VDD rails 40 to 55 mV down.")
+    lines += [".model hold_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15", "vhold hold 0 0"]
+    lines += [f"shold{r}_{c} xcore.xcell{r}_{c}.d GND_LO hold 0 hold_switch" for r in range(ROWS) for c in range(COLUMNS)]
     lines += ["", ".control", "* counts live in variables, since each operating point starts from an empty plot",
               "set wrong = 0", "set checked = 0"]
     state = {name: 0 for name in inputs}
@@ -401,10 +403,11 @@ def core_tunemap_deck():
         lines.append(f"* {name}")
         lines += [f"alterparam b_{key.lower()} = {value}" for key, value in levels.items() if state[key] != value]
         state = dict(levels)
-        lines += ["reset", "destroy all", "op", "let vhi = v(VDD_HI)", "let vlo = v(VDD_LO)", "let ghi = v(GND_HI)",
+        lines += ["reset", "destroy all", "dc vhold 1 0 -1", "let vhi = v(VDD_HI)[1]", "let vlo = v(VDD_LO)[1]",
+                  "let ghi = v(GND_HI)[1]",
                   "let margin = (vhi - vlo)/2", "let bad = 0", "let n = 0"]
         for rail in CORE_RAILS:
-            node = f"v(xcore.{rail})"
+            node = f"v(xcore.{rail})[1]"
             lines.append(f"let bad = bad + (abs({node} - {core_rail_target(rail, levels)}) gt margin)")
             lines.append(f"let n = n + 1 + 0*{node}")
         lines += ["let total = $wrong + bad", 'set wrong = "$&total"',

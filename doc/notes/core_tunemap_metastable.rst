@@ -11,5 +11,8 @@ two identical cross-coupled inverters is their metastable point. There both inve
 and 16 such cells on a column draw enough current through a 1 um header switch to pull the rail
 down. In operation every cell holds a value, so this current never flows.
 
-**Fix.** The testbench sets D of every cell low with a ``.nodeset``, so each operating point
-starts next to a held state and settles there.
+**Fix.** A ``.nodeset`` on D and DB did not help: the direct Newton attempt does not converge,
+and the gmin stepping that ngspice falls back to ends on the metastable point again. Each operating point is now a two-point DC sweep of a bench source. At the first point a
+bench switch pulls D of every cell to GND_LO through 1 kOhm, at the second the switches are open
+(1e15 Ohm) and the sweep starts from the held solution, so the cells keep their state. The rails
+are read at the second point, where they sit within 1 mV of their levels.
