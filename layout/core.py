@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Novarail core layout: 16 x 16 bitcells, two headers a column on top and two footers a row on
-the right, drawn with klayout.db into build/gds/core.gds (top cell core). Units are nm."""
+"""Draws the Novarail core into build/gds/core.gds, top cell core; lengths are in nm."""
 import sys
 from pathlib import Path
 

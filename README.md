@@ -86,9 +86,10 @@ is signed off. `SIGNOFF OPEN` means that every failed item is on the pending lis
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `generate.py` writes the decoder, the column slice and the top level |
 | `benches/` | ngspice testbenches; `generate.py` writes the macro decks, `sample.py` and `retention.py` are command benches, `*_post.py` read the decks' rawfiles |
+| `layout/` | `core.py` draws the core's GDS (`make layout`), `picture.py` renders `doc/core_layout.png` (`make picture`) |
 | `python/novarail/` | measurement code: butterflies, margins, repair and drop counts, supply integrals, rawfile and log reading |
 | `tests/` | pytest suite; `tests/cases/` holds inputs written by the project |
-| `signoff/` | `novarail.toml`, the locked `novarail.limits.toml` and the pending list |
+| `signoff/` | `novarail.toml`, the locked `novarail.limits.toml`, `core.toml` for the drawn core alone, and the pending list |
 | `doc/` | design review, notes on each design failure, and the records of sizing attempts |
 
 ## Blocks
