@@ -104,9 +104,6 @@ def top():
     out.append("* every row wakes with ACTIVE")
     ports = [("ACTIVE" if name.startswith("ROWACT") else name) for name in core_ports()]
     out.append(wrap(["xcore"] + ports + ["core"]))
-    out.append("* estimated wiring of column c and row c")
-    for i in range(COLUMNS):
-        out.append(f"xwires{i} BL{i} BLB{i} xcore.VDDL{i} xcore.VDDR{i} WL{i} xcore.GNDL{i} xcore.GNDR{i} GND_LO core_wires")
     out.append("* column periphery")
     for c in range(COLUMNS):
         out.append(f"xprecharge{c} BL{c} BLB{c} PCB VDD_HI precharge")
