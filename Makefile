@@ -5,7 +5,7 @@ CONFIG := signoff/novarail.toml
 GENERATED := spice/decoder.spice spice/column.spice spice/novarail.spice \
 	benches/function.sp benches/access.sp benches/leakage.sp benches/energy.sp benches/tunemap.sp
 
-.PHONY: all generate check-generated pytest signoff pending run test clean
+.PHONY: all generate check-generated pytest signoff pending run test vtune-curve clean
 
 all: generate
 
@@ -36,6 +36,14 @@ run: generate
 	signoff sim $(CONFIG) function --corner tt
 
 test: check-generated pytest signoff pending
+
+# repair against the tuning voltage, outside CI: two dies at ss and 0 C, about 30 minutes on 2 cores
+VTUNE_STEPS := 0.025,0.05,0.1
+VTUNE_SIM := signoff sim $(CONFIG) sample --corner ss --at temp=0 --at vtune=$(VTUNE_STEPS) -j 2 --out build/signoff/vtune_curve
+vtune-curve:
+	$(VTUNE_SIM)
+	$(PYTHON) benches/vtune_curve.py build/signoff/vtune_curve --vtune $(VTUNE_STEPS) \
+		--command "$(VTUNE_SIM)" --output doc/results/vtune_curve.csv
 
 clean:
 	rm -rf build

@@ -58,6 +58,9 @@ REPEAT_POINTS = 15
 
 VDDL_BIT, VDDR_BIT, GNDL_BIT, GNDR_BIT = 1, 2, 4, 8
 
+# the table that the model and the BIST also read
+REPAIR_TABLE = Path(__file__).resolve().parent / "repair_table.json"
+
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 ENVIRONMENT = (
     "SIGNOFF_DIR",
@@ -623,11 +626,12 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run_bench(setting, cells):
+def run_bench(setting, cells, table_path=REPAIR_TABLE):
+    table = repair.load_table(table_path)
     write_spiceinit(setting)
     rise_left, rise_right = simulate_rises(setting)
     margins, details = measure(setting, cells, GRID, rise_left, rise_right, "sample")
-    result = repair.analyse(margins["snm_zero"], margins["snm_one"], margins["wm_zero"], margins["wm_one"])
+    result = repair.analyse(margins["snm_zero"], margins["snm_one"], margins["wm_zero"], margins["wm_one"], table)
     values = figures(margins, result, rise_left, rise_right)
     write_margins(setting, cells, GRID, margins, rise_left, rise_right, details)
 
@@ -643,6 +647,7 @@ def run_bench(setting, cells):
         f"a repeated sweep matched within {details['repeat_difference'] * 1e6:.3f} uV")
     for line in rise_lines(rise_left, rise_right):
         say(line)
+    say(f"repair table {table.name()}")
     for line in repair.report_lines(result):
         say(line)
     say(f"CPU time {cpu_seconds():.0f} s")

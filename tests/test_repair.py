@@ -1,8 +1,13 @@
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from novarail.errors import MeasureError
-from novarail.repair import analyse, cell_place, report_lines
+from novarail import repair
+from novarail.repair import (REFERENCE_TABLE, RepairTable, all_tables, analyse, cell_place, load_table,
+                             neighbour_density, neighbours, report_lines)
 
 CELLS = 512
 STATES = np.arange(16)
@@ -88,7 +93,7 @@ def test_cell_place():
 
 def test_weak_cells_lifts_and_drops():
     margins = sample()
-    result = analyse(margins["snm_zero"], margins["snm_one"], margins["wm_zero"], margins["wm_one"])
+    result = analyse(margins["snm_zero"], margins["snm_one"], margins["wm_zero"], margins["wm_one"], REFERENCE_TABLE)
 
     assert result.read_p2 == pytest.approx(0.18, abs=1e-12)
     assert result.write_p2 == pytest.approx(0.30, abs=1e-12)
@@ -120,7 +125,7 @@ def test_weak_cells_lifts_and_drops():
 
 def test_half_shift_and_statistics():
     margins = sample()
-    result = analyse(margins["snm_zero"], margins["snm_one"], margins["wm_zero"], margins["wm_one"])
+    result = analyse(margins["snm_zero"], margins["snm_one"], margins["wm_zero"], margins["wm_one"], REFERENCE_TABLE)
 
     assert result.half_shift["vddl"] == pytest.approx(
         {"read_zero": 0.01, "read_one": -0.01, "write_zero": 0.02, "write_one": -0.02})
@@ -136,7 +141,8 @@ def test_half_shift_and_statistics():
 
 def test_report_lines_carry_no_figures():
     margins = sample()
-    lines = report_lines(analyse(margins["snm_zero"], margins["snm_one"], margins["wm_zero"], margins["wm_one"]))
+    lines = report_lines(analyse(margins["snm_zero"], margins["snm_one"], margins["wm_zero"], margins["wm_one"],
+                                 REFERENCE_TABLE))
     assert lines and not any("=" in line for line in lines)
     text = "\n".join(lines)
     assert "lifted 3 (60.0%)" in text
@@ -147,7 +153,7 @@ def test_report_lines_carry_no_figures():
 def test_partial_last_macro():
     margins = {name: values[:, :300].copy() for name, values in sample().items()}
     margins["snm_zero"][:, 290] -= 0.2
-    result = analyse(margins["snm_zero"], margins["snm_one"], margins["wm_zero"], margins["wm_one"])
+    result = analyse(margins["snm_zero"], margins["snm_one"], margins["wm_zero"], margins["wm_one"], REFERENCE_TABLE)
     assert cell_place(290) == (1, 2, 2)
     assert 290 in result.weak
     assert all(entry["cell"] < 300 for entry in result.dropped)
@@ -157,13 +163,97 @@ def test_refused_samples():
     margins = sample()
     arrays = [margins[name] for name in ("snm_zero", "snm_one", "wm_zero", "wm_one")]
     with pytest.raises(MeasureError, match="tuning states"):
-        analyse(*(values[:15] for values in arrays))
+        analyse(*(values[:15] for values in arrays), REFERENCE_TABLE)
     with pytest.raises(MeasureError, match="shaped"):
-        analyse(arrays[0][0], *arrays[1:])
+        analyse(arrays[0][0], *arrays[1:], REFERENCE_TABLE)
     broken = arrays[2].copy()
     broken[3, 40] = np.nan
     with pytest.raises(MeasureError, match="state 3 at cell 40"):
-        analyse(arrays[0], arrays[1], broken, arrays[3])
+        analyse(arrays[0], arrays[1], broken, arrays[3], REFERENCE_TABLE)
     flat = np.full((16, 100), 0.2)
     with pytest.raises(MeasureError, match="no cell"):
-        analyse(flat, flat, flat, flat)
+        analyse(flat, flat, flat, flat, REFERENCE_TABLE)
+
+
+# repair tables
+
+ROW_ONLY = RepairTable(zero=(0, repair.GNDR), one=(0, repair.GNDL))
+
+
+def test_row_only_table_halves_the_shift_and_spares_the_columns():
+    margins = sample()
+    result = analyse(margins["snm_zero"], margins["snm_one"], margins["wm_zero"], margins["wm_one"], ROW_ONLY)
+
+    # one half gives 10 mV of read and 20 mV of write, short of every weak cell's gap
+    assert result.lifted == [] and result.lifted_pct == 0.0
+    events = [(entry["cell"], entry["weak_cell"], entry["half"], entry["margin"]) for entry in result.dropped]
+    assert events == sorted([(H, B, "row", "write"), (J, C, "row", "read")])
+    assert all(entry["state"] in (repair.GNDL, repair.GNDR) for entry in result.dropped)
+
+
+def test_table_halves():
+    assert REFERENCE_TABLE.halves("zero") == (repair.VDDL, repair.GNDR)
+    assert REFERENCE_TABLE.halves("one") == (repair.VDDR, repair.GNDL)
+    assert REFERENCE_TABLE.halves("mixed") == (repair.VDDL | repair.VDDR, repair.GNDL | repair.GNDR)
+    assert ROW_ONLY.halves("mixed") == (0, repair.GNDL | repair.GNDR)
+    assert ROW_ONLY.name() == "ZERO gndr, ONE gndl"
+    with pytest.raises(MeasureError, match="no repair"):
+        ROW_ONLY.halves("none")
+    with pytest.raises(MeasureError, match="column half"):
+        RepairTable(zero=(repair.GNDL, repair.GNDR), one=(0, repair.GNDL))
+    with pytest.raises(MeasureError, match="row half"):
+        RepairTable(zero=(0, repair.GNDR), one=(0, repair.VDDL))
+
+
+def test_all_tables():
+    tables = all_tables()
+    assert len(tables) == len(set(tables)) == 256
+    assert sum(table.tunes_anything() for table in tables) == 255
+    assert REFERENCE_TABLE in tables and ROW_ONLY in tables
+
+
+def test_load_table(tmp_path):
+    path = tmp_path / "table.json"
+    path.write_text(json.dumps({"zero": {"column": "none", "row": "gndr"}, "one": {"column": "both", "row": "gndl"}}))
+    assert load_table(path) == RepairTable(zero=(0, repair.GNDR), one=(repair.VDDL | repair.VDDR, repair.GNDL))
+
+
+def test_committed_table_loads():
+    table = load_table(Path(__file__).resolve().parent.parent / "benches" / "repair_table.json")
+    assert table.tunes_anything()
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot be read"),
+    ("{zero: gndr}", "not JSON"),
+    (json.dumps({"zero": {"column": "none", "row": "gndr"}}), "for ONE"),
+    (json.dumps({"zero": {"column": "gndl", "row": "gndr"}, "one": {"column": "none", "row": "gndl"}}), "column half"),
+    (json.dumps({"zero": {"column": "none", "row": "vddr"}, "one": {"column": "none", "row": "gndl"}}), "row half"),
+    (json.dumps({"zero": {"column": "none"}, "one": {"column": "none", "row": "gndl"}}), "for ZERO"),
+    (json.dumps([1, 2]), "for ZERO"),
+])
+def test_refused_tables(tmp_path, text, message):
+    path = tmp_path / "table.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        load_table(path)
+
+
+def test_neighbour_density():
+    margins = sample()
+    arrays = [margins[name] for name in ("snm_zero", "snm_one", "wm_zero", "wm_one")]
+    result = analyse(*arrays, REFERENCE_TABLE)
+
+    # five weak rows and five weak columns of macro 0 hold 135 cells, five of them weak
+    near = neighbours(result.weak, result.cells)
+    assert len(near) == 130 and not set(near) & set(result.weak)
+    assert all(cell_place(j)[0] == 0 for j in near)
+
+    # G and J lie 5 mV above the read percentile at ONE, H 10 mV above the write one at ZERO
+    assert 0.005 < result.read_snm_sigma and 0.01 < result.write_sigma
+    density = neighbour_density(*arrays, result)
+    assert density == {"neighbours": 130, "read_zero": 0, "read_one": 2, "write_zero": 1, "write_one": 0}
+
+    with pytest.raises(MeasureError, match="holds 300 cells"):
+        neighbour_density(*(values[:, :300] for values in arrays), result)

@@ -415,3 +415,11 @@ def test_sample_command_on_twenty_cells(tmp_path):
     assert 20 < values["read_snm_m3s_mv"] < values["read_snm_mean_mv"] < 400
     assert 0 < values["gndl_rise_mv"] < 50 and 0 < values["gndr_rise_mv"] < 50
     assert (tmp_path / "run" / "margins.json").is_file()
+
+
+def test_unreadable_repair_table_fails_before_simulating(tmp_path):
+    (tmp_path / "table.json").write_text('{"zero": {"column": "none", "row": "gndr"}}')
+    with pytest.raises(MeasureError, match="for ONE"):
+        sample.run_bench(setting_for(tmp_path), 4, tmp_path / "table.json")
+    assert not (tmp_path / ".spiceinit").exists()
+    assert sample.REPAIR_TABLE.is_file()

@@ -2,11 +2,14 @@
 
 Every margin is given in all 16 uniform tuning states, so the margin of any cell under
 any set of TUNE bits is a lookup. We mark the weak cells against the untuned 2nd
-percentiles, repair each weak cell on its own by the ZERO or ONE rule to count lifts
-and dropped neighbours, and then tune every macro for all its weak cells at once.
+percentiles, repair each weak cell on its own by the repair table to count lifts and
+dropped neighbours, and then tune every macro for all its weak cells at once.
 """
 
+import itertools
+import json
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -22,12 +25,75 @@ WEAK_PERCENTILE = 2
 VDDL, VDDR, GNDL, GNDR = 1, 2, 4, 8
 RAIL_NAMES = {VDDL: "vddl", VDDR: "vddr", GNDL: "gndl", GNDR: "gndr"}
 
-# column half and row half of each repair; a mixed cell gets both repairs
-REPAIR_HALVES = {
-    "zero": (VDDL, GNDR),
-    "one": (VDDR, GNDL),
-    "mixed": (VDDL | VDDR, GNDL | GNDR),
-}
+COLUMN_HALVES = {"none": 0, "vddl": VDDL, "vddr": VDDR, "both": VDDL | VDDR}
+ROW_HALVES = {"none": 0, "gndl": GNDL, "gndr": GNDR, "both": GNDL | GNDR}
+
+
+@dataclass(frozen=True)
+class RepairTable:
+    """Column bits and row bits that a ZERO and a ONE failure set; a mixed cell gets both repairs."""
+
+    zero: tuple[int, int]
+    one: tuple[int, int]
+
+    def __post_init__(self):
+        for value, (column, row) in (("zero", self.zero), ("one", self.one)):
+            if column not in COLUMN_HALVES.values() or row not in ROW_HALVES.values():
+                raise MeasureError(f"the {value.upper()} repair sets bits {column:#x} and {row:#x}, "
+                                   "not a column half and a row half")
+
+    def halves(self, failing) -> tuple[int, int]:
+        if failing == "zero":
+            return self.zero
+        if failing == "one":
+            return self.one
+        if failing == "mixed":
+            return self.zero[0] | self.one[0], self.zero[1] | self.one[1]
+        raise MeasureError(f"no repair for a {failing!r} failure")
+
+    def tunes_anything(self) -> bool:
+        return any(self.zero + self.one)
+
+    def name(self) -> str:
+        def half(bits):
+            return "+".join(RAIL_NAMES[bit] for bit in RAIL_NAMES if bits & bit) or "none"
+
+        return f"ZERO {half(self.zero[0] | self.zero[1])}, ONE {half(self.one[0] | self.one[1])}"
+
+
+# Crosshairs reference, section II.B
+REFERENCE_TABLE = RepairTable(zero=(VDDL, GNDR), one=(VDDR, GNDL))
+
+
+def load_table(path) -> RepairTable:
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except OSError as error:
+        raise MeasureError(f"repair table {path} cannot be read: {error}") from None
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"repair table {path} is not JSON: {error}") from None
+
+    def entry(value):
+        halves = record.get(value) if isinstance(record, dict) else None
+        if not isinstance(halves, dict) or set(halves) != {"column", "row"}:
+            raise MeasureError(f"repair table {path} needs a column and a row half for {value.upper()}")
+        column, row = halves["column"], halves["row"]
+        if column not in COLUMN_HALVES:
+            raise MeasureError(f"repair table {path}: column half {column!r} of {value.upper()} "
+                               f"is not one of {', '.join(COLUMN_HALVES)}")
+        if row not in ROW_HALVES:
+            raise MeasureError(f"repair table {path}: row half {row!r} of {value.upper()} "
+                               f"is not one of {', '.join(ROW_HALVES)}")
+        return COLUMN_HALVES[column], ROW_HALVES[row]
+
+    return RepairTable(zero=entry("zero"), one=entry("one"))
+
+
+def all_tables() -> list[RepairTable]:
+    """The 256 tables, each failure to any column half and any row half."""
+    halves = list(itertools.product(COLUMN_HALVES.values(), ROW_HALVES.values()))
+    return [RepairTable(zero=zero, one=one) for zero, one in itertools.product(halves, halves)]
 
 
 @dataclass
@@ -82,7 +148,7 @@ def _margins(name, values) -> np.ndarray:
     return values
 
 
-def analyse(snm_zero, snm_one, wm_zero, wm_one) -> RepairResult:
+def analyse(snm_zero, snm_one, wm_zero, wm_one, table: RepairTable) -> RepairResult:
     snm_zero = _margins("snm_zero", snm_zero)
     snm_one = _margins("snm_one", snm_one)
     wm_zero = _margins("wm_zero", wm_zero)
@@ -128,7 +194,7 @@ def analyse(snm_zero, snm_one, wm_zero, wm_one) -> RepairResult:
     weak_margins = {}
     dropped = []
     for k in weak:
-        column_bits, row_bits = REPAIR_HALVES[failing[k]]
+        column_bits, row_bits = table.halves(failing[k])
         state = column_bits | row_bits
         if failing[k] != "mixed" and weak_margins_clear(k, state):
             lifted.append(k)
@@ -173,7 +239,7 @@ def analyse(snm_zero, snm_one, wm_zero, wm_one) -> RepairResult:
     row_tune = np.zeros((macros, MACRO_SIZE), dtype=int)
     for k in weak:
         macro, row, column = cell_place(k)
-        column_bits, row_bits = REPAIR_HALVES[failing[k]]
+        column_bits, row_bits = table.halves(failing[k])
         column_tune[macro, column] |= column_bits
         row_tune[macro, row] |= row_bits
     places = np.array([cell_place(k) for k in range(cells)])
@@ -263,3 +329,40 @@ def report_lines(result: RepairResult) -> list[str]:
         f"{result.combined_new_failures} other cells below a percentile"
     )
     return lines
+
+
+def neighbours(weak, cells) -> list[int]:
+    """Cells that share only the row or only the column of some weak cell in its macro."""
+    weak_set = set(int(k) for k in weak)
+    found = set()
+    for k in weak_set:
+        macro, row, column = cell_place(k)
+        base = macro * MACRO_CELLS
+        for other in range(MACRO_SIZE):
+            found.add(base + other * MACRO_SIZE + column)
+            found.add(base + row * MACRO_SIZE + other)
+    return sorted(j for j in found if j < cells and j not in weak_set)
+
+
+def neighbour_density(snm_zero, snm_one, wm_zero, wm_one, result: RepairResult) -> dict[str, int]:
+    """Untuned neighbours of weak cells lying within one sigma above the 2nd percentile, per data value.
+
+    The sigma and percentile are those of the worse margin over both data values, as the
+    weak and dropped cells are judged against them.
+    """
+    arrays = {"read_zero": snm_zero, "read_one": snm_one, "write_zero": wm_zero, "write_one": wm_one}
+    arrays = {name: _margins(name, values) for name, values in arrays.items()}
+    near = neighbours(result.weak, result.cells)
+    if not near:
+        raise MeasureError("no cell shares a row or a column with a weak cell")
+    density = {"neighbours": len(near)}
+    for name, values in arrays.items():
+        if values.shape[1] != result.cells:
+            raise MeasureError(f"{name} holds {values.shape[1]} cells, the repair result {result.cells}")
+        if name.startswith("read"):
+            low, width = result.read_p2, result.read_snm_sigma
+        else:
+            low, width = result.write_p2, result.write_sigma
+        untuned = values[0, near]
+        density[name] = int(np.sum((untuned >= low) & (untuned < low + width)))
+    return density
