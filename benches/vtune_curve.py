@@ -49,7 +49,7 @@ def read_record(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("run", help="the --out folder of the sample run")
+    parser.add_argument("runs", nargs="+", help="the --out folders of the sample runs")
     parser.add_argument("--vtune", required=True, help="tuning voltages of the run in volts, commas between them")
     parser.add_argument("--command", required=True, help="the command that made the run, for the first line")
     parser.add_argument("--output", required=True)
@@ -57,14 +57,17 @@ def main(argv=None):
 
     try:
         expected = sorted(round(float(value) * 1e3, 3) for value in arguments.vtune.split(","))
-        paths = sorted(Path(arguments.run).glob("spec/sample/*/margins.json"))
-        if not paths:
-            raise MeasureError(f"{arguments.run} holds no margins of the sample bench")
+        paths = []
+        for run in arguments.runs:
+            found = sorted(Path(run).glob("spec/sample/*/margins.json"))
+            if not found:
+                raise MeasureError(f"{run} holds no margins of the sample bench")
+            paths += found
         tables = [repair.load_table(TABLE), repair.REFERENCE_TABLE]
         rows = curve_rows(paths, tables)
-        found = sorted({row["vtune_mv"] for row in rows})
-        if found != expected:
-            raise MeasureError(f"the run holds vtune {found} mV, {expected} mV expected")
+        steps = sorted({row["vtune_mv"] for row in rows})
+        if steps != expected:
+            raise MeasureError(f"the runs hold vtune {steps} mV, {expected} mV expected")
     except (MeasureError, ValueError) as error:
         print(f"vtune curve failed: {error}", file=sys.stderr)
         return 1

@@ -63,7 +63,10 @@ In short: the macro writes and reads the checkerboard and its inverse at all fiv
 in at most 0.75 ns at ss in every tuning state, meets the read SNM, retention and standby leakage
 rows, and misses energy (5.21 pJ against 4 pJ) and both repair rows. With a tuning voltage of
 100 mV each half-tuning moves the other data value's read SNM by 4 to 5.5 sigma
-(`doc/attempts/repair.rst`).
+(`doc/attempts/repair.rst`). The table above was run with the reference's repair table. With the
+row-only table now in use, `signoff sim signoff/novarail.toml sample --corner ss` lifts 82.5 to
+87.5 % (met) and drops 724 to 797 cells (missed, out of reach); the whole sign-off has not been
+run again.
 
 ## Set-up and use
 
@@ -123,7 +126,10 @@ the wordline at C3, a write holds WREN from C1 to C5 and ends the wordline at C4
 precharge returns at C6. The windows rely on CLK staying high for 5 ns, and every testbench
 clocks at 10 ns with a 50 % duty cycle.
 
-The repair rule follows the Crosshairs reference ("Crosshairs SRAM, an adaptive memory for
-mitigating parametric failures", section II.B): a ZERO failure at row r and column c sets
-TUNE_VDDL[c] and TUNE_GNDR[r], and a ONE failure sets TUNE_VDDR[c] and TUNE_GNDL[r]. TUNE bits may
-change only in standby.
+The repair table is kept in `benches/repair_table.json`: a ZERO failure at row r sets
+TUNE_GNDR[r], a ONE failure sets TUNE_GNDL[r], and no column bit is set. This departs from the
+Crosshairs reference ("Crosshairs SRAM, an adaptive memory for mitigating parametric failures",
+section II.B), which also sets TUNE_VDDL[c] or TUNE_VDDR[c]. At 100 mV a VDD half hardly moves a
+failing read margin and costs the other data value 69 mV, so the reference's table lifts only 24
+to 30 % of the weak cells, and the best table with a column half 62.5 % on some die
+(`doc/attempts/repair.rst`). TUNE bits may change only in standby.
