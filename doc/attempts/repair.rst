@@ -274,4 +274,24 @@ Tuning voltage
 
 ``make vtune-curve`` runs the sample at ss and 0 C on CI's two dies at vtune = 25, 50 and 100 mV
 and writes lifted and dropped of the table in use and of the reference's table against vtune to
-``doc/results/vtune_curve.csv``. The 100 mV points are CI's 0 C points above.
+``doc/results/vtune_curve.csv``. The committed file was written from two runs (25 and 50 mV at
+0 C, and CI's four points for 100 mV) rather than from the target itself. Lifted and dropped on
+dies 1 and 2 at 0 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vtune (mV)
+     - chosen table
+     - reference's table
+   * - 25
+     - 70.0 / 44, 76.2 / 50
+     - 77.5 / 140, 76.2 / 138
+   * - 50
+     - 96.2 / 205, 91.2 / 230
+     - 66.2 / 545, 65.0 / 556
+   * - 100
+     - 86.2 / 724, 82.5 / 780
+     - 23.8 / 1251, 30.0 / 1297
+
+The drops grow with the tuning voltage for every table, and even at 25 mV no table drops none.
