@@ -8,7 +8,7 @@ GENERATED := spice/decoder.spice spice/core.spice spice/novarail.spice \
 	benches/function.sp benches/access.sp benches/leakage.sp benches/energy.sp benches/tunemap.sp \
 	benches/pattern.sp benches/core_tunemap.sp
 
-.PHONY: all generate layout picture check-generated pytest signoff pending run test clean crossings
+.PHONY: all generate layout picture check-generated pytest signoff pending run test clean crossings vtune-curve
 
 all: generate
 
@@ -55,6 +55,14 @@ crossings: generate
 	signoff sim $(CONFIG) access $(CROSSING) --at tuning=0,15 -j 2 --out build/crossings/access
 	signoff sim $(CONFIG) offset $(CROSSING) -j 2 --out build/crossings/offset
 	signoff sim $(CONFIG) sample $(CROSSING) -j 2 --out build/crossings/sample
+
+# repair against the tuning voltage, outside CI: two dies at ss and 0 C, about 30 minutes on 2 cores
+VTUNE_STEPS := 0.025,0.05,0.1
+VTUNE_SIM := signoff sim $(CONFIG) sample --corner ss --at temp=0 --at vtune=$(VTUNE_STEPS) -j 2 --out build/signoff/vtune_curve
+vtune-curve:
+	$(VTUNE_SIM)
+	$(PYTHON) benches/vtune_curve.py build/signoff/vtune_curve --vtune $(VTUNE_STEPS) \
+		--command "$(VTUNE_SIM)" --output doc/results/vtune_curve.csv
 
 clean:
 	rm -rf build
