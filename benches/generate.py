@@ -188,8 +188,27 @@ def control_start(saves, stop):
 
 
 def access_cycles():
+    """Row 15 wakes from standby for its first write, and wakes again for the second read after
+    row 14 has held the footers."""
     return [Cycle("standby"), Cycle("write", 15, 0x0000), Cycle("read", 15, 0x0000),
-            Cycle("write", 15, 0xFFFF), Cycle("read", 15, 0xFFFF), Cycle("standby")]
+            Cycle("write", 15, 0xFFFF), Cycle("write", 14, 0x0000), Cycle("read", 15, 0xFFFF),
+            Cycle("standby")]
+
+
+ACCESS_ROW = 15
+
+
+def wake_cycles(cycles):
+    """Cycles in which the row of the access was not the row of the cycle before."""
+    wakes, previous = [], None
+    for k, cycle in enumerate(cycles):
+        if cycle.kind != "standby":
+            if cycle.row != previous:
+                wakes.append(k)
+            previous = cycle.row
+        else:
+            previous = None
+    return wakes
 
 
 def access_deck():
@@ -211,7 +230,9 @@ def access_deck():
         lines.append(f"meas tran tune{k} find v({bus.lower()}_src) at=1n")
         lines.append(f"let tbit{k} = tune{k}/supply")
     lines += [l for l in read_checks(cycles) if not l.startswith("meas tran supply")]
-    reads = [(k, c) for k, c in enumerate(cycles) if c.kind == "read"]
+    reads = [(k, c) for k, c in enumerate(cycles) if c.kind == "read" and c.row == ACCESS_ROW]
+    lines.append("* GND rail peaks from the wordline edge, since a row that wakes in the read's own cycle")
+    lines.append("* is still on GND_HI at the cycle start")
     for n, (k, cycle) in enumerate(reads):
         td = seconds(k * PERIOD)
         output = "SO15" if bit(cycle.data, 15) else "SOB15"
@@ -219,27 +240,34 @@ def access_deck():
         lines.append(f"meas tran at_sae_bl{n} find v(BL15) when v(SAE)=$&half rise=1 td={td}")
         lines.append(f"meas tran at_sae_blb{n} find v(BLB15) when v(SAE)=$&half rise=1 td={td}")
         lines.append(f"let split{n} = abs(at_sae_bl{n} - at_sae_blb{n})")
-        start, end = seconds(k * PERIOD), seconds((k + 1) * PERIOD)
-        lines.append(f"meas tran peak_gndl{n} max v(xcore.GNDL15) from={start} to={end}")
-        lines.append(f"meas tran peak_gndr{n} max v(xcore.GNDR15) from={start} to={end}")
+        lines.append(f"meas tran twl{n} when v(WL15)=$&half rise=1 td={td}")
+        end = seconds((k + 1) * PERIOD)
+        lines.append(f"meas tran peak_gndl{n} max v(xcore.GNDL15) from=$&twl{n} to={end}")
+        lines.append(f"meas tran peak_gndr{n} max v(xcore.GNDR15) from=$&twl{n} to={end}")
     lines.append("* GND rail rise above the level of the state, worst of both reads")
     lines.append("let gndl_level = tbit2*ghi")
     lines.append("let gndr_level = tbit3*ghi")
-    first = [k for k, c in enumerate(cycles) if c.kind != "standby"][0]
-    lines.append("* rail error when WLEN rises in the first access after standby")
-    lines.append(f"meas tran twlen when v(WLEN)=$&half rise=1 td={seconds(first * PERIOD)}")
+    lines.append("* rail error when WLEN rises in each access that wakes row 15; the GND rails of")
+    lines.append("* row 0 are not accessed and stay on GND_HI")
     lines.append("let rail_error = 0")
-    for rail in rails:
-        if rail.startswith("VDD"):
-            bitname = "tbit0" if rail.startswith("VDDL") else "tbit1"
-            target = f"supply - {bitname}*(supply - vlo)"
-        else:
-            bitname = "tbit2" if rail.startswith("GNDL") else "tbit3"
-            target = f"{bitname}*ghi"
-        name = f"at_{rail.lower()}"
-        lines.append(f"meas tran {name} find v(xcore.{rail}) at=$&twlen")
-        lines.append(f"let error = abs({name} - ({target}))")
-        lines += ["if error > rail_error", "  let rail_error = error", "end"]
+    lines.append("let rails_checked = 0")
+    wakes = [k for k in wake_cycles(cycles) if cycles[k].row == ACCESS_ROW]
+    for n, k in enumerate(wakes):
+        lines.append(f"meas tran twlen{n} when v(WLEN)=$&half rise=1 td={seconds(k * PERIOD)}")
+        for rail in rails:
+            if rail.startswith("VDD"):
+                bitname = "tbit0" if rail.startswith("VDDL") else "tbit1"
+                target = f"supply - {bitname}*(supply - vlo)"
+            elif rail.endswith(str(ACCESS_ROW)):
+                bitname = "tbit2" if rail.startswith("GNDL") else "tbit3"
+                target = f"{bitname}*ghi"
+            else:
+                target = "ghi"
+            name = f"at{n}_{rail.lower()}"
+            lines.append(f"meas tran {name} find v(xcore.{rail}) at=$&twlen{n}")
+            lines.append(f"let error = abs({name} - ({target}))")
+            lines += ["if error > rail_error", "  let rail_error = error", "end"]
+            lines.append(f"let rails_checked = rails_checked + 1 + 0*{name}")
     lines += ["* worst of the two reads",
               "let read_access_ns = access0*1e9", "let bitline_split_mv = split0*1e3",
               "let gndl_rise_mv = (peak_gndl0 - gndl_level)*1e3", "let gndr_rise_mv = (peak_gndr0 - gndr_level)*1e3",
@@ -255,7 +283,10 @@ def access_deck():
               "  if errors = 0",
               "    print read_access_ns",
               "  end",
-              "  print bitline_split_mv gndl_rise_mv gndr_rise_mv rail_error_mv",
+              "  print bitline_split_mv gndl_rise_mv gndr_rise_mv",
+              f"  if rails_checked = {len(wakes) * len(rails)}",
+              "    print rail_error_mv",
+              "  end",
               "end",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

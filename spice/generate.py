@@ -39,8 +39,8 @@ def inverter(prefix, output, a, wp, wn, vdd="VDD", gnd="GND"):
 
 
 def decoder():
-    ports = bus("A", 4) + ["WLEN"] + bus("WL", ROWS) + ["VDD", "GND"]
-    out = [BANNER, "* Novarail static NAND row decoder with wordline drivers",
+    ports = bus("A", 4) + ["WLEN", "ACTIVE"] + bus("WL", ROWS) + bus("ROWACT", ROWS) + ["VDD", "GND"]
+    out = [BANNER, "* Novarail static NAND row decoder with wordline drivers and row wake outputs",
            wrap([".subckt decoder"] + ports)]
     out.append("* address complements")
     for i in range(4):
@@ -57,6 +57,11 @@ def decoder():
     for row in range(ROWS):
         out += nand(f"rn{row}", f"WLB{row}", [f"P0_{row % 4}", f"P1_{row // 4}", "WLEN"], 0.30, 0.45)
         out += inverter(f"rd{row}", f"WL{row}", f"WLB{row}", 2.0, 1.0)
+    out.append("* row wake: only the addressed row leaves GND_HI. The predecodes settle at the clock")
+    out.append("* edge, so the footers have the whole of C1 to C2 before WLEN rises.")
+    for row in range(ROWS):
+        out += nand(f"an{row}", f"ROWACTB{row}", [f"P0_{row % 4}", f"P1_{row // 4}", "ACTIVE"], 0.30, 0.45)
+        out += inverter(f"ad{row}", f"ROWACT{row}", f"ROWACTB{row}", 0.60, 0.30)
     out.append(".ends decoder")
     return "\n".join(out) + "\n"
 
@@ -99,11 +104,10 @@ def top():
         out.append(f"xflop_d{c} DIN{c} CLK DR{c} VDD GND_LO flop")
     out.append("* control and decoder")
     out.append("xcontrol CLK CSR WER ACTIVE PCB WLEN WREN SAE VDD GND_LO control")
-    out.append(wrap(["xdecoder"] + bus("AR", 4) + ["WLEN"] + bus("WL", ROWS) + ["VDD", "GND_LO", "decoder"]))
+    out.append(wrap(["xdecoder"] + bus("AR", 4) + ["WLEN", "ACTIVE"] + bus("WL", ROWS) + bus("ROWACT", ROWS)
+                    + ["VDD", "GND_LO", "decoder"]))
     out.append("* core")
-    out.append("* every row wakes with ACTIVE")
-    ports = [("ACTIVE" if name.startswith("ROWACT") else name) for name in core_ports()]
-    out.append(wrap(["xcore"] + ports + ["core"]))
+    out.append(wrap(["xcore"] + core_ports() + ["core"]))
     out.append("* estimated wiring of column c and row c")
     for i in range(COLUMNS):
         out.append(f"xwires{i} BL{i} BLB{i} xcore.VDDL{i} xcore.VDDR{i} WL{i} xcore.GNDL{i} xcore.GNDR{i} GND_LO core_wires")

@@ -89,9 +89,43 @@ def test_tunemap_deck_checks_every_rail_in_every_access():
 def test_access_deck_times_each_read_to_the_output_that_must_rise():
     deck = generate.access_deck()
     assert "meas tran access0 trig v(WL15) val=$&half rise=1 td=20n targ v(SOB15)" in deck
-    assert "meas tran access1 trig v(WL15) val=$&half rise=1 td=40n targ v(SO15)" in deck
+    assert "meas tran access1 trig v(WL15) val=$&half rise=1 td=50n targ v(SO15)" in deck
     assert "if checked = 32\n  let read_errors = errors" in deck
     assert "  if errors = 0\n    print read_access_ns\n  end" in deck
+
+
+def test_wake_cycles_are_the_accesses_that_change_row():
+    cycles = [generate.Cycle("standby"), generate.Cycle("write", 15), generate.Cycle("read", 15),
+              generate.Cycle("write", 14), generate.Cycle("read", 15), generate.Cycle("standby"),
+              generate.Cycle("read", 15)]
+    assert generate.wake_cycles(cycles) == [1, 3, 4, 6]
+    # the access sequence wakes row 15 from standby and again in its second read
+    access = generate.access_cycles()
+    wakes = [k for k in generate.wake_cycles(access) if access[k].row == 15]
+    assert [access[k].kind for k in wakes] == ["write", "read"]
+    assert access[wakes[1] - 1].row != 15 and access[wakes[1] - 1].kind != "standby"
+
+
+def test_access_deck_rail_targets_follow_the_row_of_the_access():
+    deck = generate.access_deck()
+    # row 0 is never accessed, so its GND rails belong on GND_HI whatever the state
+    for point in (0, 1):
+        assert f"meas tran twlen{point} when v(WLEN)=$&half rise=1" in deck
+        assert f"let error = abs(at{point}_gndl0 - (ghi))" in deck
+        assert f"let error = abs(at{point}_gndr0 - (ghi))" in deck
+        assert f"let error = abs(at{point}_gndl15 - (tbit2*ghi))" in deck
+        assert f"let error = abs(at{point}_gndr15 - (tbit3*ghi))" in deck
+        assert f"let error = abs(at{point}_vddr0 - (supply - tbit1*(supply - vlo)))" in deck
+    assert "meas tran twlen0 when v(WLEN)=$&half rise=1 td=10n" in deck
+    assert "meas tran twlen1 when v(WLEN)=$&half rise=1 td=50n" in deck
+    # the figure needs all 16 rail measures
+    assert "  if rails_checked = 16\n    print rail_error_mv\n  end" in deck
+
+
+def test_access_deck_takes_the_gnd_peak_from_the_wordline_edge():
+    deck = generate.access_deck()
+    assert "meas tran peak_gndl1 max v(xcore.GNDL15) from=$&twl1 to=60n" in deck
+    assert "meas tran peak_gndr0 max v(xcore.GNDR15) from=$&twl0 to=30n" in deck
 
 
 def test_generated_files_match_the_generator():
