@@ -22,7 +22,8 @@ test or run that now covers it.
      - serious
      - In standby (registered CS low) every VDD rail sits on VDD_LO and every GND rail on
        GND_HI whatever the TUNE bits. ACTIVE follows the registered CS and applies TUNE from the
-       access edge. The header and footer gates are NAND(ACTIVE, not TUNE).
+       access edge. The header gates are NAND(ACTIVE, not TUNE), and the footer gates
+       NAND(ROWACT, not TUNE), where ROWACT is ACTIVE for the addressed row only.
      - leakage row at all 16 states and both data values; ``rail_error_mv`` of the access
        testbench (rails at the rising WLEN of the first access after standby); the function
        testbench enters and leaves standby between its phases
@@ -50,10 +51,10 @@ test or run that now covers it.
      - Footers of 2 x 16 PD widths let the GND rail rise 50 to 75 mV while sixteen equal bits
        are read, which acts as a GNDL tune against the zeros being read.
      - serious
-     - Footer switches of 20 um to GND_LO and 24 um to GND_HI (eight fingers each). The
+     - Footer switches of 26 um to GND_LO and 24 um to GND_HI (eight fingers each). The
        untuned state draws the most cell current, so the GND_LO switch sets the slowest state;
-       it lets the rail rise 36 mV at ff, because 26 um (28 mV) breaks the leakage limit. Still
-       open.
+       it lets the rail rise 27.4 mV at ff. The select inverter of the footer was narrowed to
+       keep the standby leakage at 481 nA.
        The sample puts the read sweeps on the static rise that its own transistor footer gives
        in each state.
      - ``gndl_rise_mv`` and ``gndr_rise_mv`` of the access testbench (0x0000 and 0xFFFF on
@@ -101,3 +102,21 @@ test or run that now covers it.
        rail has a code of its own. During each WLEN every rail must sit on the level that its
        own bit selects.
      - own row ``tune_map`` (tt)
+   * - F3
+     - One footer sets energy, leakage, GND rise and area: a wake-up of 1.35 of 5.21 pJ, most
+       of the standby current and 35 mV of rise against 30 mV.
+     - serious
+     - Only the footers of the addressed row wake (ROWACT from the decoder), which takes the
+       wake-up under 0.1 pJ and makes a wider GND_LO switch cheap in energy. GND_LO switch
+       26 um, select inverter PMOS 0.4 um, latch NMOS of the sense amplifier 3.5 um: 3.63 pJ at
+       tt, 481 nA at ff, 27.4 mV of rise.
+     - ``energy``, ``leakage``, ``gnd_rise_l`` and ``gnd_rise_r``; on the extracted core once
+       drawn
+   * - F9
+     - Row-selected footers break two passing rows: the rails of rows not accessed sit on
+       GND_HI during WLEN, and a row can wake in the cycle of its own read.
+     - serious
+     - The access testbench takes GND_HI as the target of row 0, and checks the rails at a
+       second WLEN edge, a read of row 15 right after a write of row 14. The whole-macro tuning
+       map gives way to a tuning map on the core alone.
+     - ``rails_at_wlen`` (two edges, 16 rails); ``tests/test_generate.py``

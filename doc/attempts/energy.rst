@@ -76,3 +76,36 @@ between the two footer gates at wake-up, and keeping the sense amplifier's latch
 bitlines during writes. After three recorded attempts the row is still unmet at 5.21 pJ (``signoff run``
 on a clean clone, gate-input amplifier with the 5 um latch, 20 um GND_LO switches); the analysis
 above is its record.
+
+Attempt 4
+---------
+
+Row-selected footers. The decoder gives each row a wake signal, ROWACT[r], the AND of ACTIVE and
+the two predecodes of the row, so only the two footers of the addressed row leave GND_HI. Every
+other row stays on GND_HI as in standby. The predecodes settle at the clock edge, a whole C1 to
+C2 interval ahead of WLEN, so the wake signal needs no timing of its own.
+
+3.82 pJ (write 1.61, read 2.22). The footer wake-up falls from 1.35 pJ to under 0.1 pJ, since two
+switch gates are charged instead of 32. The read is unchanged.
+
+Attempt 5
+---------
+
+Latch NMOS of the gate-input amplifier from 5 to 3.5 x 0.4 um, measured together with the
+footer of the leakage and rise work (GND_LO switch 26 um, select inverter PMOS 0.4 um).
+
+3.63 pJ (write 1.63, read 2.00). The offset testbench at ss gives a 3 sigma offset from -35.2 to
++30.2 mV over 30 samples, and every decision within 0.448 ns. Split by block: sense amplifiers
+0.94 pJ, control 0.76, precharge 0.65, flops 0.47, array and its headers and footers (VDD_HI)
+0.37, output latches 0.19, write drivers 0.16, decoder 0.11.
+
+The write itself is now mostly bitline charge. The written word swings sixteen bitlines fully,
+and the precharge puts that charge back.
+
+Where it stands
+---------------
+
+The row is met on the schematic at 3.63 pJ, 0.37 pJ inside the limit, which leaves room for the
+wiring of the extracted core. The next levers are the sense amplifier (the isolation latch
+saved 0.44 pJ against the 5 um latch in attempt 3, but still stops the function testbench) and
+the control, the second largest share.

@@ -15,7 +15,7 @@ retuned against its partner at the crossing of its row and column.
    ADDR[3:0]  +----------+----------------------------------+---------+
    -> flops   |  row     |                                  | footers |<- TUNE_GNDL[15:0]
    -> row     |  decoder |      16 x 16 bitcells             | 2 per   |<- TUNE_GNDR[15:0]
-   decoder    |  and WL  |      row r: WL, GNDL, GNDR        | row     |<- GND_HI, ACTIVE
+   decoder    |  and WL  |      row r: WL, GNDL, GNDR        | row     |<- GND_HI, ROWACT
               |  drivers |      col c: BL, BLB, VDDL, VDDR   | 2 NMOS  |
               +----------+----------------------------------+ each    |
               |          |  precharge and equaliser         +---------+
@@ -97,14 +97,14 @@ is signed off. `SIGNOFF OPEN` means that every failed item is on the pending lis
 |---|---|---|
 | bitcell | `spice/bitcell.spice` | PD 0.30/0.13, PG 0.15/0.13, PU 0.15/0.13; D on VDDL and GNDL, DB on VDDR and GNDR |
 | header | `spice/header.spice` | one VDD rail, 1 um PMOS switches from VDD_HI and VDD_LO, NAND(ACTIVE, not TUNE) select |
-| footer | `spice/footer.spice` | one GND rail, 20 um NMOS to GND_LO and 24 um NMOS to GND_HI, NAND(ACTIVE, not TUNE) select |
+| footer | `spice/footer.spice` | one GND rail, 26 um NMOS to GND_LO and 24 um NMOS to GND_HI, NAND(ROWACT, not TUNE) select |
 | column | `spice/column.spice` | 16 bitcells on one bitline pair with the headers of its two VDD rails |
 | core_wires | `spice/core_wires.spice` | estimated wire loads of one column and one row |
 | precharge | `spice/precharge.spice` | two PMOS to VDD_HI and an equaliser, PCB low active |
 | writedriver | `spice/writedriver.spice` | inverters on BL and BLB, joined to them by transmission gates while WREN is high |
-| senseamp | `spice/senseamp.spice` | latch-type amplifier with gate inputs (pair 2 x 0.4 um, latch 5 x 0.4 um), fired by SAE, buffered outputs OUT and OUTB |
+| senseamp | `spice/senseamp.spice` | latch-type amplifier with gate inputs (pair 2 x 0.4 um, latch 3.5 x 0.4 um), fired by SAE, buffered outputs OUT and OUTB |
 | outlatch | `spice/outlatch.spice` | NOR set-reset latch on OUT and OUTB that holds DOUT from read to read |
-| decoder | `spice/decoder.spice` | two 2-to-4 NAND predecoders, NAND3 with WLEN and a wordline driver per row |
+| decoder | `spice/decoder.spice` | two 2-to-4 NAND predecoders, NAND3 with WLEN and a wordline driver per row, NAND3 with ACTIVE and a ROWACT driver per row |
 | flop | `spice/flop.spice` | static master-slave flop for ADDR, DIN, CS and WE |
 | control | `spice/control.spice` | stateless pulses from the rising CLK edge: ACTIVE, PCB, WLEN, WREN, SAE |
 
@@ -115,9 +115,10 @@ first 99 ports of a subcircuit once a parameter is defined (see `doc/notes/subci
 ## Operation
 
 An access starts at the rising edge of CLK, when the flops capture ADDR, DIN, CS and WE. The
-registered CS raises ACTIVE, which applies the TUNE bits to the headers and footers; in standby
-(registered CS low) every VDD rail sits on VDD_LO and every GND rail on GND_HI whatever the TUNE
-bits. A delay line on CLK gives the taps C1 to C6, and each pulse is the AND of an early tap and
+registered CS raises ACTIVE, which applies the TUNE bits to the headers. The decoder raises
+ROWACT of the addressed row only, which applies the TUNE bits to the two footers of that row;
+every other GND rail stays on GND_HI. In standby (registered CS low) every VDD rail sits on
+VDD_LO and every GND rail on GND_HI whatever the TUNE bits. A delay line on CLK gives the taps C1 to C6, and each pulse is the AND of an early tap and
 an inverted late one: PCB releases the bitlines at C1, WLEN rises at C2, a read fires SAE and ends
 the wordline at C3, a write holds WREN from C1 to C5 and ends the wordline at C4, and the
 precharge returns at C6. The windows rely on CLK staying high for 5 ns, and every testbench
