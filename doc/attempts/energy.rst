@@ -102,10 +102,24 @@ footer of the leakage and rise work (GND_LO switch 26 um, select inverter PMOS 0
 The write itself is now mostly bitline charge. The written word swings sixteen bitlines fully,
 and the precharge puts that charge back.
 
+Attempt 6
+---------
+
+The isolation-latch amplifier of attempt 3 (latch NMOS 1.5 x 0.3 um, PMOS 0.8 x 0.3 um,
+isolation PMOS 0.6 um, outputs gated by SAE) on top of attempt 5, in a copy of the tree.
+
+3.20 pJ (write 1.71, read 1.49). The offset testbench at ss gives a 3 sigma offset from -26.8
+to +23.8 mV and every decision within 0.286 ns. The access testbench at ss and 0 C reads in
+0.574 ns with a bitline split of at least 217.6 mV in states 0 and 15. The function testbench
+at tt went through with no bit error, but at ss it stopped with "timestep too small" at 307.8
+ns, 2.8 ns after the clock edge of the read of row 12, where the latches resolve. The macro
+keeps the gate-input amplifier of attempt 5 until that failure is understood (see the note on
+the isolation latch transient).
+
 Where it stands
 ---------------
 
 The row is met on the schematic at 3.63 pJ, 0.37 pJ inside the limit, which leaves room for the
 wiring of the extracted core. The next levers are the sense amplifier (the isolation latch
-saved 0.44 pJ against the 5 um latch in attempt 3, but still stops the function testbench) and
-the control, the second largest share.
+saves a further 0.43 pJ, attempt 6, but still stops the function testbench at ss) and the
+control, the second largest share.
