@@ -21,8 +21,8 @@ FOOTER = {
     "tinv_p": 0.30, "tinv_n": 0.15,
     "nand_pa": 0.15, "nand_pt": 0.30,
     "nand_na": 0.45, "nand_nt": 0.45,
-    "sinv_p": 0.60, "sinv_n": 0.30,
-    "sw_lo": 20.0,                       # NMOS switch to GND_LO
+    "sinv_p": 0.40, "sinv_n": 0.30,
+    "sw_lo": 26.0,                       # NMOS switch to GND_LO
     "sw_hi": 24.0,                       # NMOS switch to GND_HI
 }
 HEADER_FINGER = 1.0   # switch width per finger, um
