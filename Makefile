@@ -4,8 +4,9 @@ PYTHON ?= python3
 # the layout scripts need the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIG := signoff/novarail.toml
+CONFIGS := signoff/core.toml signoff/novarail.toml
 GENERATED := spice/decoder.spice spice/core.spice spice/novarail.spice \
-	benches/function.sp benches/access.sp benches/leakage.sp benches/energy.sp benches/tunemap.sp \
+	benches/function.sp benches/access.sp benches/leakage.sp benches/energy.sp \
 	benches/pattern.sp benches/core_tunemap.sp
 
 .PHONY: all generate layout picture check-generated pytest signoff pending run test clean crossings vtune-curve
@@ -32,11 +33,15 @@ check-generated: generate
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider --runslow tests
 
-# the whole sign-off; SIGNOFF FAIL or ERROR stops the build, OPEN lists what is pending
+# the whole sign-off of every configuration; SIGNOFF FAIL or ERROR stops the build,
+# OPEN lists what is pending
 signoff: generate layout
 	mkdir -p build
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	for config in $(CONFIGS); do \
+	  log=build/signoff.$$(basename $$config .toml).log; \
+	  signoff run $$config 2>&1 | tee $$log; test $${PIPESTATUS[0]} -eq 0 || exit 1; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
 
 pending:
 	@echo "Open items (signoff/pending):"

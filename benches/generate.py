@@ -363,50 +363,6 @@ def tunemap_code(rail, access):
 TUNEMAP_ACCESSES = 7
 
 
-def tunemap_cycles():
-    cycles = [Cycle("standby")]
-    for access in range(TUNEMAP_ACCESSES):
-        tune = {}
-        for k, bus in enumerate(TUNE_BUSES):
-            tune[bus] = sum(tunemap_code(16 * k + i, access) << i for i in range(16))
-        cycles += [Cycle("standby", tune=tune), Cycle("read", 0, 0, tune=tune)]
-    cycles.append(Cycle("standby"))
-    return cycles
-
-
-def tunemap_deck():
-    cycles = tunemap_cycles()
-    stop = len(cycles) * PERIOD + CLOCK_DELAY
-    lines = header("Novarail tuning map testbench: each TUNE bit reaches its own rail, side, row and column")
-    lines.append("* rail n (bus n div 16, bit n mod 16) is tuned in access j when bit j of n + 1 is set,")
-    lines.append("* so every rail has its own code and any swap or reversal of the wiring shows")
-    lines += input_lines(cycles)
-    lines.append("")
-    lines += dut_lines()
-    rails = [(k, i) for k in range(4) for i in range(16)]
-    names = {0: "VDDL", 1: "VDDR", 2: "GNDL", 3: "GNDR"}
-    saves = ["v(VDD)", "v(WLEN)", "v(VDD_LO)", "v(GND_HI)"] + [f"v(xcore.{names[k]}{i})" for k, i in rails]
-    lines += control_start(saves, stop)
-    lines += ["meas tran vlo find v(VDD_LO) at=1n", "meas tran ghi find v(GND_HI) at=1n",
-              "let margin = (supply - vlo)/2", "let wrong_rails = 0", "let checked = 0"]
-    reads = [k for k, c in enumerate(cycles) if c.kind == "read"]
-    for access, k in enumerate(reads):
-        lines.append(f"meas tran twl{access} when v(WLEN)=$&half rise=1 td={seconds(k * PERIOD)}")
-        for bus, i in rails:
-            rail = f"{names[bus]}{i}"
-            tuned = tunemap_code(16 * bus + i, access)
-            if bus < 2:
-                target = "vlo" if tuned else "supply"
-            else:
-                target = "ghi" if tuned else "0"
-            name = f"r{access}_{bus}_{i}"
-            lines.append(f"meas tran {name} find v(xcore.{rail}) at=$&twl{access}")
-            lines.append(f"let wrong_rails = wrong_rails + (abs({name} - {target}) gt margin)")
-            lines.append(f"let checked = checked + 1 + 0*{name}")
-    lines += [f"if checked = {64 * TUNEMAP_ACCESSES}", "  print wrong_rails", "end", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def core_tunemap_codes():
     """Input levels of each operating point: the seven codes of the whole-macro tuning map with every
     row awake, then each row woken alone with its GND bits at (1, 0) and (0, 1) and every other
@@ -487,7 +443,6 @@ def main():
     (HERE / "access.sp").write_text(access_deck())
     (HERE / "leakage.sp").write_text(leakage_deck())
     (HERE / "energy.sp").write_text(energy_deck())
-    (HERE / "tunemap.sp").write_text(tunemap_deck())
     (HERE / "pattern.sp").write_text(pattern_deck())
     (HERE / "core_tunemap.sp").write_text(core_tunemap_deck())
 

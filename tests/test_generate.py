@@ -47,7 +47,6 @@ def test_a_figure_needs_every_check_done():
     assert generate.read_check_count(cycles) == 512
     deck = generate.function_deck()
     assert "if checked = 512\n  let bit_errors = errors\n  print bit_errors\nend" in deck
-    assert "if checked = 448\n  print wrong_rails\nend" in generate.tunemap_deck()
 
 
 def test_pwl_edges_sit_at_cycle_starts():
@@ -60,30 +59,6 @@ def test_tunemap_code_is_unique_and_never_empty():
              for rail in range(64)]
     assert len(set(codes)) == 64
     assert all(any(code) for code in codes)
-
-
-@pytest.mark.parametrize("bus, bit", [(0, 0), (1, 5), (2, 15), (3, 9)])
-def test_tunemap_cycles_drive_each_bit_by_its_code(bus, bit):
-    cycles = generate.tunemap_cycles()
-    reads = [c for c in cycles if c.kind == "read"]
-    name = generate.TUNE_BUSES[bus]
-    for access, cycle in enumerate(reads):
-        assert (cycle.tune[name] >> bit) & 1 == generate.tunemap_code(16 * bus + bit, access)
-    # TUNE changes only in the standby cycle ahead of each access
-    for before, read in zip(cycles, cycles[1:]):
-        if read.kind == "read":
-            assert before.kind == "standby" and before.tune == read.tune
-
-
-def test_tunemap_deck_checks_every_rail_in_every_access():
-    deck = generate.tunemap_deck()
-    assert deck.count("meas tran r") == 64 * generate.TUNEMAP_ACCESSES
-    # rail 0 (VDDL0) has code 1: tuned only in access 0
-    assert "let wrong_rails = wrong_rails + (abs(r0_0_0 - vlo) gt margin)" in deck
-    assert "let wrong_rails = wrong_rails + (abs(r1_0_0 - supply) gt margin)" in deck
-    # rail 63 (GNDR15) has code 64: tuned only in access 6
-    assert "let wrong_rails = wrong_rails + (abs(r6_3_15 - ghi) gt margin)" in deck
-    assert "let wrong_rails = wrong_rails + (abs(r5_3_15 - 0) gt margin)" in deck
 
 
 def test_access_deck_times_each_read_to_the_output_that_must_rise():
@@ -130,7 +105,7 @@ def test_access_deck_takes_the_gnd_peak_from_the_wordline_edge():
 
 def test_generated_files_match_the_generator():
     for name, text in [("function.sp", generate.function_deck()), ("access.sp", generate.access_deck()),
-                       ("tunemap.sp", generate.tunemap_deck()), ("leakage.sp", generate.leakage_deck()),
+                       ("leakage.sp", generate.leakage_deck()),
                        ("energy.sp", generate.energy_deck()), ("core_tunemap.sp", generate.core_tunemap_deck()),
                        ("pattern.sp", generate.pattern_deck())]:
         assert (generate.HERE / name).read_text() == text, name
