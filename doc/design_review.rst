@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any design work by readers who had no part in it, each hunting one
 kind of failure in the specification, the locked limits and the plan. Nothing was simulated in
-the review. A second reading of the plan added the case S1. Every case is kept here with the
-test or run that now covers it.
+the review. A second reading of the plan added the case S1, and the review of the first cut
+added F1 to F9. Every case is kept here with the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,33 @@ test or run that now covers it.
        after a standby cycle: rail n is tuned in access j when bit j of n + 1 is set, so every
        rail has a code of its own. During each WLEN every rail must sit on the level that its
        own bit selects.
-     - own row ``tune_map`` (tt)
+     - own row ``tune_map`` of the core alone, on its extracted layout (tt): the seven VDD codes,
+       then each row woken alone with its GND bits set both ways and every other GND bit held
+       opposite, 39 operating points; the planted faults ``swapped_gnd_tune`` (core netlist) and
+       ``swapped_footer_rails`` (layout), both caught by LVS
+   * - F1
+     - The reference's repair table does not lift at 100 mV. The VDD half moves the failing read
+       margin by about -1 mV and costs the other data value about 69 mV, so the table lifts 24
+       to 34 % of the weak cells.
+     - serious
+     - The table is chosen by scoring every table on the 16-state margins of two dies of their
+       own seed (11), then confirmed on CI's four points. A ZERO failure sets TUNE_GNDR[r] and a
+       ONE failure TUNE_GNDL[r]: 82.5 to 87.5 % lifted. The best table that keeps a column half
+       reaches only 62.5 % on one die, so the table has no column half, which departs from the
+       specification's header-and-footer repair. The table is one file,
+       ``benches/repair_table.json``. The priority rule for rows with both kinds of weak cell
+       comes with the BIST.
+     - ``repair_lifted`` at its four points; ``tests/test_repair.py``,
+       ``tests/test_repair_scripts.py``; the record of the repair attempts
+   * - F2
+     - No table can drop no cell. About 1,370 sample cells share only a row or a column with a
+       weak cell, and the halves move margins by 35 to 69 mV.
+     - serious
+     - None in the design. Three recorded attempts (the table, two bitcell sizings, a weak-cell
+       priority rule) and the density analysis stand as the out-of-reach record. The best figure
+       of the chosen table is 724 dropped cells. The tuning-voltage curve (25, 50 and 100 mV) is
+       recorded for the datasheet.
+     - ``repair_dropped``, printed unmet; ``doc/results/vtune_curve.csv``
    * - F3
      - One footer sets energy, leakage, GND rise and area: a wake-up of 1.35 of 5.21 pJ, most
        of the standby current and 35 mV of rise against 30 mV.
@@ -112,6 +138,43 @@ test or run that now covers it.
        tt, 481 nA at ff, 27.4 mV of rise.
      - ``energy``, ``leakage``, ``gnd_rise_l`` and ``gnd_rise_r``; on the extracted core once
        drawn
+   * - F4
+     - The function testbench read one word wrong at sf with a largest step of 0.2 ns and
+       passed at 0.1 ns.
+     - serious
+     - A race: in a write the driver let go 20 to 40 ps before the wordline fell at sf, and the
+       precharge followed 70 ps later. The C4 to C5 stages of the control are 1 um long, so WREN
+       now falls 0.6 ns after the wordline. The CI decks keep a largest step of 0.1 ns, because
+       only sf was run again at 0.2 ns.
+     - ``function`` at every corner; sf at 0.2 ns run once outside CI; the note on the write
+       driver release
+   * - F5
+     - The core was split on a false limit of 99 ports.
+     - serious
+     - The cause of the lost flop supply was a port named like a parameter (``VDD``, ``vdd``)
+       at position 100 or later, which ngspice 45 replaces by ``{vdd}`` below the kit's MOS
+       subcircuits. The core is one drawn leaf cell of 133 ports, none named like a parameter.
+     - ``signoff/core.toml`` (DRC, LVS, extraction, ``tune_map``); every macro testbench
+       simulates the extracted core; the note on the port named like a parameter
+   * - F6
+     - CI took 40.5 minutes before the layout and the logic, and a whole-macro tuning map would
+       cost about 19 minutes twice.
+     - serious for the aim
+     - The tuning map runs on the core alone with one operating point a code, and the circuit
+       fault moved to the core, where LVS catches it. The function testbench keeps its step.
+     - timed CI run on a clean clone, reported by phase
+   * - F7
+     - A right rail error of 0.271 mV read as a unit slip against 10 mV.
+     - minor
+     - ``as_printed = ["rail_error_mv"]`` on the access testbench.
+     - ``rails_at_wlen`` at ss
+   * - F8
+     - The checkerboard gives rows of equal parity the same word, so a decoder that maps row r
+       onto r xor 2 passes, and no macro testbench reads under a repair pattern of TUNE bits.
+     - minor
+     - A pattern testbench writes a word of its own in every row (r x 0x1111 xor 0x5A3C) and
+       reads it back, with TUNE_VDDL[5], TUNE_VDDR[11], TUNE_GNDL[9] and TUNE_GNDR[2] set.
+     - own row ``address_pattern`` at ss; ``tests/test_generate.py``
    * - F9
      - Row-selected footers break two passing rows: the rails of rows not accessed sit on
        GND_HI during WLEN, and a row can wake in the cycle of its own read.
@@ -119,4 +182,5 @@ test or run that now covers it.
      - The access testbench takes GND_HI as the target of row 0, and checks the rails at a
        second WLEN edge, a read of row 15 right after a write of row 14. The whole-macro tuning
        map gives way to a tuning map on the core alone.
-     - ``rails_at_wlen`` (two edges, 16 rails); ``tests/test_generate.py``
+     - ``rails_at_wlen`` (two edges, 16 rails); ``tests/test_generate.py``;
+       ``tests/test_netlist.py``
