@@ -25,7 +25,7 @@ def main():
         if benchio.vector(vectors, name)[-1] > 0.1 * vdd:
             raise MeasureError(f"{name} is high at the end, the macro left standby")
     for name in HELD_CELLS:
-        stored = benchio.vector(vectors, name)[-1] > 0.5 * vdd
+        stored = benchio.cell_vector(vectors, name)[-1] > 0.5 * vdd
         if stored != bool(data):
             raise MeasureError(f"{name} lost data {int(data)}")
 

@@ -42,6 +42,24 @@ def vector(vectors: dict, name: str):
     return vectors[name]
 
 
+def cell_vector(vectors: dict, name: str):
+    """A node inside a cell of the core, as v(xcore.xcell0_0.d) on the schematic.
+
+    The extracted core is one flat subcircuit, where the inner path x/n becomes x_n, so the
+    same node is v(xcore.xcell0_0_d) there. Exactly one of the two names must be present.
+    """
+    inner = name[2:-1] if name.startswith("v(") and name.endswith(")") else ""
+    instance, _, path = inner.partition(".")
+    if not instance or "." not in path:
+        raise MeasureError(f"{name} does not name a node inside a cell of an instance")
+    flat = f"v({instance}.{path.replace('.', '_')})"
+    found = [each for each in (name, flat) if each in vectors]
+    if len(found) != 1:
+        raise MeasureError(f"vector {name} is not in the rawfile" if not found
+                           else f"both {name} and {flat} are in the rawfile")
+    return vectors[found[0]]
+
+
 def figure(name: str, value: float) -> None:
     print(f"{name} = {value:.6g}")
 
