@@ -53,13 +53,22 @@ run: generate
 
 test: check-generated pytest signoff pending
 
-# crossings of the ranges, outside CI: fast and hot at the low supply. Slow and cold is
-# the ss corner itself (1.08 V, 0 C), which CI runs.
-CROSSING := --corner ff --at vdd=1.08 --at temp=70
-crossings: generate
-	signoff sim $(CONFIG) access $(CROSSING) --at tuning=0,15 -j 2 --out build/crossings/access
-	signoff sim $(CONFIG) offset $(CROSSING) -j 2 --out build/crossings/offset
-	signoff sim $(CONFIG) sample $(CROSSING) -j 2 --out build/crossings/sample
+# crossings of the ranges, outside CI: each block's shortest bench once. Fast and hot at the low
+# supply is ff at 1.08 V and 70 C. Slow and cold is the ss corner itself (1.08 V, 0 C), where CI
+# runs access, offset and sample; retention and the core's tuning map run there once here. Every
+# bench runs even when one misses a row; the target fails at the end if any did.
+FAST_HOT := --corner ff --at vdd=1.08 --at temp=70
+SLOW_COLD := --corner ss
+crossings: generate layout
+	status=0; \
+	signoff sim $(CONFIG) access $(FAST_HOT) --at tuning=0,15 -j 2 --out build/crossings/access || status=1; \
+	signoff sim $(CONFIG) offset $(FAST_HOT) -j 2 --out build/crossings/offset || status=1; \
+	signoff sim $(CONFIG) retention $(FAST_HOT) -j 2 --out build/crossings/retention || status=1; \
+	signoff sim $(CONFIG) sample $(FAST_HOT) -j 2 --out build/crossings/sample || status=1; \
+	signoff sim signoff/core.toml tunemap $(FAST_HOT) --out build/crossings/tune_map || status=1; \
+	signoff sim $(CONFIG) retention $(SLOW_COLD) -j 2 --out build/crossings/retention_ss || status=1; \
+	signoff sim signoff/core.toml tunemap $(SLOW_COLD) --out build/crossings/tune_map_ss || status=1; \
+	exit $$status
 
 # repair against the tuning voltage, outside CI: two dies at ss and 0 C, about 30 minutes on 2 cores
 VTUNE_STEPS := 0.025,0.05,0.1

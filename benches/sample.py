@@ -337,10 +337,14 @@ def read_analysis(path, cells, conditions, window=None):
     return result
 
 
-def check_sweep(sweep, curves, condition, name):
+def check_sweep(sweep, curves, condition, name, flat_below=0.0):
+    """Shape checks of one sweep's curves. A hold curve (wordline low) on a supply below
+    flat_below may stay flat: there a cell's inverters can have no gain at all."""
     if condition.bitline == 0 and condition.wordline > 0:
         butterfly.check_curves(sweep, curves, low=0.0, high=condition.top, tolerance=WRITE_RISE, min_fall=-np.inf,
                                name=name)
+    elif condition.wordline == 0 and condition.top < flat_below:
+        butterfly.check_curves(sweep, curves, low=0.0, high=condition.top, min_fall=-np.inf, name=name)
     else:
         butterfly.check_curves(sweep, curves, low=0.0, high=condition.top, name=name)
 
@@ -512,7 +516,7 @@ def needed_conditions(setting, rise_left, rise_right, grid):
     return needed
 
 
-def simulate_sweeps(setting, cells, sweeps, prefix):
+def simulate_sweeps(setting, cells, sweeps, prefix, flat_below=0.0):
     """Forced levels and curves of every sweep, and how closely the repeat matched."""
     window = repeat_window(sweeps[0])
     deck = f"{prefix}.sp"
@@ -525,7 +529,7 @@ def simulate_sweeps(setting, cells, sweeps, prefix):
         if conditions:
             results += read_analysis(setting.directory / f"{prefix}_{side}.raw", cells, conditions)
     for position, ((level, curves), condition) in enumerate(zip(results, sweeps)):
-        check_sweep(level, curves, condition, f"{prefix} sweep {position}")
+        check_sweep(level, curves, condition, f"{prefix} sweep {position}", flat_below)
 
     [(_, repeated)] = read_analysis(setting.directory / f"{prefix}_repeat.raw", cells, sweeps[:1], window=window)
     repeat = check_repeat(results[0][1], repeated, window)

@@ -43,7 +43,36 @@ def test_closed_lobe_is_negative_and_continuous():
 
 
 def test_hold_is_read_on_hold_curves():
-    assert hold_snm is read_snm
+    for trips in ((0.5 * VDD, 0.4 * VDD), (0.4 * VDD, 0.5 * VDD)):
+        assert hold_snm(SWEEP, *map(inverter, trips)) == read_snm(SWEEP, *map(inverter, trips))
+
+
+def test_gainless_hold_curves_give_closed_lobes():
+    # far below retention both inverters sit near the middle, 30 mV supply, 1.2 mV of fall
+    sweep = np.linspace(0.0, 0.03, 41)
+    flat = 0.0156 - 0.0012 * sweep / 0.03
+    with pytest.raises(MeasureError, match="never flips"):
+        hold_snm(sweep, flat, flat)
+    zero, one = hold_snm(sweep, flat, flat, must_flip=False)
+    # the two lines cross once, on the diagonal: no lobe is open on either side
+    assert zero == pytest.approx(0.0, abs=1e-9) and one == pytest.approx(0.0, abs=1e-9)
+    # with unequal inverters the one crossing leaves the diagonal: the cell holds only the
+    # state on that side, and the other side shuts by the 4 mV gap over 1 + 0.04, the curves'
+    # slope, in both orders
+    lower = flat - 0.004
+    zero, one = hold_snm(sweep, flat, lower, must_flip=False)
+    assert zero == pytest.approx(-0.004 / 1.04, abs=2e-5) and one == pytest.approx(0.004 / 1.04, abs=2e-5)
+    swapped = hold_snm(sweep, lower, flat, must_flip=False)
+    assert swapped[0] == pytest.approx(one, abs=1e-9) and swapped[1] == pytest.approx(zero, abs=1e-9)
+    # a curve that flips still gives its lobe
+    good = np.interp(sweep, [0, 0.0149, 0.0151, 0.03], [0.03, 0.03, 0, 0])
+    zero, one = hold_snm(sweep, good, good, must_flip=False)
+    assert zero == pytest.approx(0.015, abs=1e-3) and one == pytest.approx(0.015, abs=1e-3)
+    # a curve that rises is refused even where flat curves are accepted
+    bumped = flat.copy()
+    bumped[20:] += 0.005
+    with pytest.raises(MeasureError, match="rises"):
+        hold_snm(sweep, bumped, flat, must_flip=False)
 
 
 def test_write_margin_success_and_failure():

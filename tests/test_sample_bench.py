@@ -269,6 +269,27 @@ def test_write_curve_upturn_passes_but_a_glitch_fails():
         sample.check_sweep(sweep, upturn, Condition("left", VDD, VTUNE, VDD, VDD, VDD, 54), "read")
 
 
+def test_flat_hold_curve_passes_only_below_the_top_supply():
+    # a gainless cell on 30 mV: its hold curve falls 1.2 mV, under the 5 % a flip needs
+    sweep = np.linspace(0, 0.03, 41)
+    flat = np.array([0.0156 - 0.0012 * sweep / 0.03])
+    low = Condition("left", 0.03, 0.0, 0.03, 0.0, 0.03, 40)
+    sample.check_sweep(sweep, flat, low, "hold", flat_below=0.2)
+    with pytest.raises(MeasureError, match="never flips"):
+        sample.check_sweep(sweep, flat, low, "hold")
+    with pytest.raises(MeasureError, match="never flips"):
+        sample.check_sweep(sweep, flat, low, "hold", flat_below=0.03)
+    # a read curve on the same supply must still flip
+    read = Condition("left", 0.03, 0.0, 0.03, 0.03, 0.03, 40)
+    with pytest.raises(MeasureError, match="never flips"):
+        sample.check_sweep(sweep, flat, read, "read", flat_below=0.2)
+    # a flat curve with a jump up still fails
+    bumped = flat.copy()
+    bumped[0, 20:] += 0.005
+    with pytest.raises(MeasureError, match="rises"):
+        sample.check_sweep(sweep, bumped, low, "hold", flat_below=0.2)
+
+
 def write_ascii_raw(path, sweep, vectors):
     names = ["v(v-sweep)"] + list(vectors)
     lines = ["Title: test", "Date: today", "Plotname: DC transfer characteristic", "Flags: real",

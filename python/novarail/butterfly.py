@@ -72,13 +72,21 @@ def _first(mask) -> int:
 
 
 def read_snm(sweep, curve_l, curve_r):
-    separation, across = _separation(sweep, curve_l, curve_r, ("curve L", "curve R"))
+    return _lobes(sweep, curve_l, curve_r)
+
+
+def hold_snm(sweep, curve_l, curve_r, *, must_flip=True):
+    """Hold lobes of hold curves. Far below its retention voltage a cell's inverters have no
+    gain, and a curve that hardly falls is the right answer there: must_flip=False accepts it,
+    and its lobes come out closed. Every other check of the curves still applies."""
+    return _lobes(sweep, curve_l, curve_r, min_fall=None if must_flip else -np.inf)
+
+
+def _lobes(sweep, curve_l, curve_r, min_fall=None):
+    separation, across = _separation(sweep, curve_l, curve_r, ("curve L", "curve R"), min_fall=min_fall)
     zero = _side_max(separation, across <= 0, "ZERO")
     one = _side_max(-separation, across >= 0, "ONE")
     return zero, one
-
-
-hold_snm = read_snm
 
 
 def write_margin(sweep, curve_l_write0, curve_r_read, curve_l_read, curve_r_write1):
@@ -111,7 +119,7 @@ def _check_written(sweep, curve, name):
                  name=name)
 
 
-def _separation(sweep, curve_l, curve_r, names, written=None):
+def _separation(sweep, curve_l, curve_r, names, written=None, min_fall=None):
     sweep = np.asarray(sweep, dtype=float)
     curve_l = np.asarray(curve_l, dtype=float)
     curve_r = np.asarray(curve_r, dtype=float)
@@ -122,11 +130,11 @@ def _separation(sweep, curve_l, curve_r, names, written=None):
     if written == "l":
         _check_written(sweep, curve_l, names[0])
     else:
-        check_curves(sweep, curve_l, low=sweep[0], high=sweep[-1], name=names[0])
+        check_curves(sweep, curve_l, low=sweep[0], high=sweep[-1], min_fall=min_fall, name=names[0])
     if written == "r":
         _check_written(sweep, curve_r, names[1])
     else:
-        check_curves(sweep, curve_r, low=sweep[0], high=sweep[-1], name=names[1])
+        check_curves(sweep, curve_r, low=sweep[0], high=sweep[-1], min_fall=min_fall, name=names[1])
 
     shape = curve_l.shape[:-1]
     points = sweep.size

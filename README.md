@@ -102,8 +102,7 @@ is signed off. `SIGNOFF OPEN` means that every failed item is on the pending lis
 | bitcell | `spice/bitcell.spice` | PD 0.30/0.13, PG 0.15/0.13, PU 0.15/0.13; D on VDDL and GNDL, DB on VDDR and GNDR |
 | header | `spice/header.spice` | one VDD rail, 1 um PMOS switches from VDD_HI and VDD_LO, NAND(ACTIVE, not TUNE) select |
 | footer | `spice/footer.spice` | one GND rail, 26 um NMOS to GND_LO and 24 um NMOS to GND_HI, NAND(ROWACT, not TUNE) select |
-| column | `spice/column.spice` | 16 bitcells on one bitline pair with the headers of its two VDD rails |
-| core_wires | `spice/core_wires.spice` | estimated wire loads of one column and one row |
+| core | `spice/core.spice` | the 16 x 16 bitcells with their 32 headers and 32 footers, one drawn leaf cell of 133 ports (`layout/core.py`) |
 | precharge | `spice/precharge.spice` | two PMOS to VDD_HI and an equaliser, PCB low active |
 | writedriver | `spice/writedriver.spice` | inverters on BL and BLB, joined to them by transmission gates while WREN is high |
 | senseamp | `spice/senseamp.spice` | latch-type amplifier with gate inputs (pair 2 x 0.4 um, latch 3.5 x 0.4 um), fired by SAE, buffered outputs OUT and OUTB |
@@ -112,9 +111,19 @@ is signed off. `SIGNOFF OPEN` means that every failed item is on the pending lis
 | flop | `spice/flop.spice` | static master-slave flop for ADDR, DIN, CS and WE |
 | control | `spice/control.spice` | stateless pulses from the rising CLK edge: ACTIVE, PCB, WLEN, WREN, SAE |
 
-The plan's single `core` block is split into 16 `column` slices and 32 `footer` instances, and the
-top level is a netlist at deck level rather than a subcircuit, because ngspice connects only the
-first 99 ports of a subcircuit once a parameter is defined (see `doc/notes/subcircuit_port_limit.rst`).
+`spice/generate.py` writes the decoder, the core and the top level `novarail`. No port of the
+core is named like a parameter: ngspice 45 replaces such a port at position 100 or later by the
+parameter's value below the kit's MOS subcircuits (`doc/notes/port_named_like_parameter.rst`).
+
+## Layout
+
+The core is drawn by `layout/core.py`, a klayout.db script that `make layout` runs in CI, and
+checked alone by `signoff/core.toml`: the kit's DRC deck, LVS against `spice/core.spice`,
+capacitance extraction, and the own row `tune_map` on the extracted netlist. Every macro testbench
+of `signoff/novarail.toml` simulates that extracted core; the periphery is simulated on its
+schematic. The floorplan, the bitcell and the wiring are described in `doc/core_layout.rst`.
+
+![core layout](doc/core_layout.png)
 
 ## Operation
 
