@@ -2,7 +2,7 @@ SHELL := /bin/bash
 # Novarail build and check targets. `make run` is the main job, `make test` the whole check.
 PYTHON ?= python3
 # the layout scripts need the klayout module
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/novarail.toml
 CONFIGS := signoff/core.toml signoff/novarail.toml
 GENERATED := spice/decoder.spice spice/core.spice spice/novarail.spice \
