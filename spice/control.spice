@@ -11,12 +11,15 @@ xd1a_n D1A CLK GND GND sg13_lv_nmos w=0.15u l=0.40u
 xd1b_p C1 D1A VDD VDD sg13_lv_pmos w=0.15u l=0.40u
 xd1b_n C1 D1A GND GND sg13_lv_nmos w=0.15u l=0.40u
 
-* C1 to C2, wordline start after decode and rail settling; the GND rails leave
-* GND_HI at the first access after standby and need most of this time at ss
-xd2a_p D2A C1 VDD VDD sg13_lv_pmos w=0.15u l=1.00u
-xd2a_n D2A C1 GND GND sg13_lv_nmos w=0.15u l=1.00u
-xd2b_p C2 D2A VDD VDD sg13_lv_pmos w=0.15u l=1.00u
-xd2b_n C2 D2A GND GND sg13_lv_nmos w=0.15u l=1.00u
+* C1 to C2, wordline start after decode and rail settling. A row woken by its own
+* access leaves GND_HI through ROWACT and its footer's select logic, which takes 1.2 ns
+* at ss and 0 C on the drawn core; with 1 um stages WLEN rose 0.1 ns too early and the
+* rail was 59 mV off. 1.2 um stages add about 0.4 ns and still end the precharge
+* window (C6) before CLK falls at ss.
+xd2a_p D2A C1 VDD VDD sg13_lv_pmos w=0.15u l=1.20u
+xd2a_n D2A C1 GND GND sg13_lv_nmos w=0.15u l=1.20u
+xd2b_p C2 D2A VDD VDD sg13_lv_pmos w=0.15u l=1.20u
+xd2b_n C2 D2A GND GND sg13_lv_nmos w=0.15u l=1.20u
 
 * C2 to C3, read wordline width and sense enable
 xd3a_p D3A C2 VDD VDD sg13_lv_pmos w=0.15u l=0.34u

@@ -1,0 +1,116 @@
+Crossings of the ranges
+=======================
+
+The macro runs from 1.08 to 1.32 V and from 0 to 70 C. The five corners of the specification
+pair the slow process with the low supply and the cold end (ss, 1.08 V, 0 C) and the fast
+process with the high supply and the hot end (ff, 1.32 V, 70 C). Two crossings lie outside
+those pairs and are run here once, outside CI, with each block's shortest testbench:
+
+* slow and cold: ss, 1.08 V, 0 C. This is the ss corner itself, where CI already runs the
+  access, offset, sample, pattern and function testbenches. Only the retention testbench and
+  the core's tuning map, which CI runs at tt, are run here at ss.
+* fast and hot at the low supply: ff, 1.08 V, 70 C, where the devices leak most against the
+  least supply and the sense amplifier fires fastest.
+
+The macro has no passive devices (no resistor, capacitor or varactor of the kit), so there is
+no passive corner to set against the MOS corners.
+
+All runs are ``make crossings`` (``signoff sim`` of each testbench with ``--corner ff --at
+vdd=1.08 --at temp=70``, or ``--corner ss``), on the design of this revision: the macro
+testbenches simulate the extracted core with the periphery on its schematic; the offset,
+sample and retention testbenches simulate schematic cells; the tuning map runs on the
+extracted core alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench (block)
+     - Crossing
+     - Figures
+     - Against the row
+   * - access (macro, extracted core), states 0 and 15, three mismatch samples in state 15
+     - ff, 1.08 V, 70 C
+     - read access 0.464 to 0.473 ns; GNDL rise 17.0 to 20.3 mV, GNDR rise 17.0 to 20.5 mV;
+       rail error at WLEN 0.026 to 0.388 mV; bitline split 345.0 to 556.3 mV; read under
+       mismatch 0.441 to 0.534 ns
+     - all met (5 ns, 30 mV, 30 mV, 10 mV, 120 mV, 5 ns)
+   * - offset (sense amplifier), 30 samples
+     - ff, 1.08 V, 70 C
+     - 3 sigma offset -44.5 to +38.0 mV; decision 0.210 to 0.237 ns
+     - offset **missed** (40 mV), decision met (0.5 ns); listed below
+   * - retention (bitcell), two dies of 2,000 cells
+     - ff, 1.08 V, 70 C
+     - retention voltage, mean plus 3 sigma, 0.1377 to 0.1381 V
+     - met (0.7 V), after the change to the measurement below
+   * - sample (bitcell and footer), two dies of 2,000 cells
+     - ff, 1.08 V, 70 C
+     - die 1: read SNM mean minus 3 sigma 129.7 mV, 86.25 % of 80 weak cells lifted, 795
+       dropped, GND rise 17.7 mV; die 2: no figure
+     - read SNM and lifted met on die 1, dropped missed as at ss; die 2 **not measured**,
+       listed below
+   * - tuning map (core, extracted)
+     - ff, 1.08 V, 70 C
+     - 0 wrong rails of 39 operating points
+     - met
+   * - retention (bitcell), two dies
+     - ss, 1.08 V, 0 C
+     - no figure
+     - **not measured**, listed below
+   * - tuning map (core, extracted)
+     - ss, 1.08 V, 0 C
+     - 0 wrong rails
+     - met
+
+What the crossings found
+------------------------
+
+**Retention measurement at the lowest supply.** The first retention run at ff, 1.08 V, 70 C
+stopped on die 2: at 30 mV of array supply the hold curve of cell 1411 fell only 1.3 mV, and
+the testbench took a curve that never flips for a broken sweep. At 30 mV and 70 C a cell's
+inverters have no gain, so a flat curve is the right answer there, and its lobes come out
+closed. The testbench now accepts a flat hold curve on every supply below its highest (0.2 V),
+where every cell must still flip, and keeps every other check of the curves. With that change
+both dies give a retention voltage.
+
+**Sense amplifier offset at the fast and hot crossing.** Over 30 samples the 3 sigma offset
+reaches -44.5 mV against the 40 mV budget (it is -35.2 to +30.2 mV at ss, where the row is
+judged). The budget matters where the bitline split is smallest; at this crossing the split is
+at least 345 mV, so a read still has about 300 mV to spare. With one device's threshold moved
+by 10 mV at this crossing, the input offset moves 10.2 mV for an input device, 22.3 mV for a
+latch NMOS and 9.0 mV for a latch PMOS, so the latch PMOS, sized for its share at ss, weighs
+almost as much as the input pair here. Three attempts, each over the same 30 samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ff, 1.08 V, 70 C
+     - ss
+     - Cost
+   * - input pair 3 x 0.4 um (from 2 x 0.4)
+     - -42.9 to +37.6 mV
+     - -34.0 to +30.1 mV, decision 0.450 ns
+     - more bitline load
+   * - latch NMOS 5 x 0.4 um (from 3.5 x 0.4)
+     - -40.5 to +34.3 mV
+     - -31.7 to +27.0 mV, decision 0.447 ns
+     - energy 3.929 pJ on the extracted core, from 3.715 pJ
+   * - latch PMOS 1.6 x 0.52 um (from 1.6 x 0.26)
+     - -47.8 to +41.3 mV
+     - -37.4 to +32.4 mV, decision 0.479 ns
+     - worse, and slower at ss
+
+None meets the budget at this crossing, and the one that comes closest spends 0.21 pJ of the
+0.29 pJ left under the energy limit. The macro keeps its sense amplifier, and the miss is
+listed in ``signoff/pending`` as ``crossing_senseamp_offset``. The next lever is a wider latch
+PMOS at its short length, which the sensitivities above point to.
+
+**Testbenches that stop on gmin stepping.** Two runs print no figure because ngspice found an
+operating point only by gmin stepping, which the sample and retention testbenches refuse:
+
+* retention at ss, 1.08 V, 0 C, both dies: the first point of every hold sweep;
+* sample at ff, 1.08 V, 70 C, die 2: the GND rise deck, whose cells are bistable and held by
+  switches, so an operating point found by stepping could sit in the wrong state.
+
+Neither is a failure of the circuit that these runs show, and neither gives a figure. Both are
+listed in ``signoff/pending`` (``crossing_retention_ss`` and ``crossing_sample_ff``).

@@ -75,11 +75,16 @@ Two commands do all the set-up on a fresh machine, from the root of a clone:
 | Command | What it does |
 |---|---|
 | `make run` | main job: writes the checkerboard and its inverse and reads both back at the typical corner (`signoff sim signoff/novarail.toml function --corner tt`), printing `bit_errors` |
-| `bash .ci/run` | installs the Python packages into `build/venv` and runs `make test`: regenerates the netlists and decks and checks them against the committed ones, runs the pytest suite, runs `signoff run` on `signoff/novarail.toml`, and prints `signoff/pending` |
+| `bash .ci/run` | installs the Python packages into `build/venv` (and the klayout module if the EDA Python lacks it) and runs `make test`: regenerates the netlists and decks and checks them against the committed ones, runs the pytest suite, draws the core, runs `signoff run` on `signoff/core.toml` and then on `signoff/novarail.toml`, and prints `signoff/pending` |
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with
-the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy and pytest
-(`requirements.txt`), GNU make and git. Only a `signoff run` whose last line is `SIGNOFF PASS`
+Other targets, outside CI: `make layout` (the core's GDS in `build/gds/`), `make picture`
+(`doc/core_layout.png`), `make crossings` (the crossing runs of `doc/crossings.rst`) and
+`make vtune-curve` (repair against the tuning voltage, `doc/results/vtune_curve.csv`).
+
+The project needs these tools on the machine: `signoff`, the sign-off command, which runs
+ngspice 45, Magic, Netgen and KLayout on the IHP SG13G2 kit under `$PDK_ROOT`; a Python with the
+klayout module (`$PYTHON_EXE`) for the layout script; Python 3.11 with numpy, scipy and pytest
+(`requirements.txt`); GNU make and git. Only a `signoff run` whose last line is `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that every failed item is on the pending list
 `signoff/pending`, which CI prints; `make test` fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
@@ -87,13 +92,13 @@ is signed off. `SIGNOFF OPEN` means that every failed item is on the pending lis
 
 | Path | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block; `generate.py` writes the decoder, the column slice and the top level |
+| `spice/` | one hand-written subcircuit a block; `generate.py` writes the decoder, the core and the top level |
 | `benches/` | ngspice testbenches; `generate.py` writes the macro decks, `sample.py` and `retention.py` are command benches, `*_post.py` read the decks' rawfiles |
 | `layout/` | `core.py` draws the core's GDS (`make layout`), `picture.py` renders `doc/core_layout.png` (`make picture`) |
 | `python/novarail/` | measurement code: butterflies, margins, repair and drop counts, supply integrals, rawfile and log reading |
 | `tests/` | pytest suite; `tests/cases/` holds inputs written by the project |
 | `signoff/` | `novarail.toml`, the locked `novarail.limits.toml`, `core.toml` for the drawn core alone, and the pending list |
-| `doc/` | design review, notes on each design failure, and the records of sizing attempts |
+| `doc/` | design review, core layout, crossings, notes on each design failure, the records of sizing attempts, and `results/` with the tuning-voltage curve |
 
 ## Blocks
 
