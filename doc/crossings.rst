@@ -15,11 +15,13 @@ those pairs and are run here once, outside CI, with each block's shortest testbe
 The macro has no passive devices (no resistor, capacitor or varactor of the kit), so there is
 no passive corner to set against the MOS corners.
 
-All runs are ``make crossings`` (``signoff sim`` of each testbench with ``--corner ff --at
-vdd=1.08 --at temp=70``, or ``--corner ss``), on the design of this revision: the macro
-testbenches simulate the extracted core with the periphery on its schematic; the offset,
-sample and retention testbenches simulate schematic cells; the tuning map runs on the
-extracted core alone.
+All runs are the commands of ``make crossings`` (``signoff sim`` of each testbench with
+``--corner ff --at vdd=1.08 --at temp=70``, or ``--corner ss``). The access testbench
+simulates the extracted core with the periphery on its schematic; the offset, sample and
+retention testbenches simulate schematic cells; the tuning map runs on the extracted core
+alone. The access run was made before the C1 to C2 stages of the control went from 1.0 to
+1.2 um long (see the note on the footer of a row woken by its own read), and was not run again
+after that change, which moves WLEN and every later pulse about 0.3 ns later.
 
 .. list-table::
    :header-rows: 1

@@ -123,3 +123,12 @@ The row is met on the schematic at 3.63 pJ, 0.37 pJ inside the limit, which leav
 wiring of the extracted core. The next levers are the sense amplifier (the isolation latch
 saves a further 0.43 pJ, attempt 6, but still stops the function testbench at ss) and the
 control, the second largest share.
+
+On the extracted core
+---------------------
+
+With the core drawn and extracted (wiring 1,964 fF in all) and the periphery on its schematic,
+the first sign-off run on a clean clone gave 3.715 pJ at tt, 0.285 pJ inside the limit, against
+3.63 pJ on the schematic with estimated wire loads. The latch NMOS at 5 um, tried again for the
+sense amplifier offset at the fast and hot crossing, gave 3.929 pJ there and was not taken (see
+the record of the crossings).
