@@ -112,7 +112,8 @@ added F1 to F9. Every case is kept here with the test or run that now covers it.
      - serious
      - The table is chosen by scoring every table on the 16-state margins of two dies of their
        own seed (11), then confirmed on CI's four points. A ZERO failure sets TUNE_GNDR[r] and a
-       ONE failure TUNE_GNDL[r]: 82.5 to 87.5 % lifted. The best table that keeps a column half
+       ONE failure TUNE_GNDL[r]: 82.5 to 87.5 % lifted when chosen, 77.5 to 83.75 % in the sign-off
+       run with the 26 um footer. The best table that keeps a column half
        reaches only 62.5 % on one die, so the table has no column half, which departs from the
        specification's header-and-footer repair. The table is one file,
        ``benches/repair_table.json``. The priority rule for rows with both kinds of weak cell
@@ -125,7 +126,8 @@ added F1 to F9. Every case is kept here with the test or run that now covers it.
      - serious
      - None in the design. Three recorded attempts (the table, two bitcell sizings, a weak-cell
        priority rule) and the density analysis stand as the out-of-reach record. The best figure
-       of the chosen table is 724 dropped cells. The tuning-voltage curve (25, 50 and 100 mV) is
+       of the chosen table is 724 dropped cells (769 to 838 in the sign-off run with the 26 um
+       footer). The tuning-voltage curve (25, 50 and 100 mV) is
        recorded for the datasheet.
      - ``repair_dropped``, printed unmet; ``doc/results/vtune_curve.csv``
    * - F3
@@ -135,7 +137,8 @@ added F1 to F9. Every case is kept here with the test or run that now covers it.
      - Only the footers of the addressed row wake (ROWACT from the decoder), which takes the
        wake-up under 0.1 pJ and makes a wider GND_LO switch cheap in energy. GND_LO switch
        26 um, select inverter PMOS 0.4 um, latch NMOS of the sense amplifier 3.5 um: 3.63 pJ at
-       tt, 481 nA at ff, 27.4 mV of rise.
+       tt, 481 nA at ff, 27.4 mV of rise on the schematic; on the extracted core 3.71 pJ, 445 nA
+       and 26.7 mV.
      - ``energy``, ``leakage``, ``gnd_rise_l`` and ``gnd_rise_r``; on the extracted core once
        drawn
    * - F4

@@ -26,47 +26,54 @@ retuned against its partner at the crossing of its row and column.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/novarail.toml` on a clean clone (the CI
-command, 40 minutes on 8 cores). All of them are simulated on the schematic, with estimated wire
-loads; no layout is extracted yet and no model is built, so no figure comes from either. The
-*Where* column names the corner (and temperature, tuning state, data or mismatch sample) of the
-worst point. Rows marked *not measured* are parts that are not built yet, and every row that is
-missed or not measured is listed with its reason in `signoff/pending`.
+Every figure below comes from one run of `bash .ci/run` on a clean clone (commit 77de573, the
+CI command: `make test`, 73 minutes on 8 cores), in `build/signoff/novarail/spec/table.md` and
+`build/signoff/core/spec/table.md`. The *Simulated on* column says what each row simulates:
+the macro testbenches run the core as its extracted layout (capacitance only) with the
+periphery on its schematic; the bitcell, footer and sense amplifier testbenches run schematic
+cells. No model is built yet, so no figure comes from a model. The *Where* column names the
+corner (and temperature, tuning state, data or mismatch sample) of the worst point. Every row
+that is missed or not measured is listed with its reason in `signoff/pending`, which CI prints.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Checkerboard and its inverse written and read, bit errors, typical corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Checkerboard and its inverse written and read, bit errors, every corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| BIST through the stock OpenROAD flow, routing and DRC violations | at most 0 |  | violations |  |  |  | not measured |
-| BIST worst setup or hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| BIST worst setup or hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Read SNM, mean minus 3 sigma of 2,000 cells, untuned (transistors, schematic) | at least 60 | 167.06 | mV | ss temp=70 sample 2 | 167.06 | 179.07 | met on the schematic |
-| Weak cells lifted above the 2nd percentile of their failing margin by tuning (transistors, schematic) | at least 60 | 23.75 | % | ss temp=0 sample 1 | 23.75 | 30 | missed on the schematic |
-| Cells sharing only the row or only the column of a tuned weak cell that fall below the 2nd percentile (transistors, schematic) | at most 0 | 1297 | cells | ss temp=0 sample 2 | 1251 | 1297 | missed on the schematic |
-| Data retention voltage, mean plus 3 sigma of 2,000 cells, untuned (transistors, schematic) | at most 0.7 | 0.1326 | V | tt sample 1 | 0.1322 | 0.1326 | met on the schematic (stretch) |
-| Read access, wordline to valid sense output, any tuning state (transistors, extracted core) | at most 5 | 0.75258 | ns | ss temp=70 tuning=6 | 0.6829 | 0.75258 | met on the schematic |
-| Model against extracted transistors on read access time, untuned and fully tuned (model) | at most 15 |  | % |  |  |  | not measured |
-| Standby leakage of array, headers, footers and precharge (transistors) | at most 500 | 464.6 | nA | ff data=0 tuning=15 | 441.8 | 464.6 | met on the schematic |
-| Read-plus-write energy per word (transistors) | at most 4 | 5.2142 | pJ | tt | 5.2142 | 5.2142 | missed on the schematic |
-| Self-checking BIST bench around the model, failed checks (model, margins from the schematic cells) | at most 0 |  | failures |  |  |  | not measured |
-| BIST outputs unknown after reset (Icarus) | at most 0 |  | outputs |  |  |  | not measured |
-| Rails not on the level that their own TUNE bit selects during WLEN, 7 coded accesses (transistors) | at most 0 | 0 | rails | tt | 0 | 0 | met on the schematic |
-| Peak GNDL rise above its level while row 15 reads 0x0000 (transistors, schematic) | at most 30 | 35.405 | mV | ff tuning=0 | 24.87 | 35.405 | missed on the schematic |
-| Peak GNDR rise above its level while row 15 reads 0xFFFF (transistors, schematic) | at most 30 | 35.388 | mV | ff tuning=0 | 24.864 | 35.388 | missed on the schematic |
-| Largest error of eight VDD and GND rails against their tuned level when WLEN rises after standby (transistors, schematic) | at most 10 | 0.365 | mV | ss temp=0 tuning=3 | 0.0001 | 0.365 | met on the schematic |
-| Bitline split of column 15 when SAE rises, smaller of the two reads (transistors, schematic) | at least 120 | 227.18 | mV | ss temp=0 tuning=9 | 227.18 | 547.69 | met on the schematic |
-| Read access of row 15, column 15 under mismatch; a wrong read prints no figure (transistors, schematic) | at most 5 | 0.74538 | ns | ss temp=0 tuning=15 sample 1 | 0.64293 | 0.74538 | met on the schematic |
-| Sense amplifier input offset, 3 sigma about the mean of 30 samples (transistors, schematic) | at least -40, at most 40 | -31.675 | mV | ss, 3sigma of 30 samples | -31.675 | 26.987 | met on the schematic |
-| Sense amplifier decision time from SAE to OUT at a 50 mV split, every one of 30 samples (transistors, schematic) | at most 0.5 | 0.44657 | ns | ss sample 3 | 0.38473 | 0.44657 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated on |
+|---|---|---|---|---|---|---|---|---|
+| Checkerboard and its inverse written and read, bit errors, typical corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met | macro: extracted core, schematic periphery |
+| Checkerboard and its inverse written and read, bit errors, every corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met | macro: extracted core, schematic periphery |
+| BIST through the stock OpenROAD flow, routing and DRC violations | at most 0 |  | violations |  |  |  | not measured | not built |
+| BIST worst setup or hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| BIST worst setup or hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Read SNM, mean minus 3 sigma of 2,000 cells, untuned (transistors, schematic) | at least 60 | 167.69 | mV | ss temp=70 sample 2 | 167.69 | 179.81 | met | bitcell schematic |
+| Weak cells lifted above the 2nd percentile of their failing margin by tuning (transistors, schematic) | at least 60 | 77.5 | % | ss temp=0 sample 2 | 77.5 | 83.75 | met | bitcell and footer schematics |
+| Cells sharing only the row or only the column of a tuned weak cell that fall below the 2nd percentile (transistors, schematic) | at most 0 | 838 | cells | ss temp=70 sample 2 | 769 | 838 | missed | bitcell and footer schematics |
+| Data retention voltage, mean plus 3 sigma of 2,000 cells, untuned (transistors, schematic) | at most 0.7 | 0.1326 | V | tt sample 1 | 0.1322 | 0.1326 | met (stretch) | bitcell schematic |
+| Read access, wordline to valid sense output, any tuning state (transistors, extracted core) | at most 5 | 0.64333 | ns | ss temp=70 tuning=1 | 0.58405 | 0.64333 | met | macro: extracted core, schematic periphery |
+| Model against extracted transistors on read access time, untuned and fully tuned (model) | at most 15 |  | % |  |  |  | not measured | not built |
+| Standby leakage of array, headers, footers and precharge (transistors) | at most 500 | 445.09 | nA | ff data=0 tuning=15 | 422.14 | 445.09 | met | macro: extracted core, schematic periphery |
+| Read-plus-write energy per word (transistors) | at most 4 | 3.7077 | pJ | tt | 3.7077 | 3.7077 | met | macro: extracted core, schematic periphery |
+| Self-checking BIST bench around the model, failed checks (model, margins from the schematic cells) | at most 0 |  | failures |  |  |  | not measured | not built |
+| BIST outputs unknown after reset (Icarus) | at most 0 |  | outputs |  |  |  | not measured | not built |
+| A word of its own in every row written and read under a repair pattern of TUNE bits, bit errors (transistors, schematic) | at most 0 | 0 | bits | ss | 0 | 0 | met | macro: extracted core, schematic periphery |
+| Peak GNDL rise above its level while row 15 reads 0x0000 (transistors, schematic) | at most 30 | 26.706 | mV | ff tuning=0 | 24.598 | 26.706 | met | macro: extracted core, schematic periphery |
+| Peak GNDR rise above its level while row 15 reads 0xFFFF (transistors, schematic) | at most 30 | 26.687 | mV | ff tuning=0 | 24.511 | 26.687 | met | macro: extracted core, schematic periphery |
+| Largest error of eight VDD and GND rails against their tuned level when WLEN rises after standby (transistors, schematic) | at most 10 | 0.76993 | mV | ss temp=0 tuning=0 | 0.00283 | 0.76993 | met | macro: extracted core, schematic periphery |
+| Bitline split of column 15 when SAE rises, smaller of the two reads (transistors, schematic) | at least 120 | 120.99 | mV | ss temp=0 tuning=9 | 120.99 | 358.5 | met | macro: extracted core, schematic periphery |
+| Read access of row 15, column 15 under mismatch; a wrong read prints no figure (transistors, schematic) | at most 5 | 0.67125 | ns | ss temp=0 tuning=15 sample 1 | 0.54067 | 0.67125 | met | macro: extracted core, schematic periphery |
+| Sense amplifier input offset, 3 sigma about the mean of 30 samples (transistors, schematic) | at least -40, at most 40 | -35.225 | mV | ss, 3sigma of 30 samples | -35.225 | 30.173 | met | sense amplifier schematic |
+| Sense amplifier decision time from SAE to OUT at a 50 mV split, every one of 30 samples (transistors, schematic) | at most 0.5 | 0.44804 | ns | ss sample 3 | 0.37404 | 0.44804 | met | sense amplifier schematic |
 
-In short: the macro writes and reads the checkerboard and its inverse at all five corners, reads
-in at most 0.75 ns at ss in every tuning state, meets the read SNM, retention and standby leakage
-rows, and misses energy (5.21 pJ against 4 pJ) and both repair rows. With a tuning voltage of
-100 mV each half-tuning moves the other data value's read SNM by 4 to 5.5 sigma
-(`doc/attempts/repair.rst`). The table above was run with the reference's repair table. With the
-row-only table now in use, `signoff sim signoff/novarail.toml sample --corner ss` lifts 82.5 to
-87.5 % (met) and drops 724 to 797 cells (missed, out of reach); the whole sign-off has not been
-run again.
+The core checked alone (`signoff/core.toml`, same run): DRC, LVS and extraction pass on the
+drawn core (139.4 x 47.6 um, 1,964 fF of wiring), the own row `tune_map` finds 0 wrong rails in
+39 operating points at tt on the extracted core, and both planted faults (`swapped_gnd_tune`
+in the core netlist, `swapped_footer_rails` in the layout script) fail LVS as they must. Its
+last line is `SIGNOFF PASS`; the macro's is `SIGNOFF OPEN`, which is not a sign-off.
+
+In short: on the extracted core the macro writes and reads the checkerboard and its inverse at
+all five corners and a word of its own in every row under a repair pattern at ss, reads in at
+most 0.643 ns at ss in all 16 tuning states, and meets energy (3.71 pJ), standby leakage
+(445 nA) and both GND rise rows (26.7 mV). The repair table lifts 77.5 to 83.75 % of the weak
+cells and drops 769 to 838 neighbours, a row that stays open as out of reach (see the record of
+the repair attempts). The bitline split at ss and 0 C is 121.0 mV against 120 mV, a thin
+margin. The crossings of the ranges are recorded in `doc/crossings.rst`.
 
 ## Set-up and use
 
