@@ -67,7 +67,7 @@ drawn core (139.4 x 47.6 um, 1,964 fF of wiring), the own row `tune_map` finds 0
 in the core netlist, `swapped_footer_rails` in the layout script) fail LVS as they must. Its
 last line is `SIGNOFF PASS`; the macro's is `SIGNOFF OPEN`, which is not a sign-off.
 
-In short: on the extracted core the macro writes and reads the checkerboard and its inverse at
+In short, from the same run: on the extracted core the macro writes and reads the checkerboard and its inverse at
 all five corners and a word of its own in every row under a repair pattern at ss, reads in at
 most 0.643 ns at ss in all 16 tuning states, and meets energy (3.71 pJ), standby leakage
 (445 nA) and both GND rise rows (26.7 mV). The repair table lifts 77.5 to 83.75 % of the weak
@@ -154,5 +154,7 @@ TUNE_GNDR[r], a ONE failure sets TUNE_GNDL[r], and no column bit is set. This de
 Crosshairs reference ("Crosshairs SRAM, an adaptive memory for mitigating parametric failures",
 section II.B), which also sets TUNE_VDDL[c] or TUNE_VDDR[c]. At 100 mV a VDD half hardly moves a
 failing read margin and costs the other data value 69 mV, so the reference's table lifts only 24
-to 30 % of the weak cells, and the best table with a column half 62.5 % on some die
-(`doc/attempts/repair.rst`). TUNE bits may change only in standby.
+to 30 % of the weak cells, and the best table with a column half 62.5 % on some die. These
+figures come from the sample testbench at ss on the bitcell and footer schematics, with the
+20 um footer, in runs recorded with their commands in `doc/attempts/repair.rst`, not from the
+sign-off run above. TUNE bits may change only in standby.
