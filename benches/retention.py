@@ -32,14 +32,16 @@ def hold_conditions(supplies):
 def hold_margins(setting, cells, supplies, prefix="retention"):
     """Smaller hold lobe of every cell at every supply, shaped (supplies, cells), volts."""
     sweeps = hold_conditions(supplies)
-    # below the top supply a cell without gain may not flip; at the top every cell must
-    results, repeat = sample.simulate_sweeps(setting, cells, sweeps, prefix, flat_below=supplies[-1])
+    # below the top supply a cell without gain may not flip; at the top every cell must. The
+    # sweep checks and the lobe checks both apply this one rule.
+    top = supplies[-1]
+    results, repeat = sample.simulate_sweeps(setting, cells, sweeps, prefix, flat_below=top)
     spread = sample.check_mismatch(*results[len(supplies) - 1])
 
     margins = np.zeros((len(supplies), cells))
     for index in range(len(supplies)):
         (level, curve_l), (_, curve_r) = results[index], results[len(supplies) + index]
-        zero, one = butterfly.hold_snm(level, curve_l, curve_r, must_flip=index == len(supplies) - 1)
+        zero, one = butterfly.hold_snm(level, curve_l, curve_r, must_flip=not supplies[index] < top)
         margins[index] = np.minimum(zero, one)
     return margins, {"trip_spread": spread, "repeat_difference": repeat}
 
