@@ -7,9 +7,9 @@ CONFIG := signoff/novarail.toml
 CONFIGS := signoff/core.toml signoff/novarail.toml
 GENERATED := spice/decoder.spice spice/core.spice spice/novarail.spice \
 	benches/function.sp benches/access.sp benches/leakage.sp benches/energy.sp \
-	benches/pattern.sp benches/core_tunemap.sp
+	benches/pattern.sp benches/core_tunemap.sp benches/clocking.sp
 
-.PHONY: all generate layout picture check-generated pytest signoff pending run test clean crossings vtune-curve
+.PHONY: all generate layout picture check-generated pytest signoff pending run test clean crossings vtune-curve clocking
 
 all: generate
 
@@ -80,3 +80,15 @@ vtune-curve:
 
 clean:
 	rm -rf build
+
+# shortest CLK high time and cycle at ss and 0 C in the slowest state, outside CI: the reads of
+# the clocking testbench at each point, about 20 minutes on 2 cores
+CLOCKING_SIM := signoff sim $(CONFIG) clocking --corner ss --at tuning=15 -j 2
+CLOCKING_HIGH := --at period=10n --at clock_high=0.5n,0.8n
+CLOCKING_CYCLE := --at period=5n,6n,7n,8n,9n --at clock_high=1n
+clocking: generate layout
+	$(CLOCKING_SIM) $(CLOCKING_HIGH) --out build/clocking/high
+	$(CLOCKING_SIM) $(CLOCKING_CYCLE) --out build/clocking/cycle
+	$(PYTHON) benches/clocking_table.py build/clocking/high build/clocking/cycle \
+		--command "$(CLOCKING_SIM) $(CLOCKING_HIGH); $(CLOCKING_SIM) $(CLOCKING_CYCLE)" \
+		--output doc/results/clocking.csv

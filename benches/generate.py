@@ -45,7 +45,7 @@ def bit(word, i):
     return (word >> i) & 1
 
 
-def input_lines(cycles, tune_static=None, tune_state=False, clock=True):
+def input_lines(cycles, tune_static=None, tune_state=False, clock=True, wave=pwl):
     """Bench sources, each through a kit buffer as a real driver. TUNE comes from the cycles,
     from one static word a bus (tune_static), or from the tuning state of the point (tune_state)."""
     lines = ["* supplies; the bench buffers and loads have their own", "vbench VBENCH 0 {vdd}",
@@ -73,7 +73,7 @@ def input_lines(cycles, tune_static=None, tune_state=False, clock=True):
         if len(set(levels)) == 1:
             lines.append(f"v{name.lower()} {src} 0 {'{vdd}' if levels[0] else 0}")
         else:
-            lines.append(f"v{name.lower()} {src} 0 pwl({pwl(levels)})")
+            lines.append(f"v{name.lower()} {src} 0 pwl({wave(levels)})")
     lines.append("")
     lines.append("* kit buffers drive every input")
     lines.append("xbuf_clk CLK clk_src VBENCH 0 sg13g2_buf_2")
@@ -438,6 +438,59 @@ def core_tunemap_deck():
     return "\n".join(lines) + "\n"
 
 
+def clocking_cycles():
+    """Each read follows writes of both rows and flips DOUT, so every read shows its clock-to-output."""
+    return [Cycle("standby"), Cycle("write", 15, 0xFFFF), Cycle("write", 0, 0x0000), Cycle("read", 15, 0xFFFF),
+            Cycle("read", 0, 0x0000), Cycle("write", 15, 0x0000), Cycle("write", 0, 0xFFFF),
+            Cycle("read", 0, 0xFFFF), Cycle("read", 15, 0x0000), Cycle("standby")]
+
+
+def timed_pwl(levels):
+    """As pwl(), with the cycle starts written in the deck's `period` parameter."""
+    points = [("0", levels[0])]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            points += [(f"{{{k}*period}}", levels[k - 1]), (f"{{{k}*period+{seconds(EDGE)}}}", levels[k])]
+    return " ".join(f"{t} {'{vdd}' if v else 0}" for t, v in points)
+
+
+def clocking_deck():
+    """Short cycles and short CLK high phases, from the point's `period` and `clock_high`."""
+    cycles = clocking_cycles()
+    lines = header("Novarail clocking testbench: reads after writes at the point's period and CLK high time")
+    lines += [l for l in input_lines(cycles, tune_state=True, wave=timed_pwl) if not l.startswith(("vclk", "* clock"))]
+    lines += ["* clock of the point, rising at mid-cycle; inputs change at the cycle start",
+              f"vclk clk_src 0 pulse(0 {{vdd}} {{period/2}} {seconds(EDGE)} {seconds(EDGE)} "
+              f"{{clock_high-{seconds(EDGE)}}} {{period}})",
+              "* the period reaches the control section through a source",
+              "vperiod period_probe 0 {period}"]
+    lines.append("")
+    lines += dut_lines()
+    saves = [f"v(DOUT{i})" for i in range(COLUMNS)] + ["v(VDD)", "v(CLK)", "v(period_probe)"]
+    lines += [f".tran 50p {{{len(cycles)}*period}} 0 0.1n", "", ".control", "save " + " ".join(saves), "run",
+              "meas tran supply find v(VDD) at=1n", "let half = supply/2",
+              "let period = v(period_probe)[0]",
+              "* a failed measure leaves its let undone, so the count of checks shows it",
+              "let errors = 0", "let checked = 0", "let clock_to_dout = 0", "let timed = 0"]
+    reads = [k for k, cycle in enumerate(cycles) if cycle.kind == "read"]
+    for k in reads:
+        cycle = cycles[k]
+        lines += [f"let edge_from = {k}*period", f"let next_edge = {k + 1.5}*period"]
+        for i in range(COLUMNS):
+            name = f"d{k}_{i}"
+            lines.append(f"meas tran {name} find v(DOUT{i}) at=$&next_edge")
+            lines.append(f"let errors = errors + ({name} {'lt 0.8' if bit(cycle.data, i) else 'gt 0.2'}*supply)")
+            lines.append(f"let checked = checked + 1 + 0*{name}")
+        lines += [f"meas tran edge{k} when v(CLK)=$&half rise=1 td=$&edge_from",
+                  f"meas tran out{k} when v(DOUT15)=$&half cross=1 td=$&edge_from",
+                  f"if out{k} - edge{k} > clock_to_dout", f"  let clock_to_dout = out{k} - edge{k}", "end",
+                  f"let timed = timed + 1 + 0*out{k}*edge{k}"]
+    lines += [f"if checked = {COLUMNS * len(reads)}", "  let bit_errors = errors", "  print bit_errors",
+              f"  if errors = 0 and timed = {len(reads)}", "    let clock_to_dout_ns = clock_to_dout*1e9",
+              "    print clock_to_dout_ns", "  end", "end", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     (HERE / "function.sp").write_text(function_deck())
     (HERE / "access.sp").write_text(access_deck())
@@ -445,6 +498,7 @@ def main():
     (HERE / "energy.sp").write_text(energy_deck())
     (HERE / "pattern.sp").write_text(pattern_deck())
     (HERE / "core_tunemap.sp").write_text(core_tunemap_deck())
+    (HERE / "clocking.sp").write_text(clocking_deck())
 
 
 if __name__ == "__main__":

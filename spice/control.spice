@@ -1,21 +1,33 @@
 * Novarail access control, stateless pulses from the rising clock edge
 .subckt control CLK CSR WER ACTIVE PCB WLEN WREN SAE VDD GND
-* delay line; every tap is CLK delayed by an even number of stages, so each
-* window is the AND of an early tap and an inverted late tap. A window must be
-* shorter than the high phase of CLK (5 ns), which holds at ss. The stages are
+* delay line; every tap is LAUNCH delayed by an even number of stages, so each
+* window is the AND of an early tap and an inverted late tap. The stages are
 * minimum width and long channel, since their gate area sets most of the energy
 * of the control block.
-* CLK to C1, precharge release
-xd1a_p D1A CLK VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-xd1a_n D1A CLK GND GND sg13_lv_nmos w=0.15u l=0.40u
+* self-timed start: LAUNCH = CLK | (C1 & !C6) rises with CLK and holds itself high
+* until C6, so every window runs to its end however early CLK falls. With CLK alone
+* on the line, an access needed CLK high for about 4.7 ns at ss and 0 C.
+xl_clkb_p CLKB CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xl_clkb_n CLKB CLK GND GND sg13_lv_nmos w=0.15u l=0.13u
+xl_hold_pa HOLDB C1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xl_hold_pb HOLDB C6B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xl_hold_na HOLDB C1 LH1 GND sg13_lv_nmos w=0.30u l=0.13u
+xl_hold_nb LH1 C6B GND GND sg13_lv_nmos w=0.30u l=0.13u
+xl_launch_pa LAUNCH CLKB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xl_launch_pb LAUNCH HOLDB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xl_launch_na LAUNCH CLKB LL1 GND sg13_lv_nmos w=0.30u l=0.13u
+xl_launch_nb LL1 HOLDB GND GND sg13_lv_nmos w=0.30u l=0.13u
+
+* LAUNCH to C1, precharge release
+xd1a_p D1A LAUNCH VDD VDD sg13_lv_pmos w=0.15u l=0.40u
+xd1a_n D1A LAUNCH GND GND sg13_lv_nmos w=0.15u l=0.40u
 xd1b_p C1 D1A VDD VDD sg13_lv_pmos w=0.15u l=0.40u
 xd1b_n C1 D1A GND GND sg13_lv_nmos w=0.15u l=0.40u
 
 * C1 to C2, wordline start after decode and rail settling. A row woken by its own
 * access leaves GND_HI through ROWACT and its footer's select logic, which takes 1.2 ns
 * at ss and 0 C on the drawn core; with 1 um stages WLEN rose 0.1 ns too early and the
-* rail was 59 mV off. 1.2 um stages add about 0.4 ns and still end the precharge
-* window (C6) before CLK falls at ss.
+* rail was 59 mV off. 1.2 um stages add about 0.4 ns.
 xd2a_p D2A C1 VDD VDD sg13_lv_pmos w=0.15u l=1.20u
 xd2a_n D2A C1 GND GND sg13_lv_nmos w=0.15u l=1.20u
 xd2b_p C2 D2A VDD VDD sg13_lv_pmos w=0.15u l=1.20u
