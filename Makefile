@@ -7,9 +7,10 @@ CONFIG := signoff/novarail.toml
 CONFIGS := signoff/core.toml signoff/novarail.toml
 GENERATED := spice/decoder.spice spice/core.spice spice/novarail.spice \
 	benches/function.sp benches/access.sp benches/leakage.sp benches/energy.sp \
-	benches/pattern.sp benches/core_tunemap.sp
+	benches/pattern.sp benches/core_tunemap.sp rtl/repair_table.svh
 
-.PHONY: all generate layout picture check-generated pytest signoff pending run test clean crossings vtune-curve
+.PHONY: all generate layout picture check-generated pytest signoff pending run test clean crossings vtune-curve \
+	lint reset flow
 
 all: generate
 
@@ -17,10 +18,22 @@ all: generate
 generate:
 	$(PYTHON) spice/generate.py
 	$(PYTHON) benches/generate.py
+	$(PYTHON) rtl/generate.py
 
 # the core's GDS, drawn by its script every time (it takes a fraction of a second)
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py
+
+# BIST logic: Verilator lint, the reset test in Icarus, and the OpenROAD flow with STA and the
+# kit's DRC (work in build/flow, a few minutes on two cores)
+lint: generate
+	verilator --lint-only -Wall -Irtl rtl/novarail_bist.sv
+
+reset: generate
+	$(PYTHON) benches/reset.py
+
+flow: generate
+	$(PYTHON) benches/flow.py
 
 # picture of the core layout for the documents
 picture: layout

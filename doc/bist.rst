@@ -1,0 +1,192 @@
+BIST
+====
+
+``novarail_bist`` (``rtl/novarail_bist.sv``) tests the macro with March C-, repairs the weak cells
+it finds by setting TUNE bits, and tests again under that tuning. It shares the macro's clock,
+drives CS, WE, ADDR, DIN and the four TUNE buses, and reads DOUT. The failures are kept as row
+and column vectors rather than a 256-bit map, which keeps the block to about 1,300 cells after
+place and route.
+
+Operation
+---------
+
+Every output is a register that changes at the rising edge of ``clk``, and the macro samples it
+at the next rising edge. The read data of an access that the macro samples at edge k is valid
+before edge k+1, where the BIST compares it. There is one access per cycle.
+
+A run starts when ``request`` is high at a rising edge while ``busy`` is low. At that edge the
+BIST clears its records, ``mixed_rows``, ``done`` and ``pass`` and sets every TUNE bit low, so
+the macro sees one standby cycle with the new TUNE bits before the first access. A run then
+goes through these steps:
+
+1. First March C-, untuned, 160 accesses. Every read that returns a wrong bit is recorded.
+2. Two standby cycles, in which the macro takes the last read and the BIST compares it.
+3. One cycle in which the TUNE registers are loaded from the first records by the repair table.
+   CS stays low, so the TUNE bits change only in standby, and the macro sees one more standby
+   cycle under the new tuning.
+4. Second March C-, 160 accesses under that tuning, recorded in the ``retest_*`` vectors.
+5. Two standby cycles, then ``done`` rises and ``busy`` falls.
+
+``done`` rises 326 cycles after the request edge (3.26 us at the 10 ns bench clock) and stays
+high until the next request. ``pass`` is high when the second March C- found no failure. The
+TUNE registers keep their value after ``done`` for mission mode, until the next request or
+reset. ``rst_n`` clears every register asynchronously, and the reset test below checks that no
+output is left unknown.
+
+Ports
+-----
+
+=========================  =========  ===============================================================
+Port                       Direction  Description
+=========================  =========  ===============================================================
+clk                        input      clock of the BIST and the macro (CLK)
+rst_n                      input      asynchronous reset, active low
+request                    input      starts a run when high at an edge while busy is low
+busy                       output     high from the request edge until done rises
+done                       output     high from the end of a run until the next request
+pass                       output     valid while done: the second March C- found no failure
+mem_cs, mem_we             output     macro CS and WE
+mem_addr[3:0]              output     macro ADDR, the word (row)
+mem_din[15:0]              output     macro DIN, all-0 or all-1, and the expected value during a read
+mem_dout[15:0]             input      macro DOUT
+tune_vddl[15:0]            output     macro TUNE_VDDL, one bit a column
+tune_vddr[15:0]            output     macro TUNE_VDDR, one bit a column
+tune_gndl[15:0]            output     macro TUNE_GNDL, one bit a row
+tune_gndr[15:0]            output     macro TUNE_GNDR, one bit a row
+zero_rows[15:0]            output     first March C-: rows with a ZERO failure
+zero_columns[15:0]         output     first March C-: columns with a ZERO failure
+one_rows[15:0]             output     first March C-: rows with a ONE failure
+one_columns[15:0]          output     first March C-: columns with a ONE failure
+retest_zero_rows[15:0]     output     second March C-, as zero_rows
+retest_zero_columns[15:0]  output     second March C-, as zero_columns
+retest_one_rows[15:0]      output     second March C-, as one_rows
+retest_one_columns[15:0]   output     second March C-, as one_columns
+mixed_rows[4:0]            output     number of rows of the first records with both kinds
+=========================  =========  ===============================================================
+
+A ZERO failure is a read that expected 0 and returned 1, and a ONE failure a read that expected
+1 and returned 0. Each sets the bit of its row (the address) and of its column (the data bit)
+in the vectors of its kind.
+
+March C-
+--------
+
+Each element does its operations on one word before it moves to the next word, and every word
+is all-0 or all-1.
+
+=======  =========  ============  ==========
+Element  Order      Operations    Accesses
+=======  =========  ============  ==========
+M0       0 to 15    w0            16
+M1       0 to 15    r0, w1        32
+M2       0 to 15    r1, w0        32
+M3       15 to 0    r0, w1        32
+M4       15 to 0    r1, w0        32
+M5       0 to 15    r0            16
+=======  =========  ============  ==========
+
+Repair table
+------------
+
+A ZERO failure at row r and column c applies the ZERO entry's column half to column c and its
+row half to row r, and a ONE failure does the same with the ONE entry. The entries are module
+parameters of two bits each (bit 0 the L rail, bit 1 the R rail):
+
+================  ==========================  =======  =========
+Parameter         Rails                       Product  Reference
+================  ==========================  =======  =========
+ZERO_COLUMN_HALF  TUNE_VDDL[c], TUNE_VDDR[c]  none     VDDL
+ZERO_ROW_HALF     TUNE_GNDL[r], TUNE_GNDR[r]  GNDR     GNDR
+ONE_COLUMN_HALF   TUNE_VDDL[c], TUNE_VDDR[c]  none     VDDR
+ONE_ROW_HALF      TUNE_GNDL[r], TUNE_GNDR[r]  GNDL     GNDL
+================  ==========================  =======  =========
+
+The defaults come from ``rtl/repair_table.svh``, which ``rtl/generate.py`` writes from
+``benches/repair_table.json`` (``make generate``, checked by ``make check-generated``), so the
+sample bench, the model and the BIST share one table. A testbench can override the parameters,
+for example with the reference's table. The BIST includes the header by name, so compile it
+with ``-I rtl`` (Icarus, Verilator and Yosys alike).
+
+Because the records are vectors, a column half is set on every column that holds a failure of
+its kind, and a row half on every row that holds one. With the reference's table, a ZERO failure
+at (2, 5) and a ONE failure at (9, 11) set TUNE_VDDL[5], TUNE_GNDR[2], TUNE_VDDR[11] and
+TUNE_GNDL[9], so the bystander cells (2, 11) and (9, 5) end in tuning states 10 and 5.
+
+Rows with both kinds
+--------------------
+
+A row that holds both a ZERO and a ONE failure in the first records would get both row halves,
+and with the product table GNDL and GNDR together cancel both repairs. Such a row therefore gets
+the row half of the ZERO entry only, and the ONE entry's row half is not applied to it. Column
+halves are applied as usual. ``mixed_rows`` counts these rows. For example, a ZERO failure at (4, 1)
+and a ONE failure at (4, 7) set TUNE_GNDR[4] only, ``mixed_rows`` is 1, and with the product
+table the ONE cell at (4, 7) is expected to fail again in the second March C-.
+
+Checks
+------
+
+======================================  ==========================================================
+Check                                   What it runs
+======================================  ==========================================================
+``make lint``                           ``verilator --lint-only -Wall``, clean without waivers
+``tests/test_bist_directed.py``         Icarus, four BISTs on a behavioural memory with weak
+                                        cells: no failure, the product and the reference table on
+                                        a ZERO cell at (2, 5) and a ONE cell at (9, 11), and a
+                                        mixed row. It checks the access order of both runs, the
+                                        standby cycles around the TUNE change, the records, TUNE
+                                        bits, ``mixed_rows`` and ``pass``.
+``make reset`` (bench ``reset``)        Icarus, every input driven and reset applied, then every
+                                        output bit checked for X or Z just after release and one
+                                        clock later (``unknowns``)
+``make flow`` (bench ``flow``)          the flow, STA and DRC below
+======================================  ==========================================================
+
+The self-checking bench on the macro model is built separately and is not part of these checks.
+
+Flow
+----
+
+``benches/flow.py`` runs the stock OpenROAD flow of ``$FLOW_HOME`` on ihp-sg13g2 with
+``flow/config.mk`` and ``flow/constraint.sdc``, in ``build/flow``, from synthesis every time.
+The flow repairs at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty corners with a
+fixed OR_SEED. The constraints use the 10 ns bench clock, 2 ns of input and output delay, and
+4 ns for DOUT, which the macro gives well inside that time after the same edge. The clock tree
+keeps to the Liberty fanout limit of 8 (CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100), and hold is
+repaired with a margin of 0.1 ns, which covers the 5 % derate. The routing tracks are placed on
+the cells' own grid. With the platform's tracks a first run took 10 minutes, 9 of them in
+routing, and on the cells' grid the flow takes under 3. Fill cells exclude the decap cells,
+which break rule M1.b.
+
+After the flow the bench runs OpenSTA on ``6_final.odb`` with ``6_final.spef``, one corner at a
+time, with a 5 % derate on cell and net delays (early 0.95, late 1.05), and takes the worse of
+setup and hold slack at each corner. The violations figure adds the detailed router's last count
+(which must match its report), the nets of ``check_antennas`` on the final database, and the
+markers of the kit's KLayout DRC on ``6_final.gds``, run on one thread. The kit's global density
+rules (AFil.g, GFil.g, M1.j to M5.j) are left out of that count and printed apart, because they are
+judged on the whole die and the kit's filler fills only inside a seal ring. The flow's own
+``make lvs`` is never called.
+
+Results of one run (``signoff sim signoff/novarail.toml flow --corner tt``):
+
+==============================================  ======================================
+Result                                          Value
+==============================================  ======================================
+Cells after synthesis (Yosys, ABC)              991, 196 of them flip-flops
+Cells after the flow, without fill              1,268 (298 of them repair buffers, 53 in
+                                                the clock tree)
+Cell area, core utilisation                     19,205 um\ :sup:`2`, 42 %
+Die                                             251.5 x 251.5 um
+Worst slack, slow corner (setup, hold)          3.969 ns, 0.333 ns
+Worst slack, fast corner (setup, hold)          5.194 ns, 0.138 ns
+Detailed router violations                      0
+Antenna violations                              0
+Kit DRC markers, density rules left out         0
+Global density rules below their minimum        AFil.g, GFil.g, M1.j to M5.j
+Wall time, flow alone                           2 min 45 s on two threads
+Whole bench with DRC and STA                    7 min 51 s, 9.3 CPU minutes
+==============================================  ======================================
+
+At both corners the worst slack is a hold slack from ``mem_addr`` to the register that keeps
+the row of the read in flight, a direct register-to-register path. The worst setup path runs
+from ``mem_dout`` (4 ns after the edge) to the retest records, and it has almost 4 ns in hand at
+the slow corner.

@@ -1,0 +1,48 @@
+// Behavioural 16 x 16 memory for the directed BIST check, with up to two weak cells.
+// A weak cell flips on a read of its weak value unless its tuning state holds the repair bits.
+`timescale 1ps/1ps
+module memory_stub #(
+  parameter int         ZERO_ROW = -1,
+  parameter int         ZERO_COLUMN = 0,
+  parameter logic [3:0] ZERO_REPAIR = 4'b1000,
+  parameter int         ONE_ROW = -1,
+  parameter int         ONE_COLUMN = 0,
+  parameter logic [3:0] ONE_REPAIR = 4'b0100
+) (
+  input  logic        CLK,
+  input  logic        CS,
+  input  logic        WE,
+  input  logic [3:0]  ADDR,
+  input  logic [15:0] DIN,
+  output logic [15:0] DOUT,
+  input  logic [15:0] TUNE_VDDL,
+  input  logic [15:0] TUNE_VDDR,
+  input  logic [15:0] TUNE_GNDL,
+  input  logic [15:0] TUNE_GNDR
+);
+  logic [15:0] array [16];
+  logic [15:0] word;
+
+  function automatic logic [3:0] state(input int row, input int column);
+    return {TUNE_GNDR[row], TUNE_GNDL[row], TUNE_VDDR[column], TUNE_VDDL[column]};
+  endfunction
+
+  initial begin
+    for (int r = 0; r < 16; r++) array[r] = 16'h0000;
+    DOUT = 16'h0000;
+  end
+
+  always @(posedge CLK) begin
+    if (CS && WE) begin
+      array[ADDR] <= DIN;
+    end else if (CS) begin
+      word = array[ADDR];
+      if (ADDR == ZERO_ROW && !word[ZERO_COLUMN] && (state(ZERO_ROW, ZERO_COLUMN) & ZERO_REPAIR) != ZERO_REPAIR)
+        word[ZERO_COLUMN] = 1'b1;
+      if (ADDR == ONE_ROW && word[ONE_COLUMN] && (state(ONE_ROW, ONE_COLUMN) & ONE_REPAIR) != ONE_REPAIR)
+        word[ONE_COLUMN] = 1'b0;
+      array[ADDR] <= word;
+      DOUT <= #1000 word;
+    end
+  end
+endmodule

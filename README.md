@@ -84,7 +84,7 @@ Two commands do all the set-up on a fresh machine, from the root of a clone:
 | `make run` | main job: writes the checkerboard and its inverse and reads both back at the typical corner (`signoff sim signoff/novarail.toml function --corner tt`), printing `bit_errors` |
 | `bash .ci/run` | installs the Python packages into `build/venv` (and the klayout module if the EDA Python lacks it) and runs `make test`: regenerates the netlists and decks and checks them against the committed ones, runs the pytest suite, draws the core, runs `signoff run` on `signoff/core.toml` and then on `signoff/novarail.toml`, and prints `signoff/pending` |
 
-Other targets, outside CI: `make layout` (the core's GDS in `build/gds/`), `make picture`
+Other targets, outside CI: `make lint`, `make reset` and `make flow` (the BIST, `doc/bist.rst`), `make layout` (the core's GDS in `build/gds/`), `make picture`
 (`doc/core_layout.png`), `make crossings` (the crossing runs of `doc/crossings.rst`) and
 `make vtune-curve` (repair against the tuning voltage, `doc/results/vtune_curve.csv`).
 
@@ -102,6 +102,8 @@ is signed off. `SIGNOFF OPEN` means that every failed item is on the pending lis
 | `spice/` | one hand-written subcircuit a block; `generate.py` writes the decoder, the core and the top level |
 | `benches/` | ngspice testbenches; `generate.py` writes the macro decks, `sample.py` and `retention.py` are command benches, `*_post.py` read the decks' rawfiles |
 | `layout/` | `core.py` draws the core's GDS (`make layout`), `picture.py` renders `doc/core_layout.png` (`make picture`) |
+| `rtl/` | `novarail_bist.sv`, the March C- BIST with its repair (`doc/bist.rst`); `generate.py` writes `repair_table.svh` from `benches/repair_table.json` |
+| `flow/` | configuration, constraints and STA script of the BIST's OpenROAD flow, which `benches/flow.py` runs (`make flow`) |
 | `python/novarail/` | measurement code: butterflies, margins, repair and drop counts, supply integrals, rawfile and log reading |
 | `tests/` | pytest suite; `tests/cases/` holds inputs written by the project |
 | `signoff/` | `novarail.toml`, the locked `novarail.limits.toml`, `core.toml` for the drawn core alone, and the pending list |
