@@ -182,8 +182,8 @@ Detailed router violations                      0
 Antenna violations                              0
 Kit DRC markers, density rules left out         0
 Global density rules below their minimum        AFil.g, GFil.g, M1.j to M5.j
-Wall time, flow alone                           2 min 45 s on two threads
-Whole bench with DRC and STA                    7 min 51 s, 9.3 CPU minutes
+Wall time, flow alone                           2 to 3 min on two threads
+Whole bench with DRC and STA                    6 min 41 s, 8.0 CPU minutes
 ==============================================  ======================================
 
 At both corners the worst slack is a hold slack from ``mem_addr`` to the register that keeps
