@@ -1,0 +1,220 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from novarail import march, repair
+from novarail.errors import MeasureError
+from novarail.march import Tune
+from novarail.modelfiles import CELLS, STATES, DieMargins
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import bist  # noqa: E402
+
+PRODUCT_TABLE = repair.load_table(ROOT / "benches" / "repair_table.json")
+STUB_MODEL = ROOT / "tests" / "cases" / "bist" / "novarail_stub.sv"
+
+
+def spread_die():
+    # margins spread over every cell and state with a fixed seed, p2 set so a few cells fail
+    generator = np.random.default_rng(7)
+    arrays = [0.2 + 0.03 * generator.standard_normal((STATES, CELLS)) for _ in range(4)]
+    hold = [0.3 + 0.01 * generator.standard_normal(CELLS) for _ in range(2)]
+    return DieMargins(*arrays, *hold, read_p2=0.14, write_p2=0.14)
+
+
+def bus(tune):
+    return f"{tune.vddl:04x} {tune.vddr:04x} {tune.gndl:04x} {tune.gndr:04x}"
+
+
+def record(value):
+    return f"{value.zero_rows:04x} {value.zero_columns:04x} {value.one_rows:04x} {value.one_columns:04x}"
+
+
+def synthetic_log(case):
+    """The log that a correct BIST on a correct model writes for a case."""
+    run = march.run_bist(case.margins, case.table)
+    lines = ["# synthetic", "standby 0 " + bus(Tune()), "standby 1 " + bus(Tune())]
+    cycle = 2
+    for result, tune in ((run.first, Tune()), (run.second, run.tune)):
+        for access, word in zip(march.march_pass(), result.reads):
+            dout = "-" if access.write else f"{word:04x}"
+            lines.append(f"access {cycle} 1 {int(access.write)} {access.address} {access.word:04x} {dout} {bus(tune)}")
+            cycle += 1
+        for _ in range(3):
+            lines.append(f"standby {cycle} {bus(run.tune)}")
+            cycle += 1
+    lines += [
+        f"records {record(run.first.record)}",
+        f"retest {record(run.second.record)}",
+        f"tune {bus(run.tune)}",
+        f"mixed_rows {run.mixed_rows}",
+        f"pass {int(run.passed)}",
+        f"cycles {cycle}",
+        "end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def die_case():
+    return bist.Case("die", spread_die(), PRODUCT_TABLE, own_table=False)
+
+
+def checked(case, text):
+    return bist.check_run(case, bist.parse_log(text))
+
+
+def test_die_has_failures_of_both_kinds():
+    run = march.run_bist(spread_die(), PRODUCT_TABLE)
+    assert run.first.record.zero_rows and run.first.record.one_rows
+    assert not run.first.record.empty
+
+
+def test_correct_log_passes_every_check():
+    case = die_case()
+    log = bist.parse_log(synthetic_log(case))
+    assert len(log.accesses) == 320 and log.tune == march.run_bist(case.margins, case.table).tune
+    assert bist.check_run(case, log) == []
+
+
+def test_missing_access_fails_the_trace():
+    case = die_case()
+    lines = synthetic_log(case).splitlines()
+    index = [i for i, line in enumerate(lines) if line.startswith("access")][100]
+    failed = checked(case, "\n".join(lines[:index] + lines[index + 1:]))
+    assert failed and any(": trace:" in line for line in failed)
+
+
+def test_missing_standby_between_passes_fails_the_trace():
+    case = die_case()
+    lines = synthetic_log(case).splitlines()
+    text = "\n".join(line for line in lines if not line.startswith("standby 162 ")
+                     and not line.startswith("standby 163 ") and not line.startswith("standby 164 "))
+    # renumber the second pass to follow the first directly
+    renumbered = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[0] in ("access", "standby") and int(words[1]) >= 165:
+            words[1] = str(int(words[1]) - 3)
+        renumbered.append(" ".join(words))
+    failed = checked(case, "\n".join(renumbered))
+    assert any("no standby cycle" in line for line in failed)
+
+
+def test_wrong_record_bit_fails():
+    case = die_case()
+    run = march.run_bist(case.margins, case.table)
+    wrong = march.Record(run.first.record.zero_rows ^ 1 << 4, *list(vars(run.first.record).values())[1:])
+    text = synthetic_log(case).replace(f"records {record(run.first.record)}", f"records {record(wrong)}")
+    failed = checked(case, text)
+    assert any("first records" in line for line in failed)
+
+
+def test_swapped_tune_bus_fails():
+    case = die_case()
+    run = march.run_bist(case.margins, case.table)
+    swapped = Tune(run.tune.gndl, run.tune.vddr, run.tune.vddl, run.tune.gndr)
+    assert swapped != run.tune
+    text = synthetic_log(case).replace(bus(run.tune), bus(swapped))
+    failed = checked(case, text)
+    assert any(": repair:" in line for line in failed)
+
+
+def test_wrong_read_data_fails():
+    case = die_case()
+    lines = synthetic_log(case).splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("access") and line.split()[3] == "0"
+                 and line.split()[6] != "-")
+    words = lines[index].split()
+    words[6] = f"{int(words[6], 16) ^ 0x0100:04x}"
+    lines[index] = " ".join(words)
+    assert any("first read data" in line for line in checked(case, "\n".join(lines)))
+
+
+def test_pass_and_mixed_rows_disagreeing_fail():
+    case = die_case()
+    run = march.run_bist(case.margins, case.table)
+    text = synthetic_log(case)
+    text = text.replace(f"pass {int(run.passed)}", f"pass {1 - int(run.passed)}")
+    text = text.replace(f"mixed_rows {run.mixed_rows}", f"mixed_rows {run.mixed_rows + 1}")
+    failed = checked(case, text)
+    assert any(": pass:" in line for line in failed)
+    assert any("mixed rows" in line for line in failed)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("access 20 1 ", "access 20 x "),
+    lambda text: text.replace("records ", "records x", 1),
+    lambda text: text.replace("end\n", ""),
+    lambda text: text.replace("pass ", "passed "),
+    lambda text: text + "end\n",
+    lambda text: text.replace("tune ", "tune 0000 "),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("retest")),
+    lambda text: text.replace("cycles", "cycles 12\ncycles"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("access")),
+])
+def test_garbled_log_fails(change):
+    text = synthetic_log(die_case())
+    with pytest.raises(MeasureError):
+        bist.parse_log(change(text))
+
+
+def test_cases_place_the_review_pair_and_the_mixed_row():
+    margins = spread_die()
+    cases, (zero_cell, one_cell) = bist.build_cases(margins, PRODUCT_TABLE)
+    assert [case.name for case in cases] == ["die", "review with the reference table",
+                                             "review with the product table", "mixed row"]
+    review = cases[1].margins
+    assert review.snm_zero[0, 2 * 16 + 5] == margins.snm_zero[0, zero_cell]
+    assert review.wm_one[0, 9 * 16 + 11] == margins.wm_one[0, one_cell]
+    zero, one = bist.weak_kinds(review)
+    assert list(np.flatnonzero(zero)) == [2 * 16 + 5] and list(np.flatnonzero(one)) == [9 * 16 + 11]
+    assert review.read_p2 == margins.read_p2
+
+    assert cases[1].states == {(2, 11): 10, (9, 5): 5, (2, 5): 9, (9, 11): 6}
+    assert cases[2].states == {(2, 11): 8, (9, 5): 4, (2, 5): 8, (9, 11): 4}
+    assert cases[3].mixed_rows == 1 and cases[3].states == {(6, 3): 8, (6, 12): 8}
+
+    for case in cases:
+        assert bist.check_run(case, bist.parse_log(synthetic_log(case))) == []
+
+
+def test_review_state_checked_against_the_bist_tuning():
+    margins = spread_die()
+    case = bist.build_cases(margins, PRODUCT_TABLE)[0][1]
+    run = march.run_bist(case.margins, case.table)
+    # a BIST that forgot the VDDR half leaves (2, 11) in state 8
+    text = synthetic_log(case).replace(bus(run.tune), bus(Tune(run.tune.vddl, 0, run.tune.gndl, run.tune.gndr)))
+    failed = checked(case, text)
+    assert any("cell (2, 11) ends in state 8, not 10" in line for line in failed)
+
+
+def test_die_without_a_one_only_cell_fails():
+    margins = spread_die()
+    margins.snm_one[0] = 1.0
+    margins.wm_one[0] = 1.0
+    with pytest.raises(bist.BenchError, match="ONE alone"):
+        bist.build_cases(margins, PRODUCT_TABLE)
+
+
+@pytest.mark.slow
+def test_icarus_runs_on_the_stub_model(tmp_path):
+    bist_source = ROOT / "rtl" / "novarail_bist.sv"
+    cases, _ = bist.build_cases(spread_die(), PRODUCT_TABLE)
+    timing = tmp_path / "timing.txt"
+    timing.write_text("# stub model reads no parameter\n")
+    logs, failed = bist.run_cases(tmp_path, cases, timing, sources=(bist.TESTBENCH, bist_source, STUB_MODEL))
+    assert failed == []
+    assert logs[1].tune.state(2, 11) == 10 and logs[3].mixed_rows == 1
+
+
+@pytest.mark.slow
+def test_icarus_failure_stops_the_bench(tmp_path):
+    bist_source = ROOT / "rtl" / "novarail_bist.sv"
+    cases, _ = bist.build_cases(spread_die(), PRODUCT_TABLE)
+    with pytest.raises(bist.BenchError, match="vvp exited"):
+        bist.run_cases(tmp_path, cases[:1], tmp_path / "no_timing.txt",
+                       sources=(bist.TESTBENCH, bist_source, STUB_MODEL))
