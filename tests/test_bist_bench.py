@@ -218,3 +218,21 @@ def test_icarus_failure_stops_the_bench(tmp_path):
     with pytest.raises(bist.BenchError, match="vvp exited"):
         bist.run_cases(tmp_path, cases[:1], tmp_path / "no_timing.txt",
                        sources=(bist.TESTBENCH, bist_source, STUB_MODEL))
+
+
+def test_bench_without_its_environment_prints_no_figure(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert bist.main([]) == 1
+    captured = capsys.readouterr()
+    assert "failures" not in captured.out and "bist bench failed" in captured.err
+
+
+def test_missing_timing_module_stops_the_bench(monkeypatch, tmp_path):
+    monkeypatch.setitem(sys.modules, "novarail.modeltiming", None)
+    with pytest.raises(bist.BenchError, match="timing module"):
+        bist.model_timing(type("Setting", (), {"directory": tmp_path})())
+
+
+def test_missing_source_stops_the_bench(tmp_path):
+    with pytest.raises(bist.BenchError, match="missing"):
+        bist.compile_testbench(tmp_path, sources=(bist.TESTBENCH, tmp_path / "novarail_bist.sv"))
