@@ -127,6 +127,11 @@ Measured
 ``signoff sim signoff/novarail.toml bist --corner ss`` was run with the BIST of the logic work
 and a behavioural stand-in for the model (``tests/cases/bist/novarail_stub.sv``, the model's cell
 rules with a fixed read time), not yet with the model itself. Each die took about 95 s of CPU.
+The figures below come from that run, which wrote a placeholder timing file because the model's
+timing module was not yet there. A later run with the model's timing runs (``modeltiming``)
+simulated both dies and then stopped in the timing runs with a non-zero exit and no figure: in
+both samples the read-current deck of the core (``array_0``) needed gmin stepping and then
+aborted at ss under mismatch.
 
 ==================  ==========  ==========
 Figure              Sample 1    Sample 2
