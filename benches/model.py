@@ -20,8 +20,9 @@ from novarail.errors import MeasureError  # noqa: E402
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
                "SIGNOFF_TEMP", "SIGNOFF_VTUNE", "SIGNOFF_TUNING", "PDK_ROOT")
 MODEL_SOURCES = (ROOT / "rtl" / "novarail.sv", ROOT / "rtl" / "tb" / "model_access_tb.sv")
-READ_LINE = re.compile(r"^model read ([0-9a-fA-F]{4}) wordline (\S+) ps output (\S+) ps access (\S+) ps "
-                       r"split (\S+) V sense (\S+) ps$")
+NUMBER = r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)"
+READ_LINE = re.compile(rf"^model read ([0-9a-fA-F]{{4}}) wordline {NUMBER} ps output {NUMBER} ps access {NUMBER} ps "
+                       rf"split {NUMBER} V sense {NUMBER} ps$")
 
 
 @dataclass(frozen=True)

@@ -15,9 +15,9 @@ STATES = 16
 ACCESS_ROW = 15
 ACCESS_COLUMN = 15
 
-# Static bitline splits of the sense amplifier run, volts. Columns 0 to 7 see BL low
-# (a read of 0), columns 8 to 15 see BLB low (a read of 1), at the same splits.
-SENSE_SPLITS = (0.03, 0.045, 0.065, 0.095, 0.14, 0.2, 0.29, 0.42)
+# Static bitline splits of the sense amplifier run, volts, over the range that reads reach
+# at SAE. Columns 0 to 7 see BL low (a read of 0), columns 8 to 15 see BLB low (a read of 1).
+SENSE_SPLITS = (0.06, 0.08, 0.11, 0.15, 0.2, 0.27, 0.36, 0.48)
 # the split at which the sense delay is quoted, a definition and not a fitted value
 REFERENCE_SPLIT = 0.1
 PROBE_FREQUENCY = 1e8
@@ -365,8 +365,10 @@ def measure_path(directory, vdd):
         decided = crossing(time, wave(f"{right}{column}"), half, after=sense)
         if decided > sense_end:
             raise MeasureError(f"sense amplifier {column} decides after SAE has fallen")
-        window = (time >= sense) & (time <= sense_end)
-        if np.any(wave(f"{wrong}{column}")[window] > half):
+        # At small splits both outputs rise part way before the latch regenerates, so the
+        # decision is judged where SAE starts to fall.
+        last = np.nonzero(time <= sense_end)[0][-1]
+        if not (wave(f"{right}{column}")[last] > half > wave(f"{wrong}{column}")[last]):
             raise MeasureError(f"sense amplifier {column} resolves the wrong value")
         splits.append(SENSE_SPLITS[column % len(SENSE_SPLITS)])
         delays.append(decided - sense)
