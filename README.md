@@ -101,6 +101,7 @@ is signed off. `SIGNOFF OPEN` means that every failed item is on the pending lis
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `generate.py` writes the decoder, the core and the top level |
 | `benches/` | ngspice testbenches; `generate.py` writes the macro decks, `sample.py` and `retention.py` are command benches, `*_post.py` read the decks' rawfiles |
+| `rtl/` | the real-number model `novarail.sv` and its read access testbench `tb/model_access_tb.sv` (`doc/model.rst`) |
 | `layout/` | `core.py` draws the core's GDS (`make layout`), `picture.py` renders `doc/core_layout.png` (`make picture`) |
 | `python/novarail/` | measurement code: butterflies, margins, repair and drop counts, supply integrals, rawfile and log reading |
 | `tests/` | pytest suite; `tests/cases/` holds inputs written by the project |
