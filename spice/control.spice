@@ -4,19 +4,30 @@
 * window is the AND of an early tap and an inverted late tap. The stages are
 * minimum width and long channel, since their gate area sets most of the energy
 * of the control block.
-* self-timed start: LAUNCH = CLK | (C1 & !C6) rises with CLK and holds itself high
-* until C6, so every window runs to its end however early CLK falls. With CLK alone
-* on the line, an access needed CLK high for about 4.7 ns at ss and 0 C.
-xl_clkb_p CLKB CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xl_clkb_n CLKB CLK GND GND sg13_lv_nmos w=0.15u l=0.13u
-xl_hold_pa HOLDB C1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xl_hold_pb HOLDB C6B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xl_hold_na HOLDB C1 LH1 GND sg13_lv_nmos w=0.30u l=0.13u
-xl_hold_nb LH1 C6B GND GND sg13_lv_nmos w=0.30u l=0.13u
-xl_launch_pa LAUNCH CLKB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+* self-timed start: a set-reset latch holds LAUNCH from the rising CLK edge to C6, so
+* every window runs to its end and the line returns at C6 whatever CLK does. With CLK on
+* the line, CLK had to stay high past the windows (1.5 ns read 32 bits wrong at ss and
+* 0 C), and a CLK held high past C6 delayed the return into the next access.
+* rising-edge pulse: CLK and CLK delayed and inverted by three long stages (about 0.4 ns at ss)
+xe1_p CE1 CLK VDD VDD sg13_lv_pmos w=0.15u l=0.40u
+xe1_n CE1 CLK GND GND sg13_lv_nmos w=0.15u l=0.40u
+xe2_p CE2 CE1 VDD VDD sg13_lv_pmos w=0.15u l=0.40u
+xe2_n CE2 CE1 GND GND sg13_lv_nmos w=0.15u l=0.40u
+xe3_p CE3 CE2 VDD VDD sg13_lv_pmos w=0.15u l=0.40u
+xe3_n CE3 CE2 GND GND sg13_lv_nmos w=0.15u l=0.40u
+xs_pa SETB CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xs_pb SETB CE3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xs_na SETB CLK LS1 GND sg13_lv_nmos w=0.30u l=0.13u
+xs_nb LS1 CE3 GND GND sg13_lv_nmos w=0.30u l=0.13u
+* latch: LAUNCH = !(SETB & HOLDB), HOLDB = !(LAUNCH & !C6)
+xl_launch_pa LAUNCH SETB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xl_launch_pb LAUNCH HOLDB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xl_launch_na LAUNCH CLKB LL1 GND sg13_lv_nmos w=0.30u l=0.13u
+xl_launch_na LAUNCH SETB LL1 GND sg13_lv_nmos w=0.30u l=0.13u
 xl_launch_nb LL1 HOLDB GND GND sg13_lv_nmos w=0.30u l=0.13u
+xl_hold_pa HOLDB LAUNCH VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xl_hold_pb HOLDB C6B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xl_hold_na HOLDB LAUNCH LH1 GND sg13_lv_nmos w=0.30u l=0.13u
+xl_hold_nb LH1 C6B GND GND sg13_lv_nmos w=0.30u l=0.13u
 
 * LAUNCH to C1, precharge release
 xd1a_p D1A LAUNCH VDD VDD sg13_lv_pmos w=0.15u l=0.40u
