@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any design work by readers who had no part in it, each hunting one
 kind of failure in the specification, the locked limits and the plan. Nothing was simulated in
-the review. A second reading of the plan added the case S1, and the review of the first cut
-added F1 to F9. Every case is kept here with the test or run that now covers it.
+the review. A second reading of the plan added the case S1, the review of the first cut added
+F1 to F9, and a reading of the self-timed control, the BIST and its testbench added G1 to G8
+(the control block was simulated alone for G1, and mutated copies of the BIST were run on the
+stub memory for G4 to G6). Every case is kept here with the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +189,63 @@ added F1 to F9. Every case is kept here with the test or run that now covers it.
        map gives way to a tuning map on the core alone.
      - ``rails_at_wlen`` (two edges, 16 rails); ``tests/test_generate.py``;
        ``tests/test_netlist.py``
+   * - G1
+     - The first self-timed start, LAUNCH = CLK | (C1 & !C6), starts the return of the delay line
+       only when CLK falls. With CLK high for 8 ns of a 10 ns cycle at ss and 0 C the next read
+       fires its wordline while the precharge is still on.
+     - serious
+     - LAUNCH comes from a set-reset latch, set by a pulse on the rising CLK edge and reset by
+       C6, so the line returns at C6 whatever CLK does. The shortest cycle is then set by the
+       return of the line alone.
+     - the clocking testbench (``make clocking``): CLK high of 0.5, 0.8 and 8 ns at 10 ns, and
+       cycles of 8 to 9.5 ns; the note on the access windows cut short by an early falling CLK
+   * - G2
+     - After a failed retest the BIST kept a tuning that fails more cells than no tuning: on
+       the two CI dies 12 cells failed untuned and 113 and 144 after the repair, under the
+       model's rules.
+     - serious
+     - After the second March C- the BIST clears the row half of every row and the column half
+       of every column that failed the retest, so only confirmed repairs stay on TUNE.
+     - ``bist_bench`` (final TUNE buses against the reference); ``tests/test_march.py``
+   * - G3
+     - The planted logic fault could not prove anything while the model was missing, since the
+       bist testbench stopped with an error with or without the patch.
+     - serious for the evidence
+     - The model landed with the BIST, so ``bist_bench`` passes on a clean tree before the
+       fault run counts.
+     - the ``skip_last_word`` fault of ``signoff/novarail.toml``
+   * - G4
+     - Every case of the bist testbench expected pass = 0 on real dies, so a BIST with pass
+       tied low scored no failed check.
+     - minor
+     - A case of the die's own sound cells must give pass = 1 and no TUNE bit.
+     - ``bist_bench``; ``tests/test_bist_bench.py``
+   * - G5
+     - The bist testbench read TUNE one cycle early, so a BIST that loads TUNE on the edge where
+       the macro samples the last read passed.
+     - minor
+     - TUNE is logged at the edge after each access, and a change next to a cycle with CS high
+       fails.
+     - ``tests/test_bist_bench.py`` (a patched copy of the RTL)
+   * - G6
+     - A BIST with one drain cycle never compares the last read of a pass, and neither
+       testbench noticed, because every failure of the model's rules shows before the last
+       element.
+     - minor
+     - A directed case flips a cell of word 15 between the last two elements.
+     - ``tests/test_bist_directed.py``
+   * - G7
+     - The flow took the DOUT arrival as 4 ns against a measured clock-to-DOUT of 3.79 ns at ss
+       and 0 C, and no hold requirement of the macro's input flops is known.
+     - minor
+     - The DOUT input delay is 5 ns. The hold time of the input flops is not characterised,
+       which the constraints say.
+     - ``flow_slack_slow`` and ``flow_slack_fast``
+   * - G8
+     - The asynchronous reset of the BIST clears TUNE and mem_cs in the middle of an access if
+       rst_n falls a few nanoseconds after an edge.
+     - minor
+     - None. Reset is meant for power-up, with the macro in standby; the BIST documentation
+       says so.
+     - not covered by a test
+

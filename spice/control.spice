@@ -44,11 +44,13 @@ xd2a_n D2A C1 GND GND sg13_lv_nmos w=0.15u l=1.20u
 xd2b_p C2 D2A VDD VDD sg13_lv_pmos w=0.15u l=1.20u
 xd2b_n C2 D2A GND GND sg13_lv_nmos w=0.15u l=1.20u
 
-* C2 to C3, read wordline width and sense enable
-xd3a_p D3A C2 VDD VDD sg13_lv_pmos w=0.15u l=0.34u
-xd3a_n D3A C2 GND GND sg13_lv_nmos w=0.15u l=0.34u
-xd3b_p C3 D3A VDD VDD sg13_lv_pmos w=0.15u l=0.34u
-xd3b_n C3 D3A GND GND sg13_lv_nmos w=0.15u l=0.34u
+* C2 to C3, read wordline width and sense enable. At 0.34 um the split of the far column
+* at SAE was 119 to 121 mV at ss and 0 C against the 120 mV budget; 0.40 um stages keep the
+* wordline on about 40 ps longer.
+xd3a_p D3A C2 VDD VDD sg13_lv_pmos w=0.15u l=0.40u
+xd3a_n D3A C2 GND GND sg13_lv_nmos w=0.15u l=0.40u
+xd3b_p C3 D3A VDD VDD sg13_lv_pmos w=0.15u l=0.40u
+xd3b_n C3 D3A GND GND sg13_lv_nmos w=0.15u l=0.40u
 
 * C3 to C4, end of the write wordline
 xd4a_p D4A C3 VDD VDD sg13_lv_pmos w=0.15u l=0.80u

@@ -17,7 +17,7 @@ ACCESS_COLUMN = 15
 
 # Static bitline splits of the sense amplifier run, volts, over the range that reads reach
 # at SAE. Columns 0 to 7 see BL low (a read of 0), columns 8 to 15 see BLB low (a read of 1).
-SENSE_SPLITS = (0.06, 0.08, 0.11, 0.15, 0.2, 0.27, 0.36, 0.48)
+SENSE_SPLITS = (0.06, 0.09, 0.13, 0.19, 0.28, 0.42, 0.62, 0.9)
 # the split at which the sense delay is quoted, a definition and not a fitted value
 REFERENCE_SPLIT = 0.1
 PROBE_FREQUENCY = 1e8
