@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import sample  # noqa: E402
-from novarail import march, modelfiles, repair  # noqa: E402
+from novarail import march, modelfiles, modeltiming, repair  # noqa: E402
 from novarail.errors import MeasureError  # noqa: E402
 from novarail.march import Record, Tune  # noqa: E402
 
@@ -342,10 +342,6 @@ def die_margins(arrays, table):
 
 
 def model_timing(setting):
-    try:
-        from novarail import modeltiming
-    except ImportError as error:
-        raise BenchError(f"the model's timing module cannot be imported: {error}") from None
     path = setting.directory / "model_timing.txt"
     modeltiming.write_timing(path, modeltiming.simulate_parameters(setting))
     return path

@@ -227,12 +227,6 @@ def test_bench_without_its_environment_prints_no_figure(capsys, monkeypatch):
     assert "failures" not in captured.out and "bist bench failed" in captured.err
 
 
-def test_missing_timing_module_stops_the_bench(monkeypatch, tmp_path):
-    monkeypatch.setitem(sys.modules, "novarail.modeltiming", None)
-    with pytest.raises(bist.BenchError, match="timing module"):
-        bist.model_timing(type("Setting", (), {"directory": tmp_path})())
-
-
 def test_missing_source_stops_the_bench(tmp_path):
     with pytest.raises(bist.BenchError, match="missing"):
         bist.compile_testbench(tmp_path, sources=(bist.TESTBENCH, tmp_path / "novarail_bist.sv"))
