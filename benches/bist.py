@@ -56,6 +56,7 @@ class LoggedAccess:
     din: int
     dout: int | None
     tune: Tune
+    after: Tune
 
 
 @dataclass
@@ -72,7 +73,7 @@ class BistLog:
 
 HEX = r"[0-9a-f]{4}"
 LOG_LINES = {
-    "access": re.compile(rf"access (\d+) 1 ([01]) (\d+) ({HEX}) ({HEX}|-) ({HEX}) ({HEX}) ({HEX}) ({HEX})"),
+    "access": re.compile(rf"access (\d+) 1 ([01]) (\d+) ({HEX}) ({HEX}|-)" + rf" ({HEX})" * 8),
     "standby": re.compile(rf"standby (\d+) ({HEX}) ({HEX}) ({HEX}) ({HEX})"),
     "records": re.compile(rf"records ({HEX}) ({HEX}) ({HEX}) ({HEX})"),
     "retest": re.compile(rf"retest ({HEX}) ({HEX}) ({HEX}) ({HEX})"),
@@ -101,14 +102,15 @@ def parse_log(text, name="log") -> BistLog:
             raise MeasureError(f"{name} line {number} is not a testbench line: {line!r}")
         values = match.groups()
         if kind == "access":
-            cycle, write, address, din, dout, *tune = values
+            cycle, write, address, din, dout, *buses = values
             if int(address) >= SIZE:
                 raise MeasureError(f"{name} line {number} addresses word {address}")
             if (dout == "-") != (write == "1"):
                 raise MeasureError(f"{name} line {number} has read data on a write or none on a read")
             log.accesses.append(LoggedAccess(int(cycle), write == "1", int(address), int(din, 16),
                                              None if dout == "-" else int(dout, 16),
-                                             Tune(*(int(bus, 16) for bus in tune))))
+                                             Tune(*(int(bus, 16) for bus in buses[:4])),
+                                             Tune(*(int(bus, 16) for bus in buses[4:]))))
             continue
         if kind == "standby":
             log.standby.append((int(values[0]), Tune(*(int(bus, 16) for bus in values[1:]))))
@@ -148,6 +150,7 @@ class Case:
     own_table: bool
     states: dict = field(default_factory=dict)
     mixed_rows: int | None = None
+    sound: bool = False
 
 
 def check_run(case: Case, log: BistLog) -> list[str]:
@@ -180,9 +183,15 @@ def check_run(case: Case, log: BistLog) -> list[str]:
 
     first_accesses = log.accesses[:PASS_ACCESSES]
     second_accesses = log.accesses[PASS_ACCESSES:]
+    retest_tune = second_accesses[0].tune
 
     # TUNE buses only change in standby
-    for name, accesses, want in (("first", first_accesses, Tune()), ("second", second_accesses, log.tune)):
+    change = tune_change_at_access(log)
+    if change:
+        cycle, before, after = change
+        fail("tuning", f"TUNE changes between cycles {cycle} and {cycle + 1} next to an access, "
+             f"from {before.text()} to {after.text()}")
+    for name, accesses, want in (("first", first_accesses, Tune()), ("second", second_accesses, retest_tune)):
         wrong = [access for access in accesses if access.tune != want]
         if wrong:
             fail("tuning", f"the {name} pass accesses cycle {wrong[0].cycle} with {wrong[0].tune.text()}, "
@@ -191,7 +200,7 @@ def check_run(case: Case, log: BistLog) -> list[str]:
     # both passes on the reference cells, the second in the BIST's own repair
     array = march.ModelArray(case.margins)
     first = array.run_pass(Tune())
-    second = array.run_pass(log.tune)
+    second = array.run_pass(retest_tune)
 
     for name, accesses, reference in (("first", first_accesses, first), ("second", second_accesses, second)):
         wrong = [(access, word) for access, word in zip(accesses, reference.reads)
@@ -205,11 +214,16 @@ def check_run(case: Case, log: BistLog) -> list[str]:
         fail("first records", f"BIST {log.first.text()}, reference {first.record.text()}")
 
     repaired = march.repair(log.first, case.table)
-    if log.tune != repaired:
-        fail("repair", f"BIST {log.tune.text()}, table {repaired.text()} for its records")
+    if retest_tune != repaired:
+        fail("repair", f"BIST retests with {retest_tune.text()}, table {repaired.text()} for its records")
 
     if log.retest != second.record:
         fail("second records", f"BIST {log.retest.text()}, reference {second.record.text()} in the BIST's tuning")
+
+    kept = march.confirmed(repaired, log.retest)
+    if log.tune != kept:
+        fail("kept tuning", f"BIST ends with {log.tune.text()}, the repair less the rows and columns "
+             f"that failed the retest is {kept.text()}")
 
     if log.passed != second.record.empty:
         fail("pass", f"BIST pass {int(log.passed)}, the second-pass reference {'finds no' if second.record.empty else 'finds a'} failure")
@@ -220,10 +234,31 @@ def check_run(case: Case, log: BistLog) -> list[str]:
         fail("mixed rows", f"BIST counts {log.mixed_rows}, the case places {case.mixed_rows}")
 
     for (row, column), state in case.states.items():
-        got = log.tune.state(row, column)
+        got = retest_tune.state(row, column)
         if got != state:
-            fail("cell state", f"cell ({row}, {column}) ends in state {got}, not {state}")
+            fail("cell state", f"cell ({row}, {column}) is retested in state {got}, not {state}")
+
+    if case.sound:
+        if not (log.first.empty and log.retest.empty and log.passed):
+            fail("sound die", f"a die without a weak cell gives first pass {log.first.text()}, "
+                 f"second pass {log.retest.text()}, pass {int(log.passed)}")
+        if retest_tune != Tune() or log.tune != Tune():
+            fail("sound die", f"a die without a weak cell is tuned, {retest_tune.text()} in the retest "
+                 f"and {log.tune.text()} at the end")
     return failed
+
+
+def tune_change_at_access(log: BistLog):
+    """The first (cycle, TUNE, TUNE at the next cycle) that changes next to an access, or None."""
+    timeline = dict(log.standby)
+    timeline.update((access.cycle, access.tune) for access in log.accesses)
+    edges = []
+    for access in log.accesses:
+        before = timeline.get(access.cycle - 1)
+        if before is not None:
+            edges.append((access.cycle - 1, before, access.tune))
+        edges.append((access.cycle, access.tune, access.after))
+    return min((edge for edge in edges if edge[1] != edge[2]), default=None, key=lambda edge: edge[0])
 
 
 # cases
@@ -266,6 +301,7 @@ def build_cases(margins, product_table):
     review = placed(margins, {REVIEW_ZERO: zero_cell, REVIEW_ONE: one_cell})
     review_cells = [*REVIEW_STATES, REVIEW_ZERO, REVIEW_ONE]
     mixed = placed(margins, {MIXED_ZERO: zero_cell, MIXED_ONE: one_cell})
+    sound = placed(margins, {})
     mixed_states = table_states(product_table, MIXED_ZERO, MIXED_ONE, [MIXED_ZERO, MIXED_ONE])
     return [
         Case("die", margins, product_table, own_table=False),
@@ -274,6 +310,7 @@ def build_cases(margins, product_table):
         Case("review with the product table", review, product_table, own_table=False,
              states=table_states(product_table, REVIEW_ZERO, REVIEW_ONE, review_cells)),
         Case("mixed row", mixed, product_table, own_table=False, states=mixed_states, mixed_rows=1),
+        Case("no weak cell", sound, product_table, own_table=False, sound=True),
     ], (zero_cell, one_cell)
 
 
@@ -367,13 +404,15 @@ def run_cases(directory, cases, timing_path, sources=SOURCES):
 
 def report(cases, logs, failed, result, pair):
     die, die_log = cases[0], logs[0]
-    first = march.ModelArray(die.margins).run_pass(Tune())
+    reference = march.run_bist(die.margins, die.table)
     print(f"failures = {len(failed)}", flush=True)
     print(f"read_snm_p2_mv = {result.read_p2 * 1e3:.3f}", flush=True)
     print(f"write_margin_p2_mv = {result.write_p2 * 1e3:.3f}", flush=True)
     print(f"weak_cells = {len(result.weak)}", flush=True)
     print(f"mixed_rows = {die_log.mixed_rows}", flush=True)
-    print(f"first_pass_failing_cells = {len(first.failing_cells)}", flush=True)
+    print(f"first_pass_failing_cells = {len(reference.first.failing_cells)}", flush=True)
+    print(f"second_pass_failing_cells = {len(reference.second.failing_cells)}", flush=True)
+    print(f"passes_untuned = {int(die_log.first.empty)}", flush=True)
     print(f"passes_after_repair = {int(die_log.passed)}", flush=True)
 
     for line in failed:
@@ -381,11 +420,12 @@ def report(cases, logs, failed, result, pair):
     zero_cell, one_cell = pair
     say(f"review and mixed-row cases place die cell {zero_cell} (failing ZERO) and die cell {one_cell} (failing ONE)")
     for case, log in zip(cases, logs):
-        say(f"{case.name}: first pass {log.first.text()}; tuning {log.tune.text()}; "
-            f"second pass {log.retest.text()}; mixed rows {log.mixed_rows}; "
+        say(f"{case.name}: first pass {log.first.text()}; retest tuning {log.accesses[-1].tune.text()}; "
+            f"second pass {log.retest.text()}; kept tuning {log.tune.text()}; mixed rows {log.mixed_rows}; "
             f"{'passes' if log.passed else 'fails'} after repair; {log.cycles} cycles")
-    cells = ", ".join(f"({row}, {column})" for row, column in sorted(first.failing_cells)) or "none"
-    say(f"die cells failing the first pass: {cells}")
+    for name, result in (("first", reference.first), ("second", reference.second)):
+        cells = ", ".join(f"({row}, {column})" for row, column in sorted(result.failing_cells)) or "none"
+        say(f"die cells failing the {name} pass: {cells}")
 
 
 def run_bench(setting):

@@ -2,7 +2,8 @@ BIST
 ====
 
 ``novarail_bist`` (``rtl/novarail_bist.sv``) tests the macro with March C-, repairs the weak cells
-it finds by setting TUNE bits, and tests again under that tuning. It shares the macro's clock,
+it finds by setting TUNE bits, and tests again under that tuning. It then keeps only the repairs
+that the second test confirmed. It shares the macro's clock,
 drives CS, WE, ADDR, DIN and the four TUNE buses, and reads DOUT. The failures are kept as row
 and column vectors rather than a 256-bit map, which keeps the block to about 1,300 cells after
 place and route.
@@ -25,12 +26,14 @@ goes through these steps:
    CS stays low, so the TUNE bits change only in standby, and the macro sees one more standby
    cycle under the new tuning.
 4. Second March C-, 160 accesses under that tuning, recorded in the ``retest_*`` vectors.
-5. Two standby cycles, then ``done`` rises and ``busy`` falls.
+5. Two standby cycles, then ``done`` rises and ``busy`` falls. At the same edge the TUNE
+   registers drop the repairs that failed the retest (see Confirmed repairs below), still with CS
+   low.
 
 ``done`` rises 326 cycles after the request edge (3.26 us at the 10 ns bench clock) and stays
 high until the next request. ``pass`` is high when the second March C- found no failure. The
-TUNE registers keep their value after ``done`` for mission mode, until the next request or
-reset. ``rst_n`` clears every register asynchronously, and the reset test below checks that no
+TUNE registers keep the confirmed repairs after ``done`` for mission mode, until the next request
+or reset. ``rst_n`` clears every register asynchronously, and the reset test below checks that no
 output is left unknown.
 
 Ports
@@ -120,7 +123,34 @@ and with the product table GNDL and GNDR together cancel both repairs. Such a ro
 the row half of the ZERO entry only, and the ONE entry's row half is not applied to it. Column
 halves are applied as usual. ``mixed_rows`` counts these rows. For example, a ZERO failure at (4, 1)
 and a ONE failure at (4, 7) set TUNE_GNDR[4] only, ``mixed_rows`` is 1, and with the product
-table the ONE cell at (4, 7) is expected to fail again in the second March C-.
+table the ONE cell at (4, 7) is expected to fail again in the second March C-, so row 4 ends
+untuned.
+
+Confirmed repairs
+-----------------
+
+A repair can fail more cells than it fixes. Under the model's rules the half that lifts a weak
+cell's failing value often lowers the other value of its neighbours below the die's 2nd
+percentile, and the earlier BIST, which kept the whole repair, left 113 and 144 failing cells in
+the second March C- on the two CI dies against 12 untuned. When ``done`` rises the BIST therefore
+clears the row half (TUNE_GNDL[r], TUNE_GNDR[r]) of every row r in ``retest_zero_rows`` or
+``retest_one_rows``, and the column half (TUNE_VDDL[c], TUNE_VDDR[c]) of every column c in
+``retest_zero_columns`` or ``retest_one_columns``. The retest itself is not repeated, and ``pass``
+still reports the second March C- as it ran.
+
+With the product table there are no column halves, so a cell's tuning depends only on its own
+row's TUNE bits. A row that is kept passed the whole retest in exactly the tuning it keeps, and a
+cleared row is back to its untuned behaviour of the first March C-. Under the model's rules the
+final tuning never fails a cell in March C- that passes it untuned. In the directed test the
+mixed row above is cleared, and the product case keeps both of its rows.
+
+A table with column halves gives a weaker result. A cell whose row and column both passed the
+retest keeps the state it passed in, and a cell in a failing row and a failing column goes back
+to untuned. A cell in a failing row and a passing column (or the other way round) keeps one half
+only, in a state that neither pass tested, so it can fail in mission use with nothing recorded
+against it. For example, with the reference's table a retest failure at (2, 11) alone clears
+TUNE_GNDR[2] and TUNE_VDDR[11], and cells (2, 5) and (9, 11) end in states 1 and 4 instead of
+the tested 9 and 6.
 
 Checks
 ------
@@ -129,12 +159,16 @@ Checks
 Check                                   What it runs
 ======================================  ==========================================================
 ``make lint``                           ``verilator --lint-only -Wall``, clean without waivers
-``tests/test_bist_directed.py``         Icarus, four BISTs on a behavioural memory with weak
+``tests/test_bist_directed.py``         Icarus, six BISTs on a behavioural memory with weak
                                         cells: no failure, the product and the reference table on
-                                        a ZERO cell at (2, 5) and a ONE cell at (9, 11), and a
-                                        mixed row. It checks the access order of both runs, the
-                                        standby cycles around the TUNE change, the records, TUNE
-                                        bits, ``mixed_rows`` and ``pass``.
+                                        a ZERO cell at (2, 5) and a ONE cell at (9, 11), a mixed
+                                        row, a retest failure that clears a row and a column
+                                        under the reference's table, and a cell of word 15 that
+                                        flips before the last element, which only the last read
+                                        of each run sees. It checks the access order of both runs,
+                                        the standby cycles around every TUNE change, the records,
+                                        the TUNE bits of the retest and at the end,
+                                        ``mixed_rows`` and ``pass``.
 ``make reset`` (bench ``reset``)        Icarus, every input driven and reset applied, then every
                                         output bit checked for X or Z just after release and one
                                         clock later (``unknowns``)
@@ -150,7 +184,9 @@ Flow
 ``flow/config.mk`` and ``flow/constraint.sdc``, in ``build/flow``, from synthesis every time.
 The flow repairs at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty corners with a
 fixed OR_SEED. The constraints use the 10 ns bench clock, 2 ns of input and output delay, and
-4 ns for DOUT, which the macro gives well inside that time after the same edge. The clock tree
+5 ns for DOUT. The clocking bench measured 3.79 ns from CLK to DOUT at ss, 0 C and tuning 15
+(``doc/results/clocking.csv``), and 70 C was not measured. The macro's input-flop hold time
+against the BIST's outputs is not characterised, so hold at the macro's inputs is not checked. The clock tree
 keeps to the Liberty fanout limit of 8 (CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100), and hold is
 repaired with a margin of 0.1 ns, which covers the 5 % derate. The routing tracks are placed on
 the cells' own grid. With the platform's tracks a first run took 10 minutes, 9 of them in

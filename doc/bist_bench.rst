@@ -30,29 +30,35 @@ write of v leaves the old value when the write margin for v is below ``write_p2`
 powers up in the value whose hold margin is larger. It runs March C- over 16 words and records a
 failing read by its row and its column, as the BIST does. The repair sets, for every recorded
 column, the column half of the table's entry and, for every recorded row, the row half. A row
-recorded with both kinds gets the ZERO row half alone, and it is counted in ``mixed_rows``.
+recorded with both kinds gets the ZERO row half alone, and it is counted in ``mixed_rows``. After
+the second pass the row half of every row and the column half of every column that failed it
+are cleared (``march.confirmed``), which gives the TUNE buses at ``done``.
 
 For example, a cell that fails ZERO at (2, 5) and one that fails ONE at (9, 11) give, with the
 reference's table (ZERO: VDDL and GNDR, ONE: VDDR and GNDL), TUNE_VDDL[5], TUNE_GNDR[2],
 TUNE_VDDR[11] and TUNE_GNDL[9]. Cell (2, 11) then sits in state 10 and cell (9, 5) in state 5,
-which is the pair of the design review (R3).
+which is the pair of the design review (R3). If the second pass then fails only at (2, 11), row 2
+and column 11 are cleared and the buses end with TUNE_VDDL[5] and TUNE_GNDL[9].
 
 The testbench
 -------------
 
 ``rtl/tb/bist_tb.sv`` clocks the BIST and the model at 10 ns from one clock, resets, raises
 ``request`` and waits for ``done`` for at most 1,000 cycles. It writes one line per cycle to the
-file given by ``+log=PATH``, and the results when ``done`` rises.
+file given by ``+log=PATH``, and the results when ``done`` rises. Every value in a cycle's line is
+the one the macro samples at that cycle's rising edge. The TUNE buses as set for the retest are
+those of the second pass's access lines.
 
 =============  ==============================================================================
 Line           Fields
 =============  ==============================================================================
 ``access``     cycle, CS, WE, ADDR, DIN, the read data registered at the next edge (``-`` for a
-               write), TUNE_VDDL, TUNE_VDDR, TUNE_GNDL, TUNE_GNDR
+               write), TUNE_VDDL, TUNE_VDDR, TUNE_GNDL, TUNE_GNDR at the access edge, and the
+               same four buses at the next edge
 ``standby``    cycle and the four TUNE buses of a cycle with CS low
 ``records``    first pass: ZERO rows, ZERO columns, ONE rows, ONE columns
 ``retest``     second pass, the same vectors
-``tune``       the four TUNE buses at the end
+``tune``       the four TUNE buses when ``done`` rises
 ``mixed_rows`` the BIST's count
 ``pass``       1 when the second pass found no failure
 ``cycles``     cycles from the request to ``done``
@@ -75,12 +81,14 @@ review with the reference table      reference         a cell failing ZERO alone
                                                        ONE alone at (9, 11), sound cells elsewhere
 review with the product table        product           the same arrangement
 mixed row                            product           the same two cells at (6, 3) and (6, 12)
+no weak cell                         product           no weak cell at all
 ===================================  ================  =============================================
 
 The rearranged dies take their cells from the simulated die. The weak cells are the first ones
 (by die index) that fail only ZERO and only ONE untuned. Every other position gets a cell of the
-die that fails neither value untuned, and the die's own percentiles are kept. A die without a
-cell of each kind stops the bench with an error.
+die that fails neither value untuned (a cell that is not weak), and the die's own percentiles are
+kept. A die without a cell of each kind stops the bench with an error. The die without a weak
+cell is the one case in which ``pass`` must be 1.
 
 Checks
 ------
@@ -91,17 +99,27 @@ prints a line naming the case and what differed:
 1. The accesses are March C- twice (word, operation and write data), with at least one standby
    cycle between the passes. When the trace differs, the read data and records are not compared
    and that counts as a further failed check.
-2. The TUNE buses are all low in the first pass and hold their final value in the second.
+2. The TUNE buses never change between an access edge and the edge before or after it. They are
+   all low in the first pass and keep one value in the second, the retest tuning.
 3. The read data of the first pass equal what the reference cells give.
 4. The first records equal the reference's.
-5. The TUNE buses equal the table's repair of the BIST's own first records.
+5. The retest tuning equals the table's repair of the BIST's own first records.
 6. The read data and records of the second pass equal the reference's, run from the cell values
-   left by the first pass in the BIST's own tuning.
-7. ``pass`` is 1 exactly when the reference finds no failure in the second pass.
-8. ``mixed_rows`` equals the count of rows with both kinds in the reference's first records, and
+   left by the first pass in the BIST's own retest tuning.
+7. The TUNE buses at ``done`` equal that repair with the rows and columns of the BIST's own
+   second records cleared.
+8. ``pass`` is 1 exactly when the reference finds no failure in the second pass.
+9. ``mixed_rows`` equals the count of rows with both kinds in the reference's first records, and
    1 in the mixed-row case.
-9. In the review and mixed-row cases, the placed cells and the crossings end in the states that
-   the table gives, (2, 11) in state 10 and (9, 5) in state 5 with the reference's table.
+10. In the review and mixed-row cases, the placed cells and the crossings are retested in the
+    states that the table gives, (2, 11) in state 10 and (9, 5) in state 5 with the reference's
+    table.
+11. The die without a weak cell gives no failure in either pass, ``pass`` 1 and every TUNE bit
+    low, in the retest and at the end.
+
+Check 2 is the one that catches a BIST that loads TUNE one edge early, at the edge where the
+macro samples the last read of the first pass. ``tests/test_bist_bench.py`` runs such a BIST (a
+patched copy of the RTL) on the stub model and expects the four cases with weak cells to fail it.
 
 A missing tool or file, a compile or simulation that fails, a run without ``done`` or a log
 line that does not parse stops the bench with a non-zero exit and no figure.
@@ -112,21 +130,26 @@ Figures
 =============================  ===============================================================
 Figure                         Meaning
 =============================  ===============================================================
-``failures``                   failed checks over the four cases (the row's figure)
+``failures``                   failed checks over the five cases (the row's figure)
 ``read_snm_p2_mv``             the die's 2nd percentile of untuned read SNM
 ``write_margin_p2_mv``         the die's 2nd percentile of untuned write margin
 ``weak_cells``                 cells below either percentile
 ``mixed_rows``                 the BIST's count on the die as simulated
-``first_pass_failing_cells``   cells of the die that fail a read in the first pass
+``first_pass_failing_cells``   cells of the die that fail a read in the first pass, from the
+                               reference
+``second_pass_failing_cells``  the same in the second pass, from the reference, whose records
+                               the BIST's second records must equal (check 6)
+``passes_untuned``             1 when the BIST's first March C- on the die finds no failure
 ``passes_after_repair``        1 when the die as simulated passes the second March C-
 =============================  ===============================================================
 
 Measured
 --------
 
-``signoff sim signoff/novarail.toml bist --corner ss`` was run with the BIST of the logic work
-and a behavioural stand-in for the model (``tests/cases/bist/novarail_stub.sv``, the model's cell
-rules with a fixed read time), not yet with the model itself. Each die took about 95 s of CPU.
+``signoff sim signoff/novarail.toml bist --corner ss`` was run with an earlier BIST, which kept
+the whole repair, and with the four cases and the figures of that time. It ran with the BIST of
+the logic work and a behavioural stand-in for the model (``tests/cases/bist/novarail_stub.sv``,
+the model's cell rules with a fixed read time), not yet with the model itself. Each die took about 95 s of CPU.
 The figures below come from that run, which wrote a placeholder timing file because the model's
 timing module was not yet there. A later run with the model's timing runs (``modeltiming``)
 simulated both dies and then stopped in the timing runs with a non-zero exit and no figure: in
@@ -150,5 +173,6 @@ Neither die passes after repair with the product table. A ONE repair puts the ro
 its cells read ZERO below the read percentile. A ZERO repair (state 8, GNDR) does the same to ONE
 reads, with 84 % below. Every repaired row therefore fails its second pass on the other data
 value. This is the dropped-neighbour effect of the repair row (``repair_dropped``) seen on a whole
-macro under the model's rules, and the bench only checks that the BIST reports it exactly as the
-margins predict.
+macro under the model's rules. The second pass failed 113 and 144 cells on the two dies. The BIST
+now clears every row that fails its retest, so on these dies we expect it to end with every TUNE
+bit low and the 12 untuned failures. That has not been run yet, because the bench needs the model.

@@ -7,8 +7,13 @@ create_clock -name clk -period $clk_period [get_ports clk]
 set control_inputs [list [get_ports rst_n] [get_ports request]]
 set_input_delay 2.0 -clock clk $control_inputs
 
-# Read data comes from the macro's output latches some time after the same edge. We allow 4 ns,
-# several times the read access measured at ss, so that the compare is judged with room.
-set_input_delay 4.0 -clock clk [get_ports mem_dout*]
+# Read data comes from the macro's output latches after the same edge. The clocking bench
+# measured 3.79 ns from CLK to DOUT at ss, 0 C and tuning 15 (doc/results/clocking.csv), and
+# 70 C was not measured, so we allow 5 ns.
+set_input_delay 5.0 -clock clk [get_ports mem_dout*]
+
+# The macro's input-flop hold time against the BIST's outputs is not characterised. The output
+# delay below applies to hold as well, where it asks for nothing, so hold at the macro's inputs
+# is not checked by this flow.
 
 set_output_delay 2.0 -clock clk [all_outputs]

@@ -2,7 +2,8 @@
 // A request runs March C- untuned and records ZERO and ONE read failures as row and column
 // vectors. In standby it then sets the TUNE buses from those records by the repair table (a row
 // with both kinds takes only the ZERO row half) and runs March C- again under that tuning.
-// done and pass report the second run, and the TUNE buses keep their value for mission use.
+// At the end it clears the row half of every row and the column half of every column that
+// failed the retest, so the TUNE buses keep only confirmed repairs for mission use.
 
 `include "repair_table.svh"
 
@@ -107,6 +108,13 @@ module novarail_bist #(
     end
   end
 
+  // rows and columns that failed the retest
+  logic [15:0] retest_rows;
+  logic [15:0] retest_columns;
+
+  assign retest_rows    = retest_zero_rows | retest_one_rows;
+  assign retest_columns = retest_zero_columns | retest_one_columns;
+
   assign mem_din = {16{data}};
 
   // sequencer and bus
@@ -189,7 +197,7 @@ module novarail_bist #(
           phase <= IDLE;
           busy  <= 1'b0;
           done  <= 1'b1;
-          pass  <= ~|{retest_zero_rows, retest_one_rows};
+          pass  <= ~|retest_rows;
         end
 
         default: phase <= IDLE;
@@ -246,7 +254,7 @@ module novarail_bist #(
     end
   end
 
-  // tuning
+  // tuning, with the repairs that failed the retest dropped at the end
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       tune_vddl  <= 16'h0000;
@@ -266,6 +274,12 @@ module novarail_bist #(
       tune_gndl  <= ({16{ZERO_ROW_HALF[0]}} & zero_rows) | ({16{ONE_ROW_HALF[0]}} & one_only);
       tune_gndr  <= ({16{ZERO_ROW_HALF[1]}} & zero_rows) | ({16{ONE_ROW_HALF[1]}} & one_only);
       mixed_rows <= mixed_count;
+    end else if (phase == FINISH) begin
+      // The retest records are complete at this edge, and CS stays low from here on.
+      tune_vddl <= tune_vddl & ~retest_columns;
+      tune_vddr <= tune_vddr & ~retest_columns;
+      tune_gndl <= tune_gndl & ~retest_rows;
+      tune_gndr <= tune_gndr & ~retest_rows;
     end
   end
 

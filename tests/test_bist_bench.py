@@ -37,26 +37,37 @@ def record(value):
 def synthetic_log(case):
     """The log that a correct BIST on a correct model writes for a case."""
     run = march.run_bist(case.margins, case.table)
-    lines = ["# synthetic", "standby 0 " + bus(Tune()), "standby 1 " + bus(Tune())]
-    cycle = 2
-    for result, tune in ((run.first, Tune()), (run.second, run.tune)):
-        for access, word in zip(march.march_pass(), result.reads):
-            dout = "-" if access.write else f"{word:04x}"
-            lines.append(f"access {cycle} 1 {int(access.write)} {access.address} {access.word:04x} {dout} {bus(tune)}")
-            cycle += 1
-        for _ in range(3):
-            lines.append(f"standby {cycle} {bus(run.tune)}")
-            cycle += 1
+
+    # (access or None, read data, TUNE) for every cycle, with the standby cycles of the BIST
+    cycles = [(None, None, Tune())] * 2
+    for result, tune, drain in ((run.first, Tune(), (Tune(), Tune(), run.retest_tune)),
+                                (run.second, run.retest_tune, (run.retest_tune, run.retest_tune, run.tune))):
+        cycles += [(access, word, tune) for access, word in zip(march.march_pass(), result.reads)]
+        cycles += [(None, None, drain_tune) for drain_tune in drain]
+
+    lines = ["# synthetic"]
+    for cycle, (access, word, tune) in enumerate(cycles):
+        if access is None:
+            lines.append(f"standby {cycle} {bus(tune)}")
+            continue
+        dout = "-" if access.write else f"{word:04x}"
+        after = cycles[cycle + 1][2]
+        lines.append(f"access {cycle} 1 {int(access.write)} {access.address} {access.word:04x} {dout} "
+                     f"{bus(tune)} {bus(after)}")
     lines += [
         f"records {record(run.first.record)}",
         f"retest {record(run.second.record)}",
         f"tune {bus(run.tune)}",
         f"mixed_rows {run.mixed_rows}",
         f"pass {int(run.passed)}",
-        f"cycles {cycle}",
+        f"cycles {len(cycles)}",
         "end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def march_accesses():
+    return len(march.march_pass())
 
 
 def die_case():
@@ -76,8 +87,40 @@ def test_die_has_failures_of_both_kinds():
 def test_correct_log_passes_every_check():
     case = die_case()
     log = bist.parse_log(synthetic_log(case))
-    assert len(log.accesses) == 320 and log.tune == march.run_bist(case.margins, case.table).tune
+    run = march.run_bist(case.margins, case.table)
+    assert len(log.accesses) == 320 and log.tune == run.tune and log.accesses[-1].tune == run.retest_tune
     assert bist.check_run(case, log) == []
+
+
+def test_spread_die_keeps_some_rows_and_clears_others():
+    run = march.run_bist(spread_die(), PRODUCT_TABLE)
+    kept = run.tune.gndl | run.tune.gndr
+    cleared = (run.retest_tune.gndl | run.retest_tune.gndr) & ~kept
+    assert kept and cleared
+    assert cleared == run.second.record.zero_rows | run.second.record.one_rows
+
+
+def test_tune_loaded_while_the_last_read_is_sampled_fails():
+    # the retest tuning shows at the edge after the last read of the first pass
+    case = die_case()
+    run = march.run_bist(case.margins, case.table)
+    lines = synthetic_log(case).splitlines()
+    last = [i for i, line in enumerate(lines) if line.startswith("access")][march_accesses() - 1]
+    words = lines[last].split()
+    lines[last] = " ".join(words[:11] + bus(run.retest_tune).split())
+    words = lines[last + 1].split()
+    lines[last + 1] = " ".join(words[:2] + bus(run.retest_tune).split())
+    failed = checked(case, "\n".join(lines))
+    assert len(failed) == 1 and "TUNE changes between cycles 161 and 162 next to an access" in failed[0]
+
+
+def test_kept_tuning_that_keeps_a_failing_row_fails():
+    case = die_case()
+    run = march.run_bist(case.margins, case.table)
+    assert run.tune != run.retest_tune
+    text = synthetic_log(case).replace(f"tune {bus(run.tune)}", f"tune {bus(run.retest_tune)}")
+    failed = checked(case, text)
+    assert len(failed) == 1 and ": kept tuning:" in failed[0]
 
 
 def test_missing_access_fails_the_trace():
@@ -116,9 +159,10 @@ def test_wrong_record_bit_fails():
 def test_swapped_tune_bus_fails():
     case = die_case()
     run = march.run_bist(case.margins, case.table)
-    swapped = Tune(run.tune.gndl, run.tune.vddr, run.tune.vddl, run.tune.gndr)
-    assert swapped != run.tune
-    text = synthetic_log(case).replace(bus(run.tune), bus(swapped))
+    tune = run.retest_tune
+    swapped = Tune(tune.gndl, tune.vddr, tune.vddl, tune.gndr)
+    assert swapped != tune
+    text = synthetic_log(case).replace(bus(tune), bus(swapped))
     failed = checked(case, text)
     assert any(": repair:" in line for line in failed)
 
@@ -166,7 +210,7 @@ def test_cases_place_the_review_pair_and_the_mixed_row():
     margins = spread_die()
     cases, (zero_cell, one_cell) = bist.build_cases(margins, PRODUCT_TABLE)
     assert [case.name for case in cases] == ["die", "review with the reference table",
-                                             "review with the product table", "mixed row"]
+                                             "review with the product table", "mixed row", "no weak cell"]
     review = cases[1].margins
     assert review.snm_zero[0, 2 * 16 + 5] == margins.snm_zero[0, zero_cell]
     assert review.wm_one[0, 9 * 16 + 11] == margins.wm_one[0, one_cell]
@@ -178,6 +222,11 @@ def test_cases_place_the_review_pair_and_the_mixed_row():
     assert cases[2].states == {(2, 11): 8, (9, 5): 4, (2, 5): 8, (9, 11): 4}
     assert cases[3].mixed_rows == 1 and cases[3].states == {(6, 3): 8, (6, 12): 8}
 
+    sound = cases[4].margins
+    zero, one = bist.weak_kinds(sound)
+    assert cases[4].sound and not zero.any() and not one.any()
+    assert set(sound.snm_zero[0]) <= set(margins.snm_zero[0]) and sound.read_p2 == margins.read_p2
+
     for case in cases:
         assert bist.check_run(case, bist.parse_log(synthetic_log(case))) == []
 
@@ -186,10 +235,19 @@ def test_review_state_checked_against_the_bist_tuning():
     margins = spread_die()
     case = bist.build_cases(margins, PRODUCT_TABLE)[0][1]
     run = march.run_bist(case.margins, case.table)
-    # a BIST that forgot the VDDR half leaves (2, 11) in state 8
-    text = synthetic_log(case).replace(bus(run.tune), bus(Tune(run.tune.vddl, 0, run.tune.gndl, run.tune.gndr)))
+    # a BIST that forgot the VDDR half retests (2, 11) in state 8
+    tune = run.retest_tune
+    text = synthetic_log(case).replace(bus(tune), bus(Tune(tune.vddl, 0, tune.gndl, tune.gndr)))
     failed = checked(case, text)
-    assert any("cell (2, 11) ends in state 8, not 10" in line for line in failed)
+    assert any("cell (2, 11) is retested in state 8, not 10" in line for line in failed)
+
+
+def test_tuned_sound_die_fails():
+    margins = spread_die()
+    case = bist.build_cases(margins, PRODUCT_TABLE)[0][4]
+    text = synthetic_log(case).replace(f"tune {bus(Tune())}", f"tune {bus(Tune(gndr=1 << 3))}")
+    failed = checked(case, text)
+    assert any(": sound die:" in line for line in failed) and any(": kept tuning:" in line for line in failed)
 
 
 def test_die_without_a_one_only_cell_fails():
@@ -208,7 +266,26 @@ def test_icarus_runs_on_the_stub_model(tmp_path):
     timing.write_text("# stub model reads no parameter\n")
     logs, failed = bist.run_cases(tmp_path, cases, timing, sources=(bist.TESTBENCH, bist_source, STUB_MODEL))
     assert failed == []
-    assert logs[1].tune.state(2, 11) == 10 and logs[3].mixed_rows == 1
+    assert logs[1].accesses[-1].tune.state(2, 11) == 10 and logs[3].mixed_rows == 1
+    assert logs[4].passed and logs[4].tune == Tune()
+
+
+@pytest.mark.slow
+def test_icarus_bist_loading_tune_on_the_first_drain_cycle_fails(tmp_path):
+    # a patched copy that also loads TUNE at the edge where the macro takes the last read
+    source = (ROOT / "rtl" / "novarail_bist.sv").read_text()
+    condition = "end else if (phase == REPAIR) begin\n      tune_vddl"
+    assert source.count(condition) == 1
+    mutant = tmp_path / "novarail_bist.sv"
+    mutant.write_text(source.replace(condition, condition.replace(
+        "(phase == REPAIR)", "(phase == REPAIR || (phase == DRAIN && !drained && !retest))")))
+    cases, _ = bist.build_cases(spread_die(), PRODUCT_TABLE)
+    timing = tmp_path / "timing.txt"
+    timing.write_text("# stub model reads no parameter\n")
+    logs, failed = bist.run_cases(tmp_path, cases, timing, sources=(bist.TESTBENCH, mutant, STUB_MODEL))
+    # the die without a weak cell is never tuned, so only the other four show the change
+    assert [line.split(":")[0] for line in failed] == [case.name for case in cases if not case.sound]
+    assert all(": tuning: TUNE changes between cycles 161 and 162 next to an access" in line for line in failed)
 
 
 @pytest.mark.slow
@@ -236,3 +313,17 @@ def test_missing_timing_module_stops_the_bench(monkeypatch, tmp_path):
 def test_missing_source_stops_the_bench(tmp_path):
     with pytest.raises(bist.BenchError, match="missing"):
         bist.compile_testbench(tmp_path, sources=(bist.TESTBENCH, tmp_path / "novarail_bist.sv"))
+
+
+def test_report_prints_the_counts_of_both_passes(capsys):
+    margins = spread_die()
+    cases, pair = bist.build_cases(margins, PRODUCT_TABLE)
+    logs = [bist.parse_log(synthetic_log(case)) for case in cases]
+    result = type("Result", (), {"read_p2": margins.read_p2, "write_p2": margins.write_p2, "weak": [1, 2]})()
+    bist.report(cases, logs, [], result, pair)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    run = march.run_bist(margins, PRODUCT_TABLE)
+    assert figures["first_pass_failing_cells"] == str(len(run.first.failing_cells))
+    assert figures["second_pass_failing_cells"] == str(len(run.second.failing_cells))
+    assert figures["passes_untuned"] == "0" and figures["passes_after_repair"] == "0"
+    assert int(figures["second_pass_failing_cells"]) > 0

@@ -41,7 +41,7 @@ def test_march_pass_sequence():
 def test_sound_die_passes_both_passes():
     run = march.run_bist(sound_die(), PRODUCT_TABLE)
     assert run.first.record.empty and run.second.record.empty and run.passed
-    assert run.tune == Tune()
+    assert run.retest_tune == Tune() and run.tune == Tune()
 
 
 def test_zero_read_weak_cell():
@@ -51,8 +51,10 @@ def test_zero_read_weak_cell():
     # every r0 of word 3 reads the flipped cell: elements 2, 4 and 6
     failing_reads = [word for word in run.first.reads if word is not None and word not in (0, 0xFFFF)]
     assert failing_reads == [1 << 7] * 3
-    assert run.tune == Tune(gndr=1 << 3)
+    assert run.retest_tune == Tune(gndr=1 << 3)
     assert run.second.record.empty and run.passed
+    # the retest confirms row 3, so its GNDR bit stays
+    assert run.tune == Tune(gndr=1 << 3)
 
 
 def test_one_write_weak_cell():
@@ -62,16 +64,34 @@ def test_one_write_weak_cell():
     # the cell powers up at 0 and keeps it, so both r1 of word 12 read 0 in bit 0
     failing_reads = [word for word in run.first.reads if word is not None and word not in (0, 0xFFFF)]
     assert failing_reads == [0xFFFE] * 2
-    assert run.tune == Tune(gndl=1 << 12)
+    assert run.retest_tune == run.tune == Tune(gndl=1 << 12)
     assert run.passed
 
 
 def test_one_write_weak_cell_still_failing_in_its_repair_state():
     die = weaken(sound_die(), "wm_one", 12, 0, states=(0, 4))
     run = march.run_bist(die, PRODUCT_TABLE)
-    assert run.tune == Tune(gndl=1 << 12)
+    assert run.retest_tune == Tune(gndl=1 << 12)
     assert run.second.record == Record(one_rows=1 << 12, one_columns=1)
     assert not run.passed
+    # row 12 failed its retest, so it goes back to untuned
+    assert run.tune == Tune()
+
+
+def test_confirmed_row_kept_and_failing_row_cleared():
+    die = weaken(weaken(sound_die(), "snm_zero", 3, 7), "wm_one", 12, 0, states=(0, 4))
+    run = march.run_bist(die, PRODUCT_TABLE)
+    assert run.retest_tune == Tune(gndl=1 << 12, gndr=1 << 3)
+    assert run.second.record == Record(one_rows=1 << 12, one_columns=1)
+    assert run.tune == Tune(gndr=1 << 3)
+    assert not run.passed
+
+
+def test_confirmed_clears_failing_rows_and_columns_of_either_kind():
+    tune = Tune(vddl=0x0021, vddr=0x0800, gndl=0x0200, gndr=0x0014)
+    retest = Record(zero_rows=1 << 4, zero_columns=1 << 0, one_rows=1 << 9, one_columns=1 << 11)
+    assert march.confirmed(tune, retest) == Tune(vddl=0x0020, gndr=0x0004)
+    assert march.confirmed(tune, Record()) == tune
 
 
 def test_repair_lowers_a_neighbour():
@@ -81,6 +101,7 @@ def test_repair_lowers_a_neighbour():
     assert run.first.record == Record(zero_rows=1 << 3, zero_columns=1 << 7)
     assert run.second.record == Record(zero_rows=1 << 3, zero_columns=1 << 10)
     assert run.second.failing_cells == {(3, 10)}
+    assert run.retest_tune == Tune(gndr=1 << 3) and run.tune == Tune()
 
 
 def test_mixed_row_takes_the_zero_row_half():
@@ -88,7 +109,7 @@ def test_mixed_row_takes_the_zero_row_half():
     run = march.run_bist(die, PRODUCT_TABLE)
     assert run.first.record == Record(zero_rows=1 << 5, zero_columns=1 << 2, one_rows=1 << 5, one_columns=1 << 9)
     assert run.mixed_rows == 1
-    assert run.tune == Tune(gndr=1 << 5)
+    assert run.retest_tune == run.tune == Tune(gndr=1 << 5)
     # the ONE-weak cell sits in state 8, where its write margin is not lowered here
     assert run.passed
 
@@ -100,13 +121,13 @@ def test_review_pair_with_the_reference_table():
     die = weaken(weaken(sound_die(), "snm_zero", 2, 5), "snm_one", 9, 11)
     run = march.run_bist(die, REFERENCE_TABLE)
     assert run.first.record == Record(zero_rows=1 << 2, zero_columns=1 << 5, one_rows=1 << 9, one_columns=1 << 11)
-    assert run.tune == Tune(vddl=1 << 5, vddr=1 << 11, gndl=1 << 9, gndr=1 << 2)
+    assert run.retest_tune == run.tune == Tune(vddl=1 << 5, vddr=1 << 11, gndl=1 << 9, gndr=1 << 2)
     assert run.tune.state(2, 11) == 10 and run.tune.state(9, 5) == 5
     assert run.tune.state(2, 5) == 9 and run.tune.state(9, 11) == 6
     assert run.mixed_rows == 0
 
     product = march.run_bist(die, PRODUCT_TABLE)
-    assert product.tune == Tune(gndl=1 << 9, gndr=1 << 2)
+    assert product.retest_tune == product.tune == Tune(gndl=1 << 9, gndr=1 << 2)
     assert product.tune.state(2, 11) == 8 and product.tune.state(9, 5) == 4
 
 
@@ -118,6 +139,11 @@ def test_crossing_state_drives_the_second_pass():
     assert reference.second.failing_cells == {(2, 11)}
     assert reference.second.record == Record(one_rows=1 << 2, one_columns=1 << 11)
     assert march.run_bist(die, PRODUCT_TABLE).passed
+
+    # row 2 and column 11 lose their halves, which leaves (2, 5) and (9, 11) in states
+    # that neither pass tested
+    assert reference.tune == Tune(vddl=1 << 5, gndl=1 << 9)
+    assert reference.tune.state(2, 5) == 1 and reference.tune.state(9, 11) == 4
 
 
 def test_power_up_follows_the_hold_margins():

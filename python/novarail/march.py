@@ -165,11 +165,23 @@ def repair(record: Record, table: RepairTable) -> Tune:
     return Tune(bus(column_bits, VDDL), bus(column_bits, VDDR), bus(row_bits, GNDL), bus(row_bits, GNDR))
 
 
+def confirmed(tune: Tune, retest: Record) -> Tune:
+    """The tuning left after the retest: rows and columns that failed it lose their halves."""
+    rows = WORD_MASK & ~(retest.zero_rows | retest.one_rows)
+    columns = WORD_MASK & ~(retest.zero_columns | retest.one_columns)
+    return Tune(tune.vddl & columns, tune.vddr & columns, tune.gndl & rows, tune.gndr & rows)
+
+
 @dataclass
 class BistRun:
     first: PassResult
-    tune: Tune
+    retest_tune: Tune
     second: PassResult
+
+    @property
+    def tune(self) -> Tune:
+        """TUNE buses when done rises."""
+        return confirmed(self.retest_tune, self.second.record)
 
     @property
     def passed(self) -> bool:
@@ -184,5 +196,5 @@ def run_bist(margins: DieMargins, table: RepairTable) -> BistRun:
     """Both passes from power-up, the second in the state that the first leaves the cells in."""
     array = ModelArray(margins)
     first = array.run_pass(Tune())
-    tune = repair(first.record, table)
-    return BistRun(first, tune, array.run_pass(tune))
+    retest_tune = repair(first.record, table)
+    return BistRun(first, retest_tune, array.run_pass(retest_tune))

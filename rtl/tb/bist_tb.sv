@@ -52,15 +52,21 @@ module bist_tb #(
   logic [15:0] access_din;
   logic [63:0] access_tune;
 
+  // The TUNE buses are logged at the access edge and again at the next edge, where the macro
+  // registers the read data, so that a change right after an access shows on its line.
   task automatic write_pending();
     if (pending) begin
       // a write shows no read data, and DOUT is unknown until the first read
       if (access_we === 1'b0) begin
-        $fdisplay(log, "access %0d %b %b %0d %h %h %h %h %h %h", access_cycle, access_cs, access_we, access_addr,
-                  access_din, mem_dout, access_tune[63:48], access_tune[47:32], access_tune[31:16], access_tune[15:0]);
+        $fdisplay(log, "access %0d %b %b %0d %h %h %h %h %h %h %h %h %h %h", access_cycle, access_cs, access_we,
+                  access_addr, access_din, mem_dout,
+                  access_tune[63:48], access_tune[47:32], access_tune[31:16], access_tune[15:0],
+                  tune_vddl, tune_vddr, tune_gndl, tune_gndr);
       end else begin
-        $fdisplay(log, "access %0d %b %b %0d %h - %h %h %h %h", access_cycle, access_cs, access_we, access_addr,
-                  access_din, access_tune[63:48], access_tune[47:32], access_tune[31:16], access_tune[15:0]);
+        $fdisplay(log, "access %0d %b %b %0d %h - %h %h %h %h %h %h %h %h", access_cycle, access_cs, access_we,
+                  access_addr, access_din,
+                  access_tune[63:48], access_tune[47:32], access_tune[31:16], access_tune[15:0],
+                  tune_vddl, tune_vddr, tune_gndl, tune_gndr);
       end
       pending = 1'b0;
     end

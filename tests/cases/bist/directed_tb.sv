@@ -1,4 +1,4 @@
-// Directed check of novarail_bist on the memory stub: four cases run side by side.
+// Directed check of novarail_bist on the memory stub: six cases run side by side.
 `timescale 1ps/1ps
 
 module directed_case #(
@@ -9,12 +9,15 @@ module directed_case #(
   parameter int         ONE_ROW = -1,
   parameter int         ONE_COLUMN = 0,
   parameter logic [3:0] ONE_REPAIR = 4'b0100,
+  parameter int         FLIP_ROW = -1,
+  parameter int         FLIP_COLUMN = 0,
   parameter logic [1:0] ZERO_COLUMN_HALF = 2'b00,
   parameter logic [1:0] ZERO_ROW_HALF = 2'b10,
   parameter logic [1:0] ONE_COLUMN_HALF = 2'b00,
   parameter logic [1:0] ONE_ROW_HALF = 2'b01,
   parameter logic [16*6-1:0] EXPECT_RECORDS = '0,
   parameter logic [16*4-1:0] EXPECT_TUNE = '0,
+  parameter logic [16*4-1:0] EXPECT_REPAIR = EXPECT_TUNE,
   parameter logic [16*4-1:0] EXPECT_RETEST = '0,
   parameter int         EXPECT_MIXED = 0,
   parameter logic       EXPECT_PASS = 1'b1
@@ -40,7 +43,8 @@ module directed_case #(
 
   memory_stub #(
     .ZERO_ROW(ZERO_ROW), .ZERO_COLUMN(ZERO_COLUMN), .ZERO_REPAIR(ZERO_REPAIR),
-    .ONE_ROW(ONE_ROW), .ONE_COLUMN(ONE_COLUMN), .ONE_REPAIR(ONE_REPAIR)
+    .ONE_ROW(ONE_ROW), .ONE_COLUMN(ONE_COLUMN), .ONE_REPAIR(ONE_REPAIR),
+    .FLIP_ROW(FLIP_ROW), .FLIP_COLUMN(FLIP_COLUMN)
   ) memory (
     .CLK(clk), .CS(mem_cs), .WE(mem_we), .ADDR(mem_addr), .DIN(mem_din), .DOUT(mem_dout),
     .TUNE_VDDL(tune_vddl), .TUNE_VDDR(tune_vddr), .TUNE_GNDL(tune_gndl), .TUNE_GNDR(tune_gndr)
@@ -64,6 +68,7 @@ module directed_case #(
   logic        last_cs = 1'b0;
   logic [63:0] last_tune = '0;
   logic [63:0] tune;
+  logic [63:0] retest_tune = '0;
   logic [5:0]  expected;
 
   assign tune = {tune_gndr, tune_gndl, tune_vddr, tune_vddl};
@@ -78,6 +83,7 @@ module directed_case #(
         errors++;
       end
       if (mem_cs) begin
+        if (accesses == 160) retest_tune = {tune_vddl, tune_vddr, tune_gndl, tune_gndr};
         expected = march_op(accesses % 160);
         if ({mem_we, mem_addr, mem_din[0]} !== expected || (mem_we && mem_din !== {16{mem_din[0]}})) begin
           $display("%s: access %0d is we %b addr %0d din %h, March C- has %b", NAME, accesses,
@@ -122,6 +128,10 @@ module directed_case #(
     expect_bits("zero_columns", zero_columns, EXPECT_RECORDS[79:64]);
     expect_bits("one_rows", one_rows, EXPECT_RECORDS[63:48]);
     expect_bits("one_columns", one_columns, EXPECT_RECORDS[47:32]);
+    expect_bits("retest tune_vddl", retest_tune[63:48], EXPECT_REPAIR[63:48]);
+    expect_bits("retest tune_vddr", retest_tune[47:32], EXPECT_REPAIR[47:32]);
+    expect_bits("retest tune_gndl", retest_tune[31:16], EXPECT_REPAIR[31:16]);
+    expect_bits("retest tune_gndr", retest_tune[15:0], EXPECT_REPAIR[15:0]);
     expect_bits("tune_vddl", tune_vddl, EXPECT_TUNE[63:48]);
     expect_bits("tune_vddr", tune_vddr, EXPECT_TUNE[47:32]);
     expect_bits("tune_gndl", tune_gndl, EXPECT_TUNE[31:16]);
@@ -154,8 +164,8 @@ module directed_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic request = 1'b0;
-  logic [3:0] finished;
-  int errors [4];
+  logic [5:0] finished;
+  int errors [6];
 
   always #5000 clk = ~clk;
 
@@ -176,14 +186,39 @@ module directed_tb;
     .EXPECT_TUNE({16'h0020, 16'h0800, 16'h0200, 16'h0004})
   ) reference (.clk, .rst_n, .request, .finished(finished[2]), .errors(errors[2]));
 
-  // ZERO-weak (4, 1) and ONE-weak (4, 7) share row 4: only GNDR is set there, the ONE cell stays weak
+  // ZERO-weak (4, 1) and ONE-weak (4, 7) share row 4: only GNDR is set there, the ONE cell stays
+  // weak, and row 4 fails the retest and ends untuned
   directed_case #(
     .NAME("mixed"), .ZERO_ROW(4), .ZERO_COLUMN(1), .ONE_ROW(4), .ONE_COLUMN(7),
     .EXPECT_RECORDS({16'h0010, 16'h0002, 16'h0010, 16'h0080, 32'h0}),
-    .EXPECT_TUNE({16'h0000, 16'h0000, 16'h0000, 16'h0010}),
+    .EXPECT_REPAIR({16'h0000, 16'h0000, 16'h0000, 16'h0010}),
+    .EXPECT_TUNE(64'h0),
     .EXPECT_RETEST({32'h0, 16'h0010, 16'h0080}),
     .EXPECT_MIXED(1), .EXPECT_PASS(1'b0)
   ) mixed (.clk, .rst_n, .request, .finished(finished[3]), .errors(errors[3]));
+
+  // Reference table, but the ZERO cell (3, 6) needs VDDR, which its entry does not set. Row 3
+  // and column 6 fail the retest and lose their halves, row 9 and column 11 keep theirs.
+  directed_case #(
+    .NAME("column cleared"), .ZERO_ROW(3), .ZERO_COLUMN(6), .ZERO_REPAIR(4'b0010), .ONE_ROW(9), .ONE_COLUMN(11),
+    .ZERO_COLUMN_HALF(2'b01), .ONE_COLUMN_HALF(2'b10),
+    .EXPECT_RECORDS({16'h0008, 16'h0040, 16'h0200, 16'h0800, 32'h0}),
+    .EXPECT_REPAIR({16'h0040, 16'h0800, 16'h0200, 16'h0008}),
+    .EXPECT_TUNE({16'h0000, 16'h0800, 16'h0200, 16'h0000}),
+    .EXPECT_RETEST({16'h0008, 16'h0040, 32'h0}),
+    .EXPECT_PASS(1'b0)
+  ) column_cleared (.clk, .rst_n, .request, .finished(finished[4]), .errors(errors[4]));
+
+  // Cell (15, 3) flips before the last element in both runs, so only the last read of each run
+  // sees it. A BIST that drains for one cycle instead of two never compares that read.
+  directed_case #(
+    .NAME("last read"), .FLIP_ROW(15), .FLIP_COLUMN(3),
+    .EXPECT_RECORDS({16'h8000, 16'h0008, 32'h0, 32'h0}),
+    .EXPECT_REPAIR({16'h0000, 16'h0000, 16'h0000, 16'h8000}),
+    .EXPECT_TUNE(64'h0),
+    .EXPECT_RETEST({16'h8000, 16'h0008, 32'h0}),
+    .EXPECT_PASS(1'b0)
+  ) last_read (.clk, .rst_n, .request, .finished(finished[5]), .errors(errors[5]));
 
   int total;
   int cycles;
@@ -195,12 +230,13 @@ module directed_tb;
     request = 1'b1;
     @(negedge clk);
     request = 1'b0;
-    for (cycles = 0; cycles < 1000 && finished !== 4'b1111; cycles++) @(negedge clk);
-    if (finished !== 4'b1111) begin
+    for (cycles = 0; cycles < 1000 && finished !== 6'b111111; cycles++) @(negedge clk);
+    if (finished !== 6'b111111) begin
       $display("directed: the runs did not finish within 1000 cycles");
       $fatal(1);
     end
-    total = errors[0] + errors[1] + errors[2] + errors[3];
+    total = 0;
+    foreach (errors[i]) total += errors[i];
     $display("directed: %0d errors", total);
     $finish;
   end

@@ -1,5 +1,7 @@
 // Behavioural 16 x 16 memory for the directed BIST check, with up to two weak cells.
 // A weak cell flips on a read of its weak value unless its tuning state holds the repair bits.
+// FLIP_ROW, if set, names a cell that flips once in every March C- run, when the last element
+// starts, whatever the tuning.
 `timescale 1ps/1ps
 module memory_stub #(
   parameter int         ZERO_ROW = -1,
@@ -7,7 +9,9 @@ module memory_stub #(
   parameter logic [3:0] ZERO_REPAIR = 4'b1000,
   parameter int         ONE_ROW = -1,
   parameter int         ONE_COLUMN = 0,
-  parameter logic [3:0] ONE_REPAIR = 4'b0100
+  parameter logic [3:0] ONE_REPAIR = 4'b0100,
+  parameter int         FLIP_ROW = -1,
+  parameter int         FLIP_COLUMN = 0
 ) (
   input  logic        CLK,
   input  logic        CS,
@@ -22,6 +26,7 @@ module memory_stub #(
 );
   logic [15:0] array [16];
   logic [15:0] word;
+  int          accesses = 0;
 
   function automatic logic [3:0] state(input int row, input int column);
     return {TUNE_GNDR[row], TUNE_GNDL[row], TUNE_VDDR[column], TUNE_VDDL[column]};
@@ -30,6 +35,14 @@ module memory_stub #(
   initial begin
     for (int r = 0; r < 16; r++) array[r] = 16'h0000;
     DOUT = 16'h0000;
+  end
+
+  // first access of the last element, a read of word 0
+  always @(posedge CLK) begin
+    if (CS) begin
+      if (FLIP_ROW >= 0 && accesses % 160 == 144) array[FLIP_ROW][FLIP_COLUMN] <= !array[FLIP_ROW][FLIP_COLUMN];
+      accesses++;
+    end
   end
 
   always @(posedge CLK) begin
