@@ -98,6 +98,10 @@ module novarail_bist #(
   logic [15:0] mixed;
   logic [15:0] one_only;
   logic [4:0]  mixed_count;
+  logic [15:0] repair_vddl;
+  logic [15:0] repair_vddr;
+  logic [15:0] repair_gndl;
+  logic [15:0] repair_gndr;
 
   always_comb begin
     mixed    = zero_rows & one_rows;
@@ -106,6 +110,10 @@ module novarail_bist #(
     for (int r = 0; r < 16; r++) begin
       mixed_count = mixed_count + {4'd0, mixed[r]};
     end
+    repair_vddl = ({16{ZERO_COLUMN_HALF[0]}} & zero_columns) | ({16{ONE_COLUMN_HALF[0]}} & one_columns);
+    repair_vddr = ({16{ZERO_COLUMN_HALF[1]}} & zero_columns) | ({16{ONE_COLUMN_HALF[1]}} & one_columns);
+    repair_gndl = ({16{ZERO_ROW_HALF[0]}} & zero_rows) | ({16{ONE_ROW_HALF[0]}} & one_only);
+    repair_gndr = ({16{ZERO_ROW_HALF[1]}} & zero_rows) | ({16{ONE_ROW_HALF[1]}} & one_only);
   end
 
   // rows and columns that failed the retest
@@ -269,17 +277,19 @@ module novarail_bist #(
       tune_gndr  <= 16'h0000;
       mixed_rows <= 5'd0;
     end else if (phase == REPAIR) begin
-      tune_vddl  <= ({16{ZERO_COLUMN_HALF[0]}} & zero_columns) | ({16{ONE_COLUMN_HALF[0]}} & one_columns);
-      tune_vddr  <= ({16{ZERO_COLUMN_HALF[1]}} & zero_columns) | ({16{ONE_COLUMN_HALF[1]}} & one_columns);
-      tune_gndl  <= ({16{ZERO_ROW_HALF[0]}} & zero_rows) | ({16{ONE_ROW_HALF[0]}} & one_only);
-      tune_gndr  <= ({16{ZERO_ROW_HALF[1]}} & zero_rows) | ({16{ONE_ROW_HALF[1]}} & one_only);
+      tune_vddl  <= repair_vddl;
+      tune_vddr  <= repair_vddr;
+      tune_gndl  <= repair_gndl;
+      tune_gndr  <= repair_gndr;
       mixed_rows <= mixed_count;
     end else if (phase == FINISH) begin
-      // The retest records are complete at this edge, and CS stays low from here on.
-      tune_vddl <= tune_vddl & ~retest_columns;
-      tune_vddr <= tune_vddr & ~retest_columns;
-      tune_gndl <= tune_gndl & ~retest_rows;
-      tune_gndr <= tune_gndr & ~retest_rows;
+      // The retest records are complete at this edge, and CS stays low from here on. The first
+      // records have not changed since REPAIR, so we load from them again rather than from the
+      // TUNE registers, which lets synthesis drop the bits that the table never sets.
+      tune_vddl <= repair_vddl & ~retest_columns;
+      tune_vddr <= repair_vddr & ~retest_columns;
+      tune_gndl <= repair_gndl & ~retest_rows;
+      tune_gndr <= repair_gndr & ~retest_rows;
     end
   end
 
