@@ -186,9 +186,9 @@ The flow repairs at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Libert
 fixed OR_SEED. The constraints use the 10 ns bench clock, 2 ns of input and output delay, and
 5 ns for DOUT. The clocking bench measured 3.79 ns from CLK to DOUT at ss, 0 C and tuning 15
 (``doc/results/clocking.csv``), and 70 C was not measured. The macro's input-flop hold time
-against the BIST's outputs is not characterised, so hold at the macro's inputs is not checked. The clock tree
-keeps to the Liberty fanout limit of 8 (CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100), and hold is
-repaired with a margin of 0.1 ns, which covers the 5 % derate. The routing tracks are placed on
+against the BIST's outputs is not characterised, so hold at the macro's inputs is not checked.
+The clock tree keeps to the Liberty fanout limit of 8 (CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE
+100), and hold is repaired with a margin of 0.1 ns, which covers the 5 % derate. The routing tracks are placed on
 the cells' own grid. With the platform's tracks a first run took 10 minutes, 9 of them in
 routing, and on the cells' grid the flow takes under 3. Fill cells exclude the decap cells,
 which break rule M1.b.
@@ -207,22 +207,22 @@ Results of one run (``signoff sim signoff/novarail.toml flow --corner tt``):
 ==============================================  ======================================
 Result                                          Value
 ==============================================  ======================================
-Cells after synthesis (Yosys, ABC)              991, 196 of them flip-flops
-Cells after the flow, without fill              1,268 (298 of them repair buffers, 53 in
+Cells after synthesis (Yosys, ABC)              1,063, 196 of them flip-flops
+Cells after the flow, without fill              1,315 (304 of them repair buffers, 53 in
                                                 the clock tree)
-Cell area, core utilisation                     19,205 um\ :sup:`2`, 42 %
-Die                                             251.5 x 251.5 um
-Worst slack, slow corner (setup, hold)          3.969 ns, 0.333 ns
-Worst slack, fast corner (setup, hold)          5.194 ns, 0.138 ns
+Cell area, core utilisation                     19,779 um\ :sup:`2`, 41 %
+Die                                             256.5 x 256.5 um
+Worst slack, slow corner (setup, hold)          3.099 ns, 0.334 ns
+Worst slack, fast corner (setup, hold)          4.239 ns, 0.139 ns
 Detailed router violations                      0
 Antenna violations                              0
 Kit DRC markers, density rules left out         0
 Global density rules below their minimum        AFil.g, GFil.g, M1.j to M5.j
 Wall time, flow alone                           2 to 3 min on two threads
-Whole bench with DRC and STA                    6 min 41 s, 8.0 CPU minutes
+Whole bench with DRC and STA                    6 min 35 s, 7.7 CPU minutes
 ==============================================  ======================================
 
 At both corners the worst slack is a hold slack from ``mem_addr`` to the register that keeps
 the row of the read in flight, a direct register-to-register path. The worst setup path runs
-from ``mem_dout`` (4 ns after the edge) to the retest records, and it has almost 4 ns in hand at
-the slow corner.
+from ``mem_dout`` (5 ns after the edge) to the first records, and it has 3.1 ns in hand at the
+slow corner.
