@@ -34,7 +34,8 @@ goes through these steps:
 high until the next request. ``pass`` is high when the second March C- found no failure. The
 TUNE registers keep the confirmed repairs after ``done`` for mission mode, until the next request
 or reset. ``rst_n`` clears every register asynchronously, and the reset test below checks that no
-output is left unknown.
+output is left unknown. The reset clears TUNE and ``mem_cs`` at once, so it is meant for
+power-up or a macro in standby, never the middle of an access.
 
 Ports
 -----
