@@ -10,7 +10,7 @@ GENERATED := spice/decoder.spice spice/core.spice spice/novarail.spice \
 	benches/pattern.sp benches/core_tunemap.sp benches/clocking.sp rtl/repair_table.svh
 
 .PHONY: all generate layout picture check-generated pytest signoff pending run test clean crossings vtune-curve \
-	clocking lint reset flow
+	clocking repair-yield datasheet-plots lint reset flow
 
 all: generate
 
@@ -105,3 +105,14 @@ clocking: generate layout
 	$(PYTHON) benches/clocking_table.py build/clocking/high build/clocking/cycle \
 		--command "$(CLOCKING_SIM) $(CLOCKING_HIGH); $(CLOCKING_SIM) $(CLOCKING_CYCLE)" \
 		--output doc/results/clocking.csv
+
+# repair yield of the BIST on the model over 20 dies at ss and 0 C, outside CI: each die is the
+# bist testbench's own 256 cells, about 3 CPU minutes a die
+REPAIR_YIELD_SIM := signoff sim $(CONFIG) bist --corner ss --samples 20 -j 3 --out build/repair_yield
+repair-yield: generate layout
+	$(REPAIR_YIELD_SIM)
+	$(PYTHON) doc/plots.py yield build/repair_yield --command "$(REPAIR_YIELD_SIM)"
+
+# datasheet plots from the results in doc/results
+datasheet-plots:
+	$(PYTHON) doc/plots.py draw

@@ -190,15 +190,21 @@ def draw(output_folder):
 
     # repair yield of the BIST on the model
     rows = read_csv(RESULTS / "repair_yield.csv")
+    if any(r[name] == "" for r in rows for name in ("passes_untuned", "passes_after_repair")):
+        raise ResultError("a die of repair_yield.csv printed no pass figure")
     dies = np.arange(1, len(rows) + 1)
     before = np.cumsum([float(r["passes_untuned"]) for r in rows]) / dies
-    after = np.cumsum([float(r["passes_repaired"]) for r in rows]) / dies
-    figure, axis = pyplot.subplots(figsize=(5.5, 3))
-    axis.plot(dies, 100 * before, "o-", label="March C- untuned")
-    axis.plot(dies, 100 * after, "s-", label="March C- after BIST repair")
-    axis.set(xlabel="dies", ylabel="dies passing (%)", ylim=(-5, 105))
-    axis.legend(fontsize=7)
-    save(figure, "plot_repair_yield.png", "bist testbench, ss 0 C, model with margins of each die's own "
+    after = np.cumsum([float(r["passes_after_repair"]) for r in rows]) / dies
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(7.5, 3))
+    left.plot(dies, 100 * before, "o-", label="untuned")
+    left.plot(dies, 100 * after, "s-", label="after BIST repair")
+    left.set(xlabel="dies", ylabel="dies passing March C- (%)", ylim=(-5, 105))
+    left.legend(fontsize=7)
+    right.plot(dies, [float(r["first_pass_failing_cells"]) for r in rows], "o", label="first pass (untuned)")
+    right.plot(dies, [float(r["second_pass_failing_cells"]) for r in rows], "s", label="retest (repaired)")
+    right.set(xlabel="die", ylabel="cells failing March C-")
+    right.legend(fontsize=7)
+    save(figure, "plot_repair_yield.png", "bist testbench, ss 0 C, model with the margins of each die's own "
                                           "256 schematic cells (doc/results/repair_yield.csv)")
     return drawn
 
@@ -222,8 +228,9 @@ def main(argv=None):
                                                     "read_access_error_pct"],
                          RESULTS / "model_access.csv", f"the model bench's logs in {arguments.run}")
         elif arguments.command == "yield":
-            collect_logs(arguments.folders, "bist", ["passes_untuned", "passes_repaired", "weak_cells",
-                                                     "read_snm_p2_mv", "failures"],
+            collect_logs(arguments.folders, "bist", ["passes_untuned", "passes_after_repair",
+                                                     "first_pass_failing_cells", "second_pass_failing_cells",
+                                                     "weak_cells", "read_snm_p2_mv", "failures"],
                          RESULTS / "repair_yield.csv", arguments.command)
         else:
             for name in draw(HERE):

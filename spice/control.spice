@@ -46,7 +46,7 @@ xd2b_n C2 D2A GND GND sg13_lv_nmos w=0.15u l=1.20u
 
 * C2 to C3, read wordline width and sense enable. At 0.34 um the split of the far column
 * at SAE was 119 to 121 mV at ss and 0 C against the 120 mV budget; 0.40 um stages keep the
-* wordline on about 40 ps longer.
+* wordline on about 0.1 ns longer, for 214 to 222 mV there.
 xd3a_p D3A C2 VDD VDD sg13_lv_pmos w=0.15u l=0.40u
 xd3a_n D3A C2 GND GND sg13_lv_nmos w=0.15u l=0.40u
 xd3b_p C3 D3A VDD VDD sg13_lv_pmos w=0.15u l=0.40u
