@@ -97,7 +97,7 @@ none of which depends on the tuning state of the point.
      - path run: WLEN to SAE, and SAE high time
    * - ``sense_delay_reference``, ``sense_time_constant``
      - s
-     - path run: sixteen sense amplifiers and output latches on static splits of 60 to 480 mV,
+     - path run: sixteen sense amplifiers and output latches on static splits of 60 to 900 mV,
        fired by the real SAE, least-squares fit of the delay against the log of the split
    * - ``sense_reference_split``
      - V

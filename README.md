@@ -84,14 +84,19 @@ Two commands do all the set-up on a fresh machine, from the root of a clone:
 | `make run` | main job: writes the checkerboard and its inverse and reads both back at the typical corner (`signoff sim signoff/novarail.toml function --corner tt`), printing `bit_errors` |
 | `bash .ci/run` | installs the Python packages into `build/venv` (and the klayout module if the EDA Python lacks it) and runs `make test`: regenerates the netlists and decks and checks them against the committed ones, runs the pytest suite, draws the core, runs `signoff run` on `signoff/core.toml` and then on `signoff/novarail.toml`, and prints `signoff/pending` |
 
-Other targets, outside CI: `make lint`, `make reset` and `make flow` (the BIST, `doc/bist.rst`), `make layout` (the core's GDS in `build/gds/`), `make picture`
-(`doc/core_layout.png`), `make crossings` (the crossing runs of `doc/crossings.rst`) and
-`make vtune-curve` (repair against the tuning voltage, `doc/results/vtune_curve.csv`).
+Other targets, outside CI: `make lint`, `make reset` and `make flow` (the BIST, `doc/bist.rst`),
+`make layout` (the core's GDS in `build/gds/`), `make picture` (`doc/core_layout.png`), `make
+crossings` (the crossing runs of `doc/crossings.rst`), `make vtune-curve` (repair against the
+tuning voltage), `make clocking` (shortest CLK high time and cycle), `make repair-yield` (the BIST
+on the model over 20 dies) and `make datasheet-plots` (the plots of `doc/datasheet.md` from
+`doc/results/`).
 
 The project needs these tools on the machine: `signoff`, the sign-off command, which runs
 ngspice 45, Magic, Netgen and KLayout on the IHP SG13G2 kit under `$PDK_ROOT`; a Python with the
-klayout module (`$PYTHON_EXE`) for the layout script; Python 3.11 with numpy, scipy and pytest
-(`requirements.txt`); GNU make and git. Only a `signoff run` whose last line is `SIGNOFF PASS`
+klayout module (`$PYTHON_EXE`) for the layout script; Icarus Verilog 13 for the model, the BIST
+and their testbenches; Yosys, OpenROAD and the stock OpenROAD-flow-scripts under `$FLOW_HOME`
+(default `/opt/orfs/flow`) for the BIST's flow; Verilator for `make lint`; Python 3.11 with numpy,
+scipy, matplotlib and pytest (`requirements.txt`); GNU make and git. Only a `signoff run` whose last line is `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that every failed item is on the pending list
 `signoff/pending`, which CI prints; `make test` fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
@@ -101,14 +106,13 @@ is signed off. `SIGNOFF OPEN` means that every failed item is on the pending lis
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `generate.py` writes the decoder, the core and the top level |
 | `benches/` | ngspice testbenches; `generate.py` writes the macro decks, `sample.py` and `retention.py` are command benches, `*_post.py` read the decks' rawfiles |
-| `rtl/` | the real-number model `novarail.sv` and its read access testbench `tb/model_access_tb.sv` (`doc/model.rst`) |
 | `layout/` | `core.py` draws the core's GDS (`make layout`), `picture.py` renders `doc/core_layout.png` (`make picture`) |
-| `rtl/` | `novarail_bist.sv`, the March C- BIST with its repair (`doc/bist.rst`); `generate.py` writes `repair_table.svh` from `benches/repair_table.json` |
+| `rtl/` | `novarail.sv`, the real-number model (`doc/model.rst`); `novarail_bist.sv`, the March C- BIST with its repair (`doc/bist.rst`); `generate.py` writes `repair_table.svh` from `benches/repair_table.json`; `tb/` holds the model's access testbench and the bist testbench (`doc/bist_bench.rst`) |
 | `flow/` | configuration, constraints and STA script of the BIST's OpenROAD flow, which `benches/flow.py` runs (`make flow`) |
 | `python/novarail/` | measurement code: butterflies, margins, repair and drop counts, supply integrals, rawfile and log reading |
 | `tests/` | pytest suite; `tests/cases/` holds inputs written by the project |
 | `signoff/` | `novarail.toml`, the locked `novarail.limits.toml`, `core.toml` for the drawn core alone, and the pending list |
-| `doc/` | design review, core layout, crossings, notes on each design failure, the records of sizing attempts, and `results/` with the tuning-voltage curve |
+| `doc/` | the datasheet, design review, core layout, model, BIST and bist testbench, crossings, notes on each design failure, the records of sizing attempts, `results/` with the recorded runs behind the datasheet, and `plots.py`, which writes its plots |
 
 ## Blocks
 
