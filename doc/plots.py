@@ -69,6 +69,11 @@ def log_figures(path):
 
 # collect
 
+def natural_order(path):
+    """Run folders in the order of their numbers: sample_2 before sample_10."""
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", Path(path).parent.name)]
+
+
 def collect_values(run, output):
     source = Path(run) / "spec" / "values.csv"
     rows = read_csv(source)
@@ -111,7 +116,10 @@ def collect_logs(folders, bench, names, output, source):
     """One row a point: the named figures that each run log of a bench printed."""
     rows = []
     for folder in folders:
-        for log in sorted(Path(folder).glob(f"spec/{bench}/*/run.log")):
+        # a deck's figures are in run.log, a command's in command.log
+        logs = sorted([*Path(folder).glob(f"spec/{bench}/*/run.log"), *Path(folder).glob(f"spec/{bench}/*/command.log")],
+                      key=natural_order)
+        for log in logs:
             figures = log_figures(log)
             missing = [name for name in names if name not in figures]
             rows.append({"point": log.parent.name,
