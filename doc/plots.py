@@ -122,7 +122,7 @@ def collect_logs(folders, bench, names, output, source):
         for log in logs:
             figures = log_figures(log)
             missing = [name for name in names if name not in figures]
-            rows.append({"point": log.parent.name,
+            rows.append({"point": f"{Path(folder).name}/{log.parent.name}",
                          **{name: ("" if name in missing else f"{figures[name]:.6g}") for name in names}})
     if not rows:
         raise ResultError(f"no run of {bench} in {', '.join(map(str, folders))}")
@@ -197,9 +197,10 @@ def draw(output_folder):
                                      "(doc/results/margin_histogram.csv)")
 
     # repair yield of the BIST on the model
-    rows = read_csv(RESULTS / "repair_yield.csv")
-    if any(r[name] == "" for r in rows for name in ("passes_untuned", "passes_after_repair")):
-        raise ResultError("a die of repair_yield.csv printed no pass figure")
+    # a die whose run printed no figure stays in the table and is left out of the plot
+    rows = [r for r in read_csv(RESULTS / "repair_yield.csv") if r["passes_untuned"] and r["passes_after_repair"]]
+    if not rows:
+        raise ResultError("no die of repair_yield.csv printed its pass figures")
     dies = np.arange(1, len(rows) + 1)
     before = np.cumsum([float(r["passes_untuned"]) for r in rows]) / dies
     after = np.cumsum([float(r["passes_after_repair"]) for r in rows]) / dies
@@ -212,8 +213,8 @@ def draw(output_folder):
     right.plot(dies, [float(r["second_pass_failing_cells"]) for r in rows], "s", label="retest (repaired)")
     right.set(xlabel="die", ylabel="cells failing March C-")
     right.legend(fontsize=7)
-    save(figure, "plot_repair_yield.png", "bist testbench, ss 0 C, model with the margins of each die's own "
-                                          "256 schematic cells (doc/results/repair_yield.csv)")
+    save(figure, "plot_repair_yield.png", f"bist testbench, ss 0 C, {len(rows)} dies, model with the margins of "
+                                          "each die's own 256 schematic cells (doc/results/repair_yield.csv)")
     return drawn
 
 

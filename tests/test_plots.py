@@ -62,5 +62,6 @@ def test_logs_keep_points_without_a_figure(tmp_path):
     assert plots.collect_logs([tmp_path], "model", ["model_access_ns", "transistor_access_ns"], output, "test") == 2
     rows = plots.read_csv(output)
     assert rows[0]["transistor_access_ns"] == "0.6" and rows[1]["transistor_access_ns"] == ""
+    assert rows[0]["point"] == f"{tmp_path.name}/ss_tuning_0.0"
     with pytest.raises(plots.ResultError):
         plots.collect_logs([tmp_path / "none"], "model", ["model_access_ns"], output, "test")

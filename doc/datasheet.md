@@ -60,4 +60,130 @@ VDD_LO and every GND rail on GND_HI whatever the TUNE bits.
 | Temperature | 0 to 70 C |
 | Corners checked | tt (1.2 V, 27 C), ss (1.08 V, 0 C), ff (1.32 V, 70 C), sf (1.08 V, 0 C), fs (1.08 V, 70 C) |
 
-@@BODY@@
+## Timing
+
+An access starts at the rising edge of CLK, when the input flops capture ADDR, DIN, CS and WE.
+The access is self-timed from that edge: a latch in the control holds the internal cycle until
+its last tap, so CLK may fall at any time after the minimum high time. DOUT changes after a read
+only, a clock-to-DOUT time after the edge, and holds until the next read. Every testbench of
+the sign-off drives the inputs 5 ns ahead of the edge through kit buffers (sg13g2_buf_2), clocks
+at 10 ns with 100 ps edges, and loads each DOUT with a kit inverter.
+
+| Parameter | ss, 1.08 V, 0 C | Run |
+|---|---|---|
+| Clock to DOUT | @@CLK_DOUT@@ ns | clocking testbench, tuning 15, extracted |
+| Minimum CLK high time | @@MIN_HIGH@@ | clocking testbench, extracted |
+| Minimum cycle | @@MIN_CYCLE@@ | clocking testbench, CLK high 1 ns, extracted |
+| Read access, wordline to sense output | @@READ_ACCESS_SS@@ ns | sign-off, `read_access`, every state, 0 and 70 C, extracted |
+
+The clocking runs (`make clocking`, `doc/results/clocking.csv`) write row 15 and row 0 and read
+them back to back, so every read follows two writes and flips DOUT. A point passes when every
+DOUT bit is right at the next rising edge. @@CLOCKING_TEXT@@ Setup and hold times of the inputs
+against CLK are not characterised. Every testbench changes the inputs 5 ns before the edge (half
+a cycle in the clocking runs) and holds them until the next cycle starts.
+
+## Read access by corner and tuning state
+
+Read access is the time from the selected wordline (WL15) crossing VDD/2 to the buffered sense
+output of column 15 crossing VDD/2, the slower of reading 0x0000 and 0xFFFF from row 15. The
+specification's limit is 5 ns at ss, 1.08 V, 0 and 70 C, in every tuning state.
+
+![read access against the tuning state](plot_read_access.png)
+
+@@ACCESS_TABLE@@
+
+## Energy
+
+Energy is taken from VDD, VDD_HI, VDD_LO and GND_HI over one write cycle and one read cycle of
+the same word at 10 ns, back to back after a standby cycle, where the write inverts all sixteen
+bits (tt, 1.2 V, 27 C, sign-off `energy`, extracted).
+
+| Cycle | Energy |
+|---|---|
+@@ENERGY_ROWS@@
+
+## Standby leakage
+
+Standby leakage is the current that VDD_HI, VDD_LO and GND_HI deliver in standby, averaged over
+the last 10 ns of a 50 ns quiet transient, with all cells holding 0 or all holding 1 (extracted).
+In standby every rail sits on its low-leakage supply whatever the TUNE bits, so the tuning state
+moves the figure very little. The periphery supply VDD is given apart.
+
+| Corner | Array, headers, footers, precharge | Periphery (VDD) | Run |
+|---|---|---|---|
+@@LEAKAGE_ROWS@@
+
+## Area
+
+| Block | Size | Source |
+|---|---|---|
+| Core (bitcells, 32 headers, 32 footers) | 139.4 x 47.6 um (6,636 um2) | `layout/core.py`, DRC and LVS clean in `signoff/core.toml` |
+| Periphery (decoder, control, flops, precharge, write drivers, sense amplifiers, output latches) | not drawn | schematic only |
+| BIST | 1,315 cells, 19,779 um2 of cells on a 256.5 x 256.5 um block | stock OpenROAD flow, `make flow` |
+
+![core layout](core_layout.png)
+
+## Repair and the BIST
+
+A weak cell is one below its die's 2nd percentile in read SNM or in write margin, and it fails
+at the data value of its smaller margin. The repair table (`benches/repair_table.json`) sets, for
+a ZERO failure at row r, TUNE_GNDR[r], and for a ONE failure at row r, TUNE_GNDL[r]. It sets no
+column bit. The Crosshairs reference also sets TUNE_VDDL[c] or TUNE_VDDR[c], but at 100 mV a VDD
+half hardly moves a failing read margin and costs the other data value 69 mV, so the best table
+with a column half lifts only 62.5 % of the weak cells on some die against 77.5 % without.
+
+The BIST (`rtl/novarail_bist.sv`, `doc/bist.rst`) shares the macro's clock and drives CS, WE,
+ADDR, DIN and the four TUNE buses. To use it, assert `request` for one cycle while `busy` is low
+and wait for `done`, 326 cycles later. It runs March C- (up w0; up r0 w1; up r1 w0; down r0 w1;
+down r1 w0; up r0) over the 16 words untuned, records ZERO and ONE failures by row and column,
+sets the TUNE bits from the table in standby, and runs March C- again. A row with failures of
+both kinds gets the ZERO row half only, and `mixed_rows` counts such rows. After the retest the
+BIST clears the halves of every row and column that failed it, so only confirmed repairs stay on
+the TUNE outputs, which it holds for mission mode. `pass` is high when the retest found no
+failure. Reset is for power-up or a macro in standby.
+
+| Figure | Value | Run |
+|---|---|---|
+| Failed checks of the bist testbench | @@BIST_FAILURES@@ | sign-off `bist_bench`, ss, two dies, model |
+| Outputs unknown after reset | @@RESET_UNKNOWNS@@ | sign-off `bist_reset`, Icarus |
+| Flow violations | @@FLOW_VIOLATIONS@@ | sign-off `flow_violations` |
+| Worst slack, slow and fast corner, 5 % derate | @@FLOW_SLACKS@@ | sign-off `flow_slack_slow`, `flow_slack_fast` |
+
+## Margin distributions
+
+The sample is 2,000 bitcells under the kit's mismatch models at ss, 1.08 V, with one fixed seed.
+Read SNM is the smaller lobe of each cell's read butterfly with the GND rail at the rise that its
+footer gives, and write margin the smaller write noise margin (schematic).
+
+![read SNM and write margin of one die](plot_margins.png)
+
+@@MARGIN_TABLE@@
+
+## Tuning voltage
+
+Repair against the tuning voltage, from the sample testbench at ss and 0 C on two dies
+(`make vtune-curve`, `doc/results/vtune_curve.csv`, schematic). The product table lifts 70 to
+96 % of the weak cells from 25 to 100 mV, while the neighbours that fall below the 2nd
+percentile grow from 44 to about 750 of 2,000. The reference's table with its column half lifts
+only 24 to 30 % at 100 mV.
+
+![repair against the tuning voltage](plot_vtune.png)
+
+## Repair yield of the BIST on the model
+
+@@YIELD_TEXT@@
+
+![repair yield over 20 dies](plot_repair_yield.png)
+
+## Model
+
+The real-number SystemVerilog model (`rtl/novarail.sv`, `doc/model.rst`) takes its timing from
+block simulations at the corner of its run and its cell margins from a simulated die. Its read
+access is the wordline on-time before SAE plus the sense amplifier's decision time, which falls
+with the log of the bitline split that the cell current of the access's tuning state develops
+on the bitline capacitance. Against the extracted transistors its read access is within
+@@MODEL_ERROR@@ at every corner in states 0 and 15 (sign-off `model_access`, limit 15 %).
+
+## Rows not met
+
+@@UNMET@@
