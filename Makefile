@@ -106,12 +106,15 @@ clocking: generate layout
 		--command "$(CLOCKING_SIM) $(CLOCKING_HIGH); $(CLOCKING_SIM) $(CLOCKING_CYCLE)" \
 		--output doc/results/clocking.csv
 
-# repair yield of the BIST on the model over 20 dies at ss and 0 C, outside CI: each die is the
-# bist testbench's own 256 cells, about 3 CPU minutes a die
-REPAIR_YIELD_SIM := signoff sim $(CONFIG) bist --corner ss --samples 20 -j 3 --out build/repair_yield
+# repair yield of the BIST on the model at ss and 0 C, outside CI: each die is the bist testbench's
+# own 256 cells, about 3 CPU minutes a die. A die whose run fails stays in the table without
+# figures, so the second draw tops the measured dies up past 20.
+REPAIR_YIELD_SIM := signoff sim $(CONFIG) bist --corner ss -j 3
 repair-yield: generate layout
-	$(REPAIR_YIELD_SIM)
-	$(PYTHON) doc/plots.py yield build/repair_yield --command "$(REPAIR_YIELD_SIM)"
+	-$(REPAIR_YIELD_SIM) --samples 20 --out build/repair_yield
+	-$(REPAIR_YIELD_SIM) --samples 9 --seed 7 --out build/repair_yield_seed7
+	$(PYTHON) doc/plots.py yield build/repair_yield build/repair_yield_seed7 \
+		--command "$(REPAIR_YIELD_SIM) --samples 20; $(REPAIR_YIELD_SIM) --samples 9 --seed 7"
 
 # datasheet plots from the results in doc/results
 datasheet-plots:
