@@ -220,27 +220,27 @@ def draw(output_folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    commands = parser.add_subparsers(dest="command", required=True)
+    commands = parser.add_subparsers(dest="action", required=True)
     collect = commands.add_parser("collect", help="results of a sign-off run folder into doc/results")
     collect.add_argument("run", help="a signoff run folder, such as build/signoff/novarail")
     collect.add_argument("--margins", required=True, help="margins.json of one sample point")
     yields = commands.add_parser("yield", help="repair yield over the dies of bist testbench runs")
     yields.add_argument("folders", nargs="+")
-    yields.add_argument("--command", required=True)
+    yields.add_argument("--command", dest="recorded_command", required=True, help="the commands that made the runs")
     commands.add_parser("draw", help="the datasheet plots from doc/results")
     arguments = parser.parse_args(argv)
     try:
-        if arguments.command == "collect":
+        if arguments.action == "collect":
             collect_values(arguments.run, RESULTS / "signoff_values.csv")
             collect_histogram(arguments.margins, RESULTS / "margin_histogram.csv")
             collect_logs([arguments.run], "model", ["model_access_ns", "transistor_access_ns",
                                                     "read_access_error_pct"],
                          RESULTS / "model_access.csv", f"the model bench's logs in {arguments.run}")
-        elif arguments.command == "yield":
+        elif arguments.action == "yield":
             collect_logs(arguments.folders, "bist", ["passes_untuned", "passes_after_repair",
                                                      "first_pass_failing_cells", "second_pass_failing_cells",
                                                      "weak_cells", "read_snm_p2_mv", "failures"],
-                         RESULTS / "repair_yield.csv", arguments.command)
+                         RESULTS / "repair_yield.csv", arguments.recorded_command)
         else:
             for name in draw(HERE):
                 print(f"wrote doc/{name}")
