@@ -11,16 +11,21 @@ early tap and an inverted late tap, so when CLK fell before the late tap had ris
 tap fell first and ended the window: the write driver let go early and the precharge came back
 before the sense amplifier had resolved.
 
-**Fix.** The access is now self-timed from the rising edge. The line runs from
-LAUNCH = CLK | (C1 & !C6): LAUNCH rises with CLK, holds itself high through C1 once the first
-tap has risen, and lets go at C6, the end of the internal cycle. With CLK held high past C6 (as
-in every CI testbench) nothing changes but one gate delay on every tap. The same testbench now
-reads every bit right with CLK high for 0.8 ns (tuning 15), and fails at 0.5 ns, where CLK
-falls before C1 has risen. The loop has one stable state with CLK low (LAUNCH low), so the
-control still needs no reset at power-up.
+**First fix, and why it went.** The line first ran from LAUNCH = CLK | (C1 & !C6), which holds
+itself high through C1. That read every bit right with CLK high for 0.8 ns, but a reading of the
+control block alone showed that the line then returns only when CLK falls: with CLK high for
+8 ns of a 10 ns cycle the next read fires its wordline with the precharge still on.
 
-The shortest cycle is set by the delay line's return: after C6 the falling edge of LAUNCH has
-to run the whole line back before the next rising edge. At ss and 0 C with CLK high for 1 ns,
-cycles of 5 to 7 ns read 32 bits wrong and 8 ns 16, while 9 ns reads every bit right with a
-clock-to-DOUT time of 3.77 ns. The results
-are in ``doc/results/clocking.csv`` (``make clocking``).
+**Fix.** LAUNCH comes from a set-reset latch. A pulse on the rising CLK edge (CLK and CLK
+delayed and inverted by three long stages) sets it, and C6, the end of the internal cycle,
+resets it, so every window runs to its end and the line returns at C6 whatever CLK does. The
+loop has one stable state with CLK low (LAUNCH low), so the control still needs no reset at
+power-up. With the final control (``make clocking``, ``doc/results/clocking.csv``, tuning 15)
+every bit reads right at a 10 ns period with CLK high for 0.3, 0.5 and 8 ns, and the clock to
+DOUT time is 3.86 to 3.91 ns.
+
+The shortest cycle is set by the return of the delay line, which has to run back through all
+its stages after C6 before the next rising edge. At ss and 0 C with CLK high for 1 ns, cycles of
+9 and 9.5 ns read 32 and 16 bits wrong, so the shortest cycle is 10 ns, the period that every
+testbench uses. A line whose stages return faster than they rise would shorten it, but it moves
+every window of the control, so it was not tried here.

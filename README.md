@@ -150,7 +150,7 @@ An access starts at the rising edge of CLK, when the flops capture ADDR, DIN, CS
 registered CS raises ACTIVE, which applies the TUNE bits to the headers. The decoder raises
 ROWACT of the addressed row only, which applies the TUNE bits to the two footers of that row;
 every other GND rail stays on GND_HI. In standby (registered CS low) every VDD rail sits on
-VDD_LO and every GND rail on GND_HI whatever the TUNE bits. A delay line gives the taps C1 to C6, and each pulse is the AND of an early tap and an inverted late one: PCB releases the bitlines at C1, WLEN rises at C2, a read fires SAE and ends the wordline at C3, a write holds WREN from C1 to C5 and ends the wordline at C4, and the precharge returns at C6. The access is self-timed from the rising edge: the line runs from LAUNCH = CLK | (C1 & !C6), which holds itself high until C6, so CLK needs to stay high for only 0.8 ns at ss and 0 C. The shortest cycle there is 9 ns, set by the return of the delay line (`doc/notes/clock_high_time.rst`). Every testbench clocks at 10 ns with a 50 % duty cycle.
+VDD_LO and every GND rail on GND_HI whatever the TUNE bits. A delay line gives the taps C1 to C6, and each pulse is the AND of an early tap and an inverted late one: PCB releases the bitlines at C1, WLEN rises at C2, a read fires SAE and ends the wordline at C3, a write holds WREN from C1 to C5 and ends the wordline at C4, and the precharge returns at C6. The access is self-timed from the rising edge: a set-reset latch, set by a pulse on the rising CLK edge and reset by C6, drives the line, so a CLK high time from 0.3 to 8 ns works at ss and 0 C. The shortest cycle there is 10 ns, set by the return of the delay line (`doc/notes/clock_high_time.rst`). Every testbench clocks at 10 ns with a 50 % duty cycle.
 
 The repair table is kept in `benches/repair_table.json`: a ZERO failure at row r sets
 TUNE_GNDR[r], a ONE failure sets TUNE_GNDL[r], and no column bit is set. This departs from the
