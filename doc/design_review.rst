@@ -194,11 +194,13 @@ stub memory for G4 to G6). Every case is kept here with the test or run that now
        only when CLK falls. With CLK high for 8 ns of a 10 ns cycle at ss and 0 C the next read
        fires its wordline while the precharge is still on.
      - serious
-     - LAUNCH comes from a set-reset latch, set by a pulse on the rising CLK edge and reset by
-       C6, so the line returns at C6 whatever CLK does. The shortest cycle is then set by the
-       return of the line alone.
-     - the clocking testbench (``make clocking``): CLK high of 0.5, 0.8 and 8 ns at 10 ns, and
-       cycles of 8 to 9.5 ns; the note on the access windows cut short by an early falling CLK
+     - None in the macro. A start from a set-reset latch, reset by C6, fixed this case but lost
+       every other access at ss and 70 C, where C6 comes 5.8 ns after the edge and the line takes
+       as long again to return. The control stays driven by CLK, whose fall starts the return,
+       and the minimum CLK high time is given in the datasheet. The self-timed start is listed
+       as open.
+     - the clocking testbench (``make clocking``); the note on the access windows cut short by
+       an early falling CLK; ``signoff/pending``
    * - G2
      - After a failed retest the BIST kept a tuning that fails more cells than no tuning: on
        the two CI dies 12 cells failed untuned and 113 and 144 after the repair, under the

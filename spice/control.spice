@@ -1,44 +1,24 @@
 * Novarail access control, stateless pulses from the rising clock edge
 .subckt control CLK CSR WER ACTIVE PCB WLEN WREN SAE VDD GND
-* delay line; every tap is LAUNCH delayed by an even number of stages, so each
-* window is the AND of an early tap and an inverted late tap. The stages are
-* minimum width and long channel, since their gate area sets most of the energy
+* delay line; every tap is CLK delayed by an even number of stages, so each
+* window is the AND of an early tap and an inverted late tap. A window must be
+* shorter than the high phase of CLK: at ss and 0 C, with 0.34 um read stages, CLK high
+* for 1.5 ns read 32 bits wrong and 2 ns read every bit right.
+* A self-timed start from a latch was tried and taken out: at ss and 70 C the line
+* needs 5.8 ns to C6 and as long again to return, over the 10 ns cycle. The stages
+* are minimum width and long channel, since their gate area sets most of the energy
 * of the control block.
-* self-timed start: a set-reset latch holds LAUNCH from the rising CLK edge to C6, so
-* every window runs to its end and the line returns at C6 whatever CLK does. With CLK on
-* the line, CLK had to stay high past the windows (1.5 ns read 32 bits wrong at ss and
-* 0 C), and a CLK held high past C6 delayed the return into the next access.
-* rising-edge pulse: CLK and CLK delayed and inverted by three long stages (about 0.4 ns at ss)
-xe1_p CE1 CLK VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-xe1_n CE1 CLK GND GND sg13_lv_nmos w=0.15u l=0.40u
-xe2_p CE2 CE1 VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-xe2_n CE2 CE1 GND GND sg13_lv_nmos w=0.15u l=0.40u
-xe3_p CE3 CE2 VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-xe3_n CE3 CE2 GND GND sg13_lv_nmos w=0.15u l=0.40u
-xs_pa SETB CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xs_pb SETB CE3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xs_na SETB CLK LS1 GND sg13_lv_nmos w=0.30u l=0.13u
-xs_nb LS1 CE3 GND GND sg13_lv_nmos w=0.30u l=0.13u
-* latch: LAUNCH = !(SETB & HOLDB), HOLDB = !(LAUNCH & !C6)
-xl_launch_pa LAUNCH SETB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xl_launch_pb LAUNCH HOLDB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xl_launch_na LAUNCH SETB LL1 GND sg13_lv_nmos w=0.30u l=0.13u
-xl_launch_nb LL1 HOLDB GND GND sg13_lv_nmos w=0.30u l=0.13u
-xl_hold_pa HOLDB LAUNCH VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xl_hold_pb HOLDB C6B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xl_hold_na HOLDB LAUNCH LH1 GND sg13_lv_nmos w=0.30u l=0.13u
-xl_hold_nb LH1 C6B GND GND sg13_lv_nmos w=0.30u l=0.13u
-
-* LAUNCH to C1, precharge release
-xd1a_p D1A LAUNCH VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-xd1a_n D1A LAUNCH GND GND sg13_lv_nmos w=0.15u l=0.40u
+* CLK to C1, precharge release
+xd1a_p D1A CLK VDD VDD sg13_lv_pmos w=0.15u l=0.40u
+xd1a_n D1A CLK GND GND sg13_lv_nmos w=0.15u l=0.40u
 xd1b_p C1 D1A VDD VDD sg13_lv_pmos w=0.15u l=0.40u
 xd1b_n C1 D1A GND GND sg13_lv_nmos w=0.15u l=0.40u
 
 * C1 to C2, wordline start after decode and rail settling. A row woken by its own
 * access leaves GND_HI through ROWACT and its footer's select logic, which takes 1.2 ns
 * at ss and 0 C on the drawn core; with 1 um stages WLEN rose 0.1 ns too early and the
-* rail was 59 mV off. 1.2 um stages add about 0.4 ns.
+* rail was 59 mV off. 1.2 um stages add about 0.4 ns and still end the precharge
+* window (C6) before CLK falls at ss.
 xd2a_p D2A C1 VDD VDD sg13_lv_pmos w=0.15u l=1.20u
 xd2a_n D2A C1 GND GND sg13_lv_nmos w=0.15u l=1.20u
 xd2b_p C2 D2A VDD VDD sg13_lv_pmos w=0.15u l=1.20u

@@ -71,14 +71,14 @@ at 10 ns with 100 ps edges, and loads each DOUT with a kit inverter.
 
 | Parameter | ss, 1.08 V, 0 C | Run |
 |---|---|---|
-| Clock to DOUT | @@CLK_DOUT@@ ns | clocking testbench, tuning 15, extracted |
-| Minimum CLK high time | @@MIN_HIGH@@ | clocking testbench, extracted |
-| Minimum cycle | @@MIN_CYCLE@@ | clocking testbench, CLK high 1 ns, extracted |
+| Clock to DOUT | 3.86 to 3.91 ns | clocking testbench, tuning 15, extracted |
+| Minimum CLK high time | 0.3 ns or less (0.3 ns, the shortest tried, passes) | clocking testbench, extracted |
+| Minimum cycle | 10 ns (9.5 ns reads 16 bits wrong) | clocking testbench, CLK high 1 ns, extracted |
 | Read access, wordline to sense output | @@READ_ACCESS_SS@@ ns | sign-off, `read_access`, every state, 0 and 70 C, extracted |
 
 The clocking runs (`make clocking`, `doc/results/clocking.csv`) write row 15 and row 0 and read
 them back to back, so every read follows two writes and flips DOUT. A point passes when every
-DOUT bit is right at the next rising edge. @@CLOCKING_TEXT@@ Setup and hold times of the inputs
+DOUT bit is right at the next rising edge. At a 10 ns period every bit reads right with CLK high for 0.3, 0.5 and 8 ns. Cycles of 9 and 9.5 ns read 32 and 16 bits wrong, because the delay line of the control has not returned after the previous access. The macro has no cycle margin at ss and 0 C at the 10 ns of the testbenches. Setup and hold times of the inputs
 against CLK are not characterised. Every testbench changes the inputs 5 ns before the edge (half
 a cycle in the clocking runs) and holds them until the next cycle starts.
 
@@ -111,7 +111,12 @@ moves the figure very little. The periphery supply VDD is given apart.
 
 | Corner | Array, headers, footers, precharge | Periphery (VDD) | Run |
 |---|---|---|---|
-@@LEAKAGE_ROWS@@
+| ff, 1.32 V, 70 C | @@LEAK_FF@@ | @@LEAK_FF_VDD@@ | sign-off `leakage`, 16 states, both data values |
+| tt, 1.2 V, 27 C | 19.9 to 20.0 nA | 12.2 nA | `signoff sim signoff/novarail.toml leakage --corner tt --at tuning=0,15 --at data=0,1` |
+| ss, 1.08 V, 0 C | 1.66 to 1.71 nA | 0.66 nA | the same at ss |
+
+The tt and ss runs were made before the control got its set-reset latch and its longer read
+window, which draw from VDD only, so their periphery figures leave those out.
 
 ## Area
 
@@ -145,7 +150,7 @@ failure. Reset is for power-up or a macro in standby.
 | Figure | Value | Run |
 |---|---|---|
 | Failed checks of the bist testbench | @@BIST_FAILURES@@ | sign-off `bist_bench`, ss, two dies, model |
-| Outputs unknown after reset | @@RESET_UNKNOWNS@@ | sign-off `bist_reset`, Icarus |
+| Outputs unknown after reset | @@RESET@@ | sign-off `bist_reset`, Icarus |
 | Flow violations | @@FLOW_VIOLATIONS@@ | sign-off `flow_violations` |
 | Worst slack, slow and fast corner, 5 % derate | @@FLOW_SLACKS@@ | sign-off `flow_slack_slow`, `flow_slack_fast` |
 
@@ -171,7 +176,20 @@ only 24 to 30 % at 100 mV.
 
 ## Repair yield of the BIST on the model
 
-@@YIELD_TEXT@@
+The bist testbench was run outside CI on 29 dies of 256 cells at ss and 0 C (`make
+repair-yield`, `doc/results/repair_yield.csv`), each with margins of its own schematic cells and
+the model's timing from block simulations at ss. On 6 of them the run printed no figure (5 in
+the GND rise deck of the die, which converged only by gmin stepping, and 1 in the model's AC run
+of the extracted core), so 23 dies were measured. On every one of them the BIST did exactly what
+the reference predicts (no failed check).
+
+Under the model's rule a cell fails where its margin lies below its die's 2nd percentile, so
+every die holds 12 failing cells untuned and none passes March C-. The repair lifts most weak
+cells, but each tuned row drops most of its other cells below the percentile, so the retest
+finds 86 to 144 failing cells and no die passes after repair either. The BIST then clears every
+row that failed its retest, so each die ends untuned. This is the dropped-cell row of the
+specification, which stays unmet and out of reach (see below). The curve therefore shows 0 %
+before and after repair.
 
 ![repair yield over 20 dies](plot_repair_yield.png)
 
