@@ -97,8 +97,8 @@ clean:
 # shortest CLK high time and cycle at ss and 0 C in the slowest state, outside CI: the reads of
 # the clocking testbench at each point, about 20 minutes on 2 cores
 CLOCKING_SIM := signoff sim $(CONFIG) clocking --corner ss --at tuning=15 -j 2
-CLOCKING_HIGH := --at period=10n --at clock_high=0.3n,0.5n,8n
-CLOCKING_CYCLE := --at period=9n,9.5n --at clock_high=1n
+CLOCKING_HIGH := --at period=10n --at clock_high=1.5n,2n,2.5n,3n
+CLOCKING_CYCLE := --at period=9n --at clock_high=4.5n
 clocking: generate layout
 	$(CLOCKING_SIM) $(CLOCKING_HIGH) --out build/clocking/high
 	$(CLOCKING_SIM) $(CLOCKING_CYCLE) --out build/clocking/cycle

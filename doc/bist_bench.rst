@@ -146,33 +146,32 @@ Figure                         Meaning
 Measured
 --------
 
-``signoff sim signoff/novarail.toml bist --corner ss`` was run with an earlier BIST, which kept
-the whole repair, and with the four cases and the figures of that time. It ran with the BIST of
-the logic work and a behavioural stand-in for the model (``tests/cases/bist/novarail_stub.sv``,
-the model's cell rules with a fixed read time), not yet with the model itself. Each die took about 95 s of CPU.
-The figures below come from that run, which wrote a placeholder timing file because the model's
-timing module was not yet there. A later run with the model's timing runs (``modeltiming``)
-simulated both dies and then stopped in the timing runs with a non-zero exit and no figure: in
-both samples the read-current deck of the core (``array_0``) needed gmin stepping and then
-aborted at ss under mismatch.
+In the clean-clone CI run of b4372db (``signoff run``, ss, the model with its timing from block
+simulations at ss) the bench gave:
 
-==================  ==========  ==========
-Figure              Sample 1    Sample 2
-==================  ==========  ==========
-failures            0           0
-read_snm_p2_mv      192.571     192.22
-write_margin_p2_mv  390.479     398.33
-weak_cells          12          12
-mixed_rows          2           1
-first-pass cells    12          12
-passes after repair 0           0
-==================  ==========  ==========
+===========================  ==========  ==========
+Figure                       Sample 1    Sample 2
+===========================  ==========  ==========
+failures                     0           0
+read_snm_p2_mv               192.571     192.222
+weak_cells                   12          12
+mixed_rows                   2           1
+first_pass_failing_cells     12          12
+second_pass_failing_cells    113         144
+passes_untuned               0           0
+passes_after_repair          0           0
+===========================  ==========  ==========
 
 Neither die passes after repair with the product table. A ONE repair puts the row in state 4
 (GNDL on GND_HI), where the mean ZERO read SNM of the die falls by about 54 mV and 79 to 86 % of
 its cells read ZERO below the read percentile. A ZERO repair (state 8, GNDR) does the same to ONE
-reads, with 84 % below. Every repaired row therefore fails its second pass on the other data
-value. This is the dropped-neighbour effect of the repair row (``repair_dropped``) seen on a whole
-macro under the model's rules. The second pass failed 113 and 144 cells on the two dies. The BIST
-now clears every row that fails its retest, so on these dies we expect it to end with every TUNE
-bit low and the 12 untuned failures. That has not been run yet, because the bench needs the model.
+reads, with 84 % below. Every repaired row therefore fails its retest on the other data value.
+This is the dropped-neighbour effect of the repair row (``repair_dropped``) seen on a whole
+macro under the model's rules. The BIST then clears every row that failed its retest, so both
+dies end with every TUNE bit low and their 12 untuned failures.
+
+The same bench run on 29 dies outside CI (``make repair-yield``,
+``doc/results/repair_yield.csv``) measured 23 of them with no failed check, 12 failing cells
+untuned and 86 to 144 in the retest. On 5 dies the GND rise deck of the die converged only by
+gmin stepping, which the bench refuses, and on 1 the model's AC run of the extracted core hit a
+singular matrix, so those 6 printed no figure.

@@ -128,8 +128,8 @@ a failed measure or a failed model run prints no figure, and the bench exits wit
 Measured errors
 ---------------
 
-``signoff sim signoff/novarail.toml model --corner C --at tuning=0,15 -j 2`` on the extracted
-core gave:
+The model testbench of the clean-clone CI run of b4372db (``signoff run`` on
+``signoff/novarail.toml``, extracted core, ``doc/results/model_access.csv``) gave:
 
 .. list-table::
    :header-rows: 1
@@ -141,59 +141,60 @@ core gave:
      - Error (%)
    * - ss
      - 0
-     - 0.563
-     - 0.585
-     - 3.8
+     - 0.665
+     - 0.688
+     - 3.3
    * - ss
      - 15
-     - 0.600
-     - 0.588
-     - 2.1
+     - 0.692
+     - 0.686
+     - 0.9
    * - tt
      - 0
-     - 0.385
+     - 0.467
+     - 0.507
+     - 7.9
+   * - tt
+     - 15
+     - 0.474
+     - 0.501
+     - 5.4
+   * - ff
+     - 0
+     - 0.378
+     - 0.425
+     - 11.0
+   * - ff
+     - 15
+     - 0.381
      - 0.418
-     - 8.0
-   * - tt
-     - 15
-     - 0.393
-     - 0.417
-     - 5.7
-   * - ff
-     - 0
-     - 0.305
-     - 0.356
-     - 14.3
-   * - ff
-     - 15
-     - 0.308
-     - 0.358
-     - 13.9
+     - 9.0
    * - sf
      - 0
-     - 0.453
-     - 0.485
-     - 6.6
+     - 0.538
+     - 0.564
+     - 4.5
    * - sf
      - 15
-     - 0.471
-     - 0.483
-     - 2.5
+     - 0.551
+     - 0.559
+     - 1.5
    * - fs
      - 0
-     - 0.490
-     - 0.527
-     - 6.9
+     - 0.604
+     - 0.633
+     - 4.6
    * - fs
      - 15
-     - 0.504
-     - 0.525
-     - 4.0
+     - 0.614
+     - 0.635
+     - 3.3
 
-The model is fast at every corner but ss in state 15, and the margin to the 15 % limit is thin
-at ff (14.3 % untuned). There the model's split at SAE reaches 0.85 V, beyond the 0.48 V that
-the sense run covers, and we take the extrapolated sense law to be the main cause. That has not
-been checked yet.
+The model is fast at every corner but ss in state 15. With the sense run's splits at 60 to 480 mV
+the error reached 14.3 % at ff, where the model's split at SAE is about 0.85 V; running the sense
+amplifiers up to 0.9 V brought it to 11.3 % (ff, state 0, run alone) and 11.0 % in the CI run. The
+control of that run had a latched start that was taken out afterwards; read access from the
+wordline does not depend on how the line is started, and the read window (C2 to C3) is the same.
 
-A point took 248 to 268 s of CPU. The transistor read takes 205 to 237 s of it, and the block
-runs 25 to 45 s, most of which go to the operating points of the two core runs.
+A point took about 250 to 270 s of CPU. The transistor read takes about 210 to 240 s of it, and
+the block runs 25 to 45 s, most of which go to the operating points of the two core runs.

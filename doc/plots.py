@@ -77,8 +77,6 @@ def natural_order(path):
 def collect_values(run, output):
     source = Path(run) / "spec" / "values.csv"
     rows = read_csv(source)
-    for row in rows:
-        where_fields(row["where"])
     with open(output, "w", newline="") as stream:
         stream.write(banner(source) + "\n")
         writer = csv.DictWriter(stream, fieldnames=list(rows[0]))
@@ -172,16 +170,19 @@ def draw(output_folder):
     save(figure, "plot_vtune.png", "sample testbench, ss 0 C, bitcell and footer schematics (doc/results/vtune_curve.csv)")
 
     # read access by tuning state
-    values = read_csv(RESULTS / "signoff_values.csv")
+    rows = read_csv(RESULTS / "read_access.csv")
     figure, axis = pyplot.subplots(figsize=(5.5, 3))
-    for temp, style in (("0", "o-"), ("70", "s-")):
-        points = sorted((int(float(where_fields(r["where"])["tuning"])), float(r["value"])) for r in values
-                        if r["row"] == "read_access" and where_fields(r["where"]).get("temp") == temp)
+    for temp, style in (("0", "o-"), ("70", "s")):
+        points = []
+        for r in rows:
+            found = re.search(r"ss_temp_(\d+)(?:\.0)?_tuning_(\d+)", r["point"])
+            if found and found[1] == temp and r["read_access_ns"] and "sample" not in r["point"]:
+                points.append((int(found[2]), float(r["read_access_ns"])))
         if points:
-            axis.plot(*zip(*points), style, label=f"ss, 1.08 V, {temp} C")
+            axis.plot(*zip(*sorted(points)), style, label=f"ss, 1.08 V, {temp} C")
     axis.set(xlabel="tuning state", ylabel="read access (ns)", ylim=(0, None))
     axis.legend(fontsize=7)
-    save(figure, "plot_read_access.png", "read_access row of the sign-off run, extracted core (doc/results/signoff_values.csv)")
+    save(figure, "plot_read_access.png", "access testbench, extracted core (doc/results/read_access.csv)")
 
     # margin distributions
     rows = read_csv(RESULTS / "margin_histogram.csv")
@@ -227,6 +228,9 @@ def main(argv=None):
     yields = commands.add_parser("yield", help="repair yield over the dies of bist testbench runs")
     yields.add_argument("folders", nargs="+")
     yields.add_argument("--command", dest="recorded_command", required=True, help="the commands that made the runs")
+    access = commands.add_parser("access", help="read access of access testbench runs")
+    access.add_argument("folders", nargs="+")
+    access.add_argument("--command", dest="recorded_command", required=True, help="the commands that made the runs")
     commands.add_parser("draw", help="the datasheet plots from doc/results")
     arguments = parser.parse_args(argv)
     try:
@@ -236,6 +240,9 @@ def main(argv=None):
             collect_logs([arguments.run], "model", ["model_access_ns", "transistor_access_ns",
                                                     "read_access_error_pct"],
                          RESULTS / "model_access.csv", f"the model bench's logs in {arguments.run}")
+        elif arguments.action == "access":
+            collect_logs(arguments.folders, "access", ["read_access_ns", "bitline_split_mv", "rail_error_mv"],
+                         RESULTS / "read_access.csv", arguments.recorded_command)
         elif arguments.action == "yield":
             collect_logs(arguments.folders, "bist", ["passes_untuned", "passes_after_repair",
                                                      "first_pass_failing_cells", "second_pass_failing_cells",

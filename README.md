@@ -26,54 +26,60 @@ retuned against its partner at the crossing of its row and column.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone (commit 77de573, the
-CI command: `make test`, 73 minutes on 8 cores), in `build/signoff/novarail/spec/table.md` and
-`build/signoff/core/spec/table.md`. The *Simulated on* column says what each row simulates:
-the macro testbenches run the core as its extracted layout (capacitance only) with the
-periphery on its schematic; the bitcell, footer and sense amplifier testbenches run schematic
-cells. No model is built yet, so no figure comes from a model. The *Where* column names the
-corner (and temperature, tuning state, data or mismatch sample) of the worst point. Every row
-that is missed or not measured is listed with its reason in `signoff/pending`, which CI prints.
+The table below is the last clean-clone run of `bash .ci/run` (commit b4372db, `make test`,
+78 minutes on 8 cores), from `build/signoff/novarail/spec/table.md`. That run ended `SIGNOFF
+FAIL`, and it is not a sign-off. At that commit the control started each access from a latch set
+by the rising CLK edge; at ss and 70 C its internal cycle overran the 10 ns clock, so every other
+access was lost and the read access, rails-at-WLEN and bitline-split rows printed no value at
+70 C. The planted circuit fault of that commit (a write driver with swapped gates) also moved the
+model testbench's split only to 177 mV and was not caught. The latched start has since been taken
+out and the fault replaced by one that shortens the read window (`doc/notes/clock_high_time.rst`).
+The final commit was not run through the whole CI. Its control was checked with the access
+testbench at ss, 0 and 70 C, in states 0 and 15: every read right, read access 0.684 to 0.760 ns,
+bitline split at least 213 mV, rail error at most 0.70 mV.
+
+The *Simulated on* column says what each row simulates: the macro testbenches run the core as
+its extracted layout (capacitance only) with the periphery on its schematic, the bitcell, footer
+and sense amplifier testbenches run schematic cells, and the model rows run the real-number
+model against the extracted transistors. signoff prints "met on the schematic" because the
+periphery cells are not drawn. Every row that stays open is listed with its reason in
+`signoff/pending`, which CI prints. The core alone (`signoff/core.toml`, same run) ended
+`SIGNOFF PASS`: DRC, LVS and extraction of the drawn core (139.4 x 47.6 um), the tuning map with
+0 wrong rails, and both planted faults caught by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated on |
 |---|---|---|---|---|---|---|---|---|
-| Checkerboard and its inverse written and read, bit errors, typical corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met | macro: extracted core, schematic periphery |
-| Checkerboard and its inverse written and read, bit errors, every corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met | macro: extracted core, schematic periphery |
-| BIST through the stock OpenROAD flow, routing and DRC violations | at most 0 |  | violations |  |  |  | not measured | not built |
-| BIST worst setup or hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| BIST worst setup or hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| Read SNM, mean minus 3 sigma of 2,000 cells, untuned (transistors, schematic) | at least 60 | 167.69 | mV | ss temp=70 sample 2 | 167.69 | 179.81 | met | bitcell schematic |
-| Weak cells lifted above the 2nd percentile of their failing margin by tuning (transistors, schematic) | at least 60 | 77.5 | % | ss temp=0 sample 2 | 77.5 | 83.75 | met | bitcell and footer schematics |
-| Cells sharing only the row or only the column of a tuned weak cell that fall below the 2nd percentile (transistors, schematic) | at most 0 | 838 | cells | ss temp=70 sample 2 | 769 | 838 | missed | bitcell and footer schematics |
-| Data retention voltage, mean plus 3 sigma of 2,000 cells, untuned (transistors, schematic) | at most 0.7 | 0.1326 | V | tt sample 1 | 0.1322 | 0.1326 | met (stretch) | bitcell schematic |
-| Read access, wordline to valid sense output, any tuning state (transistors, extracted core) | at most 5 | 0.64333 | ns | ss temp=70 tuning=1 | 0.58405 | 0.64333 | met | macro: extracted core, schematic periphery |
-| Model against extracted transistors on read access time, untuned and fully tuned (model) | at most 15 |  | % |  |  |  | not measured | not built |
-| Standby leakage of array, headers, footers and precharge (transistors) | at most 500 | 445.09 | nA | ff data=0 tuning=15 | 422.14 | 445.09 | met | macro: extracted core, schematic periphery |
-| Read-plus-write energy per word (transistors) | at most 4 | 3.7077 | pJ | tt | 3.7077 | 3.7077 | met | macro: extracted core, schematic periphery |
-| Self-checking BIST bench around the model, failed checks (model, margins from the schematic cells) | at most 0 |  | failures |  |  |  | not measured | not built |
-| BIST outputs unknown after reset (Icarus) | at most 0 |  | outputs |  |  |  | not measured | not built |
-| A word of its own in every row written and read under a repair pattern of TUNE bits, bit errors (transistors, schematic) | at most 0 | 0 | bits | ss | 0 | 0 | met | macro: extracted core, schematic periphery |
-| Peak GNDL rise above its level while row 15 reads 0x0000 (transistors, schematic) | at most 30 | 26.706 | mV | ff tuning=0 | 24.598 | 26.706 | met | macro: extracted core, schematic periphery |
-| Peak GNDR rise above its level while row 15 reads 0xFFFF (transistors, schematic) | at most 30 | 26.687 | mV | ff tuning=0 | 24.511 | 26.687 | met | macro: extracted core, schematic periphery |
-| Largest error of eight VDD and GND rails against their tuned level when WLEN rises after standby (transistors, schematic) | at most 10 | 0.76993 | mV | ss temp=0 tuning=0 | 0.00283 | 0.76993 | met | macro: extracted core, schematic periphery |
-| Bitline split of column 15 when SAE rises, smaller of the two reads (transistors, schematic) | at least 120 | 120.99 | mV | ss temp=0 tuning=9 | 120.99 | 358.5 | met | macro: extracted core, schematic periphery |
-| Read access of row 15, column 15 under mismatch; a wrong read prints no figure (transistors, schematic) | at most 5 | 0.67125 | ns | ss temp=0 tuning=15 sample 1 | 0.54067 | 0.67125 | met | macro: extracted core, schematic periphery |
-| Sense amplifier input offset, 3 sigma about the mean of 30 samples (transistors, schematic) | at least -40, at most 40 | -35.225 | mV | ss, 3sigma of 30 samples | -35.225 | 30.173 | met | sense amplifier schematic |
-| Sense amplifier decision time from SAE to OUT at a 50 mV split, every one of 30 samples (transistors, schematic) | at most 0.5 | 0.44804 | ns | ss sample 3 | 0.37404 | 0.44804 | met | sense amplifier schematic |
+| Checkerboard and its inverse written and read, bit errors, typical corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | macro: extracted core, schematic periphery |
+| Checkerboard and its inverse written and read, bit errors, every corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | macro: extracted core, schematic periphery |
+| BIST through the stock OpenROAD flow, routing and DRC violations | at most 0 | 0 | violations | tt | 0 | 0 | met | BIST through the stock OpenROAD flow |
+| BIST worst setup or hold slack, slow corner, 5% derate | at least 0 | 0.3344 | ns | tt | 0.3344 | 0.3344 | met | BIST through the stock OpenROAD flow |
+| BIST worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.1385 | ns | tt | 0.1385 | 0.1385 | met | BIST through the stock OpenROAD flow |
+| Read SNM, mean minus 3 sigma of 2,000 cells, untuned (transistors, schematic) | at least 60 | 167.69 | mV | ss temp=70 sample 2 | 167.69 | 179.81 | met on the schematic | bitcell and footer schematics |
+| Weak cells lifted above the 2nd percentile of their failing margin by tuning (transistors, schematic) | at least 60 | 77.5 | % | ss temp=0 sample 2 | 77.5 | 83.75 | met on the schematic | bitcell and footer schematics |
+| Cells sharing only the row or only the column of a tuned weak cell that fall below the 2nd percentile (transistors, schematic) | at most 0 | 838 | cells | ss temp=70 sample 2 | 769 | 838 | missed on the schematic | bitcell and footer schematics |
+| Data retention voltage, mean plus 3 sigma of 2,000 cells, untuned (transistors, schematic) | at most 0.7 | 0.1326 | V | tt sample 1 | 0.1322 | 0.1326 | met on the schematic (stretch) | bitcell schematic |
+| Read access, wordline to valid sense output, any tuning state (transistors, extracted core) | at most 5 |  | ns |  |  |  | not measured | macro: extracted core, schematic periphery |
+| Model against extracted transistors on read access time, untuned and fully tuned (model) | at most 15 | 10.976 | % | ff tuning=0 | 0.858 | 10.976 | met on the schematic | model against the macro: extracted core, schematic periphery |
+| Standby leakage of array, headers, footers and precharge (transistors) | at most 500 | 445.09 | nA | ff data=0 tuning=15 | 422.14 | 445.09 | met on the schematic | macro: extracted core, schematic periphery |
+| Read-plus-write energy per word (transistors) | at most 4 | 3.7808 | pJ | tt | 3.7808 | 3.7808 | met on the schematic | macro: extracted core, schematic periphery |
+| Self-checking BIST bench around the model, failed checks (model, margins from the schematic cells) | at most 0 | 0 | failures | ss sample 1 | 0 | 0 | met on the schematic | model; margins from the testbench's own die of schematic cells |
+| BIST outputs unknown after reset (Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met | BIST RTL in Icarus |
+| A word of its own in every row written and read under a repair pattern of TUNE bits, bit errors (transistors, schematic) | at most 0 | 0 | bits | ss | 0 | 0 | met on the schematic | macro: extracted core, schematic periphery |
+| Peak GNDL rise above its level while row 15 reads 0x0000 (transistors, schematic) | at most 30 | 26.441 | mV | ff tuning=0 | 24.549 | 26.441 | met on the schematic | macro: extracted core, schematic periphery |
+| Peak GNDR rise above its level while row 15 reads 0xFFFF (transistors, schematic) | at most 30 | 26.638 | mV | ff tuning=0 | 24.581 | 26.638 | met on the schematic | macro: extracted core, schematic periphery |
+| Largest error of eight VDD and GND rails against their tuned level when WLEN rises after standby (transistors, schematic) | at most 10 |  | mV |  |  |  | not measured | macro: extracted core, schematic periphery |
+| Bitline split of column 15 when SAE rises, smaller of the two reads (transistors, schematic) | at least 120 |  | mV |  |  |  | not measured | macro: extracted core, schematic periphery |
+| Read access of row 15, column 15 under mismatch; a wrong read prints no figure (transistors, schematic) | at most 5 | 0.72086 | ns | ss temp=0 tuning=15 sample 3 | 0.66686 | 0.72086 | met on the schematic | macro: extracted core, schematic periphery |
+| Sense amplifier input offset, 3 sigma about the mean of 30 samples (transistors, schematic) | at least -40, at most 40 | -35.225 | mV | ss, 3sigma of 30 samples | -35.225 | 30.173 | met on the schematic | sense amplifier schematic |
+| Sense amplifier decision time from SAE to OUT at a 50 mV split, every one of 30 samples (transistors, schematic) | at most 0.5 | 0.44804 | ns | ss sample 3 | 0.37404 | 0.44804 | met on the schematic | sense amplifier schematic |
+| Bitline split of column 15 at SAE in the model bench's own read of row 15, slowest state (transistors, extracted core) | at least 120 | 213.91 | mV | ss tuning=15 | 213.91 | 213.91 | met on the schematic | model against the macro: extracted core, schematic periphery |
 
-The core checked alone (`signoff/core.toml`, same run): DRC, LVS and extraction pass on the
-drawn core (139.4 x 47.6 um, 1,964 fF of wiring), the own row `tune_map` finds 0 wrong rails in
-39 operating points at tt on the extracted core, and both planted faults (`swapped_gnd_tune`
-in the core netlist, `swapped_footer_rails` in the layout script) fail LVS as they must. Its
-last line is `SIGNOFF PASS`; the macro's is `SIGNOFF OPEN`, which is not a sign-off.
-
-In short, from the same run: on the extracted core the macro writes and reads the checkerboard and its inverse at
-all five corners and a word of its own in every row under a repair pattern at ss, reads in at
-most 0.643 ns at ss in all 16 tuning states, and meets energy (3.71 pJ), standby leakage
-(445 nA) and both GND rise rows (26.7 mV). The repair table lifts 77.5 to 83.75 % of the weak
-cells and drops 769 to 838 neighbours, a row that stays open as out of reach (see the record of
-the repair attempts). The bitline split at ss and 0 C is 121.0 mV against 120 mV, a thin
-margin. The crossings of the ranges are recorded in `doc/crossings.rst`.
+The model agrees with the extracted transistors within 0.9 to 11.0 % at every corner in states 0
+and 15 (`doc/model.rst`). The BIST passes its self-checking testbench on both dies (0 failed
+checks), leaves no output unknown after reset, and goes through the stock OpenROAD flow with no
+violation and slacks of 0.334 ns (slow) and 0.139 ns (fast) at a 5 % derate (`doc/bist.rst`).
+The planted logic fault (the BIST's up elements stop at word 14) was caught by the bist testbench.
+The datasheet is `doc/datasheet.md`.
 
 ## Set-up and use
 

@@ -12,7 +12,10 @@ Every figure below names the run that made it and what it simulates: **extracted
 drawn core extracted with its wiring capacitance and the periphery on its schematic,
 **schematic** means schematic cells with estimated wire loads, and **model** means the
 real-number SystemVerilog model. Unless a figure says otherwise it comes from the clean-clone
-CI run of @@CI_COMMIT@@ (`bash .ci/run`, `signoff run` on `signoff/novarail.toml`).
+CI run of commit b4372db (`bash .ci/run`, `signoff run` on `signoff/novarail.toml`) or from the
+runs named beside it. That run had a self-timed start in the control, which was taken out after it
+(see Timing), so the figures that the control can move are marked where they predate the final
+control.
 
 ```
                  TUNE_VDDL[15:0]  TUNE_VDDR[15:0]      VDD_HI  VDD_LO
@@ -63,24 +66,26 @@ VDD_LO and every GND rail on GND_HI whatever the TUNE bits.
 ## Timing
 
 An access starts at the rising edge of CLK, when the input flops capture ADDR, DIN, CS and WE.
-The access is self-timed from that edge: a latch in the control holds the internal cycle until
-its last tap, so CLK may fall at any time after the minimum high time. DOUT changes after a read
-only, a clock-to-DOUT time after the edge, and holds until the next read. Every testbench of
-the sign-off drives the inputs 5 ns ahead of the edge through kit buffers (sg13g2_buf_2), clocks
-at 10 ns with 100 ps edges, and loads each DOUT with a kit inverter.
+A delay line on CLK times the internal windows, so CLK must stay high until the windows have
+ended. DOUT changes after a read only, a clock-to-DOUT time after the edge, and holds until the
+next read. Every testbench of the sign-off drives the inputs 5 ns ahead of the edge through kit
+buffers (sg13g2_buf_2), clocks at 10 ns with a 50 % duty cycle and 100 ps edges, and loads each
+DOUT with a kit inverter.
 
 | Parameter | ss, 1.08 V, 0 C | Run |
 |---|---|---|
-| Clock to DOUT | 3.86 to 3.91 ns | clocking testbench, tuning 15, extracted |
-| Minimum CLK high time | 0.3 ns or less (0.3 ns, the shortest tried, passes) | clocking testbench, extracted |
-| Minimum cycle | 10 ns (9.5 ns reads 16 bits wrong) | clocking testbench, CLK high 1 ns, extracted |
-| Read access, wordline to sense output | @@READ_ACCESS_SS@@ ns | sign-off, `read_access`, every state, 0 and 70 C, extracted |
+| Clock to DOUT | 3.7 to 3.8 ns | clocking testbench, tuning 15, extracted (`doc/results/clocking.csv`) |
+| Minimum CLK high time | about 2 ns (1.5 ns reads 32 bits wrong, 2 ns reads right) | clocking testbench, 10 ns period, tuning 15, with the read stages at 0.34 um |
+| Cycle | 10 ns, the period of every testbench; shorter cycles of the final control were not measured | sign-off testbenches |
+| Read access, wordline to sense output | 0.68 to 0.69 ns at 0 C, 0.76 ns at 70 C | access testbench, extracted |
 
-The clocking runs (`make clocking`, `doc/results/clocking.csv`) write row 15 and row 0 and read
-them back to back, so every read follows two writes and flips DOUT. A point passes when every
-DOUT bit is right at the next rising edge. At a 10 ns period every bit reads right with CLK high for 0.3, 0.5 and 8 ns. Cycles of 9 and 9.5 ns read 32 and 16 bits wrong, because the delay line of the control has not returned after the previous access. The macro has no cycle margin at ss and 0 C at the 10 ns of the testbenches. Setup and hold times of the inputs
-against CLK are not characterised. Every testbench changes the inputs 5 ns before the edge (half
-a cycle in the clocking runs) and holds them until the next cycle starts.
+The clocking runs (`make clocking`) write row 15 and row 0 and read them back to back, so every
+read follows two writes and flips DOUT, and a point passes when every DOUT bit is right at the
+next rising edge. A self-timed start from the rising edge was built and read right with CLK high
+for 0.3 to 8 ns at ss and 0 C, but it overran the 10 ns cycle at ss and 70 C and was taken out
+(`doc/notes/clock_high_time.rst`). Setup and hold times of the inputs against CLK are not
+characterised. Every testbench changes the inputs 5 ns before the edge and holds them until the
+next cycle starts.
 
 ## Read access by corner and tuning state
 
@@ -90,7 +95,19 @@ specification's limit is 5 ns at ss, 1.08 V, 0 and 70 C, in every tuning state.
 
 ![read access against the tuning state](plot_read_access.png)
 
-@@ACCESS_TABLE@@
+| Corner | State 0, transistors (ns) | State 0, model (ns) | State 15, transistors (ns) | State 15, model (ns) |
+|---|---|---|---|---|
+| ss, 1.08 V, 0 C | 0.688 | 0.665 | 0.686 | 0.692 |
+| tt, 1.2 V, 27 C | 0.507 | 0.467 | 0.501 | 0.474 |
+| ff, 1.32 V, 70 C | 0.425 | 0.378 | 0.418 | 0.381 |
+| sf, 1.08 V, 0 C | 0.564 | 0.538 | 0.559 | 0.551 |
+| fs, 1.08 V, 70 C | 0.633 | 0.604 | 0.635 | 0.614 |
+
+The table comes from the model testbench of the CI run of b4372db (`doc/results/model_access.csv`),
+which reads row 15 on the extracted core and runs the model at the same corner. At ss and 0 C
+the access testbench gives 0.682 to 0.689 ns over all 16 states (`doc/results/read_access.csv`),
+and at ss and 70 C 0.760 ns in state 0 with the final control. Read access is about 0.7 ns
+against the 5 ns limit at every point measured.
 
 ## Energy
 
@@ -100,7 +117,13 @@ bits (tt, 1.2 V, 27 C, sign-off `energy`, extracted).
 
 | Cycle | Energy |
 |---|---|
-@@ENERGY_ROWS@@
+| Write (inverts all sixteen bits) | 1.73 pJ |
+| Read | 2.05 pJ |
+| Write plus read | 3.78 pJ (limit 4 pJ) |
+
+These figures come from the CI run of b4372db, whose control had the latched start described
+under Timing. The final control drives its line from CLK, as the one that gave 3.71 pJ in the
+run before it, and was not run again for energy.
 
 ## Standby leakage
 
@@ -111,7 +134,7 @@ moves the figure very little. The periphery supply VDD is given apart.
 
 | Corner | Array, headers, footers, precharge | Periphery (VDD) | Run |
 |---|---|---|---|
-| ff, 1.32 V, 70 C | @@LEAK_FF@@ | @@LEAK_FF_VDD@@ | sign-off `leakage`, 16 states, both data values |
+| ff, 1.32 V, 70 C | 422 to 445 nA (limit 500 nA) | 502 nA | sign-off `leakage`, 16 states, both data values |
 | tt, 1.2 V, 27 C | 19.9 to 20.0 nA | 12.2 nA | `signoff sim signoff/novarail.toml leakage --corner tt --at tuning=0,15 --at data=0,1` |
 | ss, 1.08 V, 0 C | 1.66 to 1.71 nA | 0.66 nA | the same at ss |
 
@@ -149,10 +172,10 @@ failure. Reset is for power-up or a macro in standby.
 
 | Figure | Value | Run |
 |---|---|---|
-| Failed checks of the bist testbench | @@BIST_FAILURES@@ | sign-off `bist_bench`, ss, two dies, model |
-| Outputs unknown after reset | @@RESET@@ | sign-off `bist_reset`, Icarus |
-| Flow violations | @@FLOW_VIOLATIONS@@ | sign-off `flow_violations` |
-| Worst slack, slow and fast corner, 5 % derate | @@FLOW_SLACKS@@ | sign-off `flow_slack_slow`, `flow_slack_fast` |
+| Failed checks of the bist testbench | 0 on both dies | sign-off `bist_bench`, ss, two dies, model |
+| Outputs unknown after reset | 0 | sign-off `bist_reset`, Icarus |
+| Flow violations | 0 (the kit's density rules are not counted, see below) | sign-off `flow_violations` |
+| Worst slack, slow and fast corner, 5 % derate | 0.334 ns slow, 0.139 ns fast (hold); setup 3.1 and 4.2 ns | sign-off `flow_slack_slow`, `flow_slack_fast` |
 
 ## Margin distributions
 
@@ -162,7 +185,9 @@ footer gives, and write margin the smaller write noise margin (schematic).
 
 ![read SNM and write margin of one die](plot_margins.png)
 
-@@MARGIN_TABLE@@
+On the die shown (ss, 0 C, seed 1, untuned) the 2nd percentiles are 190.8 mV in read SNM and
+398.7 mV in write margin (`doc/results/margin_histogram.csv`). Over the four sign-off points the
+read SNM is 167.7 to 179.8 mV as mean minus 3 sigma, against the limit of 60 mV.
 
 ## Tuning voltage
 
@@ -200,8 +225,15 @@ block simulations at the corner of its run and its cell margins from a simulated
 access is the wordline on-time before SAE plus the sense amplifier's decision time, which falls
 with the log of the bitline split that the cell current of the access's tuning state develops
 on the bitline capacitance. Against the extracted transistors its read access is within
-@@MODEL_ERROR@@ at every corner in states 0 and 15 (sign-off `model_access`, limit 15 %).
+0.9 to 11.0 % at every corner in states 0 and 15 (sign-off `model_access`, limit 15 %).
 
 ## Rows not met
 
-@@UNMET@@
+| Item | Best figure | Reason |
+|---|---|---|
+| Dropped cells (specification) | 769 to 838 of 2,000 cells drop, 724 with the 20 um footer | every half-tuning moves the other data value by 35 to 69 mV while the neighbours lie 49 to 84 to a sigma above the percentile; three recorded attempts, out of reach |
+| Sense amplifier offset at ff, 1.08 V, 70 C | -44.5 mV against 40 mV (3 sigma) | three attempts recorded, best -40.5 mV; the split there is at least 345 mV |
+| Self-timed access | CLK high of about 2 ns | the latched start overran the 10 ns cycle at ss and 70 C |
+| BIST block density | density rules fail on the block alone | the kit fills only inside a seal ring |
+
+These are kept with their reasons in `signoff/pending`.
