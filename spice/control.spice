@@ -2,8 +2,8 @@
 .subckt control CLK CSR WER ACTIVE PCB WLEN WREN SAE VDD GND
 * delay line; every tap is CLK delayed by an even number of stages, so each
 * window is the AND of an early tap and an inverted late tap. A window must be
-* shorter than the high phase of CLK: at ss and 0 C, with 0.34 um read stages, CLK high
-* for 1.5 ns read 32 bits wrong and 2 ns read every bit right.
+* shorter than the high phase of CLK: at ss and 0 C, CLK high for 2 ns read 16 bits
+* wrong and 2.5 ns read every bit right.
 * A self-timed start from a latch was tried and taken out: at ss and 70 C the line
 * needs 5.8 ns to C6 and as long again to return, over the 10 ns cycle. The stages
 * are minimum width and long channel, since their gate area sets most of the energy

@@ -74,12 +74,13 @@ DOUT with a kit inverter.
 
 | Parameter | ss, 1.08 V, 0 C | Run |
 |---|---|---|
-| Clock to DOUT | 3.7 to 3.8 ns | clocking testbench, tuning 15, extracted (`doc/results/clocking.csv`) |
-| Minimum CLK high time | about 2 ns (1.5 ns reads 32 bits wrong, 2 ns reads right) | clocking testbench, 10 ns period, tuning 15, with the read stages at 0.34 um |
-| Cycle | 10 ns, the period of every testbench; shorter cycles of the final control were not measured | sign-off testbenches |
+| Clock to DOUT | 3.72 to 3.74 ns | clocking testbench, tuning 15, extracted (`doc/results/clocking.csv`) |
+| Minimum CLK high time | 2.5 ns (2 ns reads 16 bits wrong) | clocking testbench, 10 ns period, tuning 15 |
+| Cycle | 9 ns with CLK high 4.5 ns reads right; shorter cycles were not measured | clocking testbench, tuning 15 |
 | Read access, wordline to sense output | 0.68 to 0.69 ns at 0 C, 0.76 ns at 70 C | access testbench, extracted |
 
-The clocking runs (`make clocking`) write row 15 and row 0 and read them back to back, so every
+A 5 ns cycle with a 50 % duty cycle would sit exactly at the minimum CLK high time, so a user
+running that fast has no margin. The clocking runs (`make clocking`) write row 15 and row 0 and read them back to back, so every
 read follows two writes and flips DOUT, and a point passes when every DOUT bit is right at the
 next rising edge. A self-timed start from the rising edge was built and read right with CLK high
 for 0.3 to 8 ns at ss and 0 C, but it overran the 10 ns cycle at ss and 70 C and was taken out
