@@ -79,8 +79,8 @@ DOUT with a kit inverter.
 | Cycle | 9 ns with CLK high 4.5 ns reads right; shorter cycles were not measured | clocking testbench, tuning 15 |
 | Read access, wordline to sense output | 0.68 to 0.69 ns at 0 C, 0.76 ns at 70 C | access testbench, extracted |
 
-A 5 ns cycle with a 50 % duty cycle would sit exactly at the minimum CLK high time, so a user
-running that fast has no margin. The clocking runs (`make clocking`) write row 15 and row 0 and read them back to back, so every
+Cycles under 9 ns were not tried. A 5 ns cycle at a 50 % duty cycle would hold CLK high for
+exactly the minimum, with no margin. The clocking runs (`make clocking`) write row 15 and row 0 and read them back to back, so every
 read follows two writes and flips DOUT, and a point passes when every DOUT bit is right at the
 next rising edge. A self-timed start from the rising edge was built and read right with CLK high
 for 0.3 to 8 ns at ss and 0 C, but it overran the 10 ns cycle at ss and 70 C and was taken out
@@ -107,7 +107,7 @@ specification's limit is 5 ns at ss, 1.08 V, 0 and 70 C, in every tuning state.
 The table comes from the model testbench of the CI run of b4372db (`doc/results/model_access.csv`),
 which reads row 15 on the extracted core and runs the model at the same corner. At ss and 0 C
 the access testbench gives 0.682 to 0.689 ns over all 16 states (`doc/results/read_access.csv`),
-and at ss and 70 C 0.760 ns in state 0 with the final control. Read access is about 0.7 ns
+and at ss and 70 C 0.758 and 0.760 ns in states 15 and 0 with the final control. Read access is about 0.7 ns
 against the 5 ns limit at every point measured.
 
 ## Energy
