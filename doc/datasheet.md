@@ -118,13 +118,12 @@ bits (tt, 1.2 V, 27 C, sign-off `energy`, extracted).
 
 | Cycle | Energy |
 |---|---|
-| Write (inverts all sixteen bits) | 1.73 pJ |
-| Read | 2.05 pJ |
-| Write plus read | 3.78 pJ (limit 4 pJ) |
+| Write (inverts all sixteen bits) | 1.71 pJ |
+| Read | 2.03 pJ |
+| Write plus read | 3.73 pJ (limit 4 pJ) |
 
-These figures come from the CI run of b4372db, whose control had the latched start described
-under Timing. The final control drives its line from CLK, as the one that gave 3.71 pJ in the
-run before it, and was not run again for energy.
+These figures come from `signoff sim signoff/novarail.toml energy --corner tt` on the final
+control. The CI run of b4372db, with the latched start, gave 3.78 pJ (1.73 write, 2.05 read).
 
 ## Standby leakage
 
