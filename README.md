@@ -36,7 +36,10 @@ model testbench's split only to 177 mV and was not caught. The latched start has
 out and the fault replaced by one that shortens the read window (`doc/notes/clock_high_time.rst`).
 The final commit was not run through the whole CI. Its control was checked with the access
 testbench at ss, 0 and 70 C, in states 0 and 15: every read right, read access 0.684 to 0.760 ns,
-bitline split at least 213 mV, rail error at most 0.70 mV.
+bitline split at least 213 mV, rail error at most 0.70 mV. On the final control the address
+pattern testbench read 0 bits wrong at ss, energy is 3.73 pJ at tt, and the clocking testbench
+needs CLK high for 2.5 ns at ss and 0 C. The function testbench read 0 bits wrong at ss and sf on it; its ff run had not finished when
+this was written.
 
 The *Simulated on* column says what each row simulates: the macro testbenches run the core as
 its extracted layout (capacitance only) with the periphery on its schematic, the bitcell, footer
