@@ -38,8 +38,7 @@ The final commit was not run through the whole CI. Its control was checked with 
 testbench at ss, 0 and 70 C, in states 0 and 15: every read right, read access 0.684 to 0.760 ns,
 bitline split at least 213 mV, rail error at most 0.70 mV. On the final control the address
 pattern testbench read 0 bits wrong at ss, energy is 3.73 pJ at tt, and the clocking testbench
-needs CLK high for 2.5 ns at ss and 0 C. The function testbench read 0 bits wrong at ss and sf on it; its ff run had not finished when
-this was written.
+needs CLK high for 2.5 ns at ss and 0 C. The function testbench read 0 bits wrong at ss, sf and ff on it.
 
 The *Simulated on* column says what each row simulates: the macro testbenches run the core as
 its extracted layout (capacitance only) with the periphery on its schematic, the bitcell, footer
