@@ -156,7 +156,7 @@ def cpu_seconds():
 def main():
     try:
         setting = Setting.from_environment()
-        modeltiming.write_spiceinit(setting.directory, setting.pdk_root)
+        spiceio.write_spiceinit(setting.directory, setting.pdk_root)
         parameters = modeltiming.simulate_parameters(setting)
         timing_path = setting.directory / "model_timing.txt"
         modeltiming.write_timing(timing_path, parameters)

@@ -61,7 +61,6 @@ VDDL_BIT, VDDR_BIT, GNDL_BIT, GNDR_BIT = 1, 2, 4, 8
 # the table that the model and the BIST also read
 REPAIR_TABLE = Path(__file__).resolve().parent / "repair_table.json"
 
-OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 ENVIRONMENT = (
     "SIGNOFF_DIR",
     "SIGNOFF_HEADER",
@@ -132,15 +131,7 @@ class Setting:
 
 
 def write_spiceinit(setting):
-    kit = setting.pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in OSDI_MODELS:
-        path = kit / "osdi" / name
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-        lines.append(f"osdi {path}")
-    lines.append(f"setcs sourcepath = ( $sourcepath {kit / 'models'} )")
-    (setting.directory / ".spiceinit").write_text("\n".join(lines) + "\n")
+    spiceio.write_spiceinit(setting.directory, setting.pdk_root)
 
 
 def run_ngspice(directory, deck, log):

@@ -6,6 +6,7 @@ import pytest
 
 from conftest import CASES
 from novarail.errors import MeasureError
+from novarail import spiceio
 from novarail.spiceio import check_log, read_raw
 
 DECK = """raw file round trip
@@ -165,3 +166,31 @@ def test_completed_gmin_only_when_allowed():
     # a stepping that failed and fell back to source stepping still fails
     with pytest.raises(MeasureError, match="source stepping"):
         check_log((LOGS / "source_stepping.log").read_text(), allow_completed_gmin=True)
+
+
+# run folder set-up
+
+def _fake_kit(root, leave_out=None):
+    osdi = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi.mkdir(parents=True)
+    for name in spiceio.OSDI_MODELS:
+        if name != leave_out:
+            (osdi / name).write_text("")
+    return root
+
+
+def test_spiceinit_loads_every_model_on_one_thread(tmp_path):
+    kit = _fake_kit(tmp_path / "pdk")
+    spiceio.write_spiceinit(tmp_path, kit)
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert lines[0] == "set num_threads=1"
+    loaded = [line.split("/")[-1] for line in lines if line.startswith("osdi ")]
+    assert loaded == list(spiceio.OSDI_MODELS)
+    assert lines[-1].endswith(f"{kit / 'ihp-sg13g2' / 'libs.tech' / 'ngspice' / 'models'} )")
+
+
+def test_spiceinit_refuses_a_kit_without_a_model(tmp_path):
+    kit = _fake_kit(tmp_path / "pdk", leave_out="r3_cmc.osdi")
+    with pytest.raises(MeasureError, match="r3_cmc.osdi is missing"):
+        spiceio.write_spiceinit(tmp_path, kit)
+    assert not (tmp_path / ".spiceinit").exists()

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasureError
-from .spiceio import check_log, read_raw
+from .spiceio import check_log, read_raw, write_spiceinit
 
 ROWS = 16
 COLUMNS = 16
@@ -22,7 +22,6 @@ SENSE_SPLITS = (0.06, 0.09, 0.13, 0.19, 0.28, 0.42, 0.62, 0.9)
 REFERENCE_SPLIT = 0.1
 PROBE_FREQUENCY = 1e8
 
-OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TUNE_BUSES = ("TUNE_VDDL", "TUNE_VDDR", "TUNE_GNDL", "TUNE_GNDR")
 
 TIMING_NAMES = (
@@ -282,18 +281,6 @@ def path_deck(setting, wordline_capacitance):
 
 
 # running
-
-def write_spiceinit(directory, pdk_root):
-    kit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in OSDI_MODELS:
-        path = kit / "osdi" / name
-        if not path.is_file():
-            raise MeasureError(f"{path} is missing")
-        lines.append(f"osdi {path}")
-    lines.append(f"setcs sourcepath = ( $sourcepath {kit / 'models'} )")
-    (Path(directory) / ".spiceinit").write_text("\n".join(lines) + "\n")
-
 
 def run_ngspice(directory, deck_name, text, allow_completed_gmin=False):
     directory = Path(directory)

@@ -4,7 +4,7 @@ read_raw takes the binary and the ascii raw formats that ngspice writes with `wr
 or `-r`, real or complex, one or several plots a file, and refuses anything short or
 malformed. check_log scans the console output for the messages by which ngspice 45
 reports a convergence fallback or a failed run, because such a run can still exit 0
-and leave a raw file behind.
+and leave a raw file behind. write_spiceinit sets up a run folder for the kit's models.
 """
 
 import re
@@ -30,6 +30,26 @@ class Plot:
         if key not in self.vectors:
             raise MeasureError(f"plot '{self.name}' has no vector '{name}'")
         return self.vectors[key]
+
+
+# run folder set-up
+
+# the kit's compact models that ngspice loads as OSDI: PSP 103 (with its NQS form), the
+# r3_cmc resistor and the MOS varactor
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+def write_spiceinit(directory, pdk_root) -> None:
+    """Write the .spiceinit of one run folder: one thread, the kit's OSDI models and its model path."""
+    kit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in OSDI_MODELS:
+        path = kit / "osdi" / name
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing")
+        lines.append(f"osdi {path}")
+    lines.append(f"setcs sourcepath = ( $sourcepath {kit / 'models'} )")
+    (Path(directory) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 # raw file parsing
