@@ -146,7 +146,7 @@ Figure                         Meaning
 Measured
 --------
 
-In the clean-clone CI run of b4372db (``signoff run``, ss, the model with its timing from block
+In the clean-clone CI run of 7c85289 (``signoff run``, ss, the model with its timing from block
 simulations at ss) the bench gave:
 
 ===========================  ==========  ==========

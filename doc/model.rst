@@ -128,7 +128,7 @@ a failed measure or a failed model run prints no figure, and the bench exits wit
 Measured errors
 ---------------
 
-The model testbench of the clean-clone CI run of b4372db (``signoff run`` on
+The model testbench of the clean-clone CI run of 7c85289 (``signoff run`` on
 ``signoff/novarail.toml``, extracted core, ``doc/results/model_access.csv``) gave:
 
 .. list-table::
@@ -142,59 +142,57 @@ The model testbench of the clean-clone CI run of b4372db (``signoff run`` on
    * - ss
      - 0
      - 0.665
-     - 0.688
-     - 3.3
+     - 0.686
+     - 3.0
    * - ss
      - 15
      - 0.692
-     - 0.686
-     - 0.9
+     - 0.684
+     - 1.2
    * - tt
      - 0
      - 0.467
-     - 0.507
-     - 7.9
+     - 0.510
+     - 8.3
    * - tt
      - 15
      - 0.474
-     - 0.501
-     - 5.4
+     - 0.511
+     - 7.2
    * - ff
      - 0
-     - 0.378
+     - 0.379
      - 0.425
-     - 11.0
+     - 10.9
    * - ff
      - 15
      - 0.381
-     - 0.418
-     - 9.0
+     - 0.419
+     - 9.1
    * - sf
      - 0
      - 0.538
-     - 0.564
-     - 4.5
+     - 0.562
+     - 4.2
    * - sf
      - 15
      - 0.551
-     - 0.559
-     - 1.5
+     - 0.558
+     - 1.3
    * - fs
      - 0
      - 0.604
-     - 0.633
-     - 4.6
+     - 0.631
+     - 4.3
    * - fs
      - 15
      - 0.614
-     - 0.635
-     - 3.3
+     - 0.633
+     - 3.0
 
 The model is fast at every corner but ss in state 15. With the sense run's splits at 60 to 480 mV
 the error reached 14.3 % at ff, where the model's split at SAE is about 0.85 V; running the sense
-amplifiers up to 0.9 V brought it to 11.3 % (ff, state 0, run alone) and 11.0 % in the CI run. The
-control of that run had a latched start that was taken out afterwards; read access from the
-wordline does not depend on how the line is started, and the read window (C2 to C3) is the same.
+amplifiers up to 0.9 V brought it to 11.3 % (ff, state 0, run alone) and 10.9 % in the CI run.
 
 A point took about 250 to 270 s of CPU. The transistor read takes about 210 to 240 s of it, and
 the block runs 25 to 45 s, most of which go to the operating points of the two core runs.

@@ -172,7 +172,7 @@ def draw(output_folder):
     # read access by tuning state
     rows = read_csv(RESULTS / "read_access.csv")
     figure, axis = pyplot.subplots(figsize=(5.5, 3))
-    for temp, style in (("0", "o-"), ("70", "s")):
+    for temp, style in (("0", "o-"), ("70", "s-")):
         points = []
         for r in rows:
             found = re.search(r"ss_temp_(\d+)(?:\.0)?_tuning_(\d+)", r["point"])

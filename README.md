@@ -26,19 +26,15 @@ retuned against its partner at the crossing of its row and column.
 
 ## Results
 
-The table below is the last clean-clone run of `bash .ci/run` (commit b4372db, `make test`,
-78 minutes on 8 cores), from `build/signoff/novarail/spec/table.md`. That run ended `SIGNOFF
-FAIL`, and it is not a sign-off. At that commit the control started each access from a latch set
-by the rising CLK edge; at ss and 70 C its internal cycle overran the 10 ns clock, so every other
-access was lost and the read access, rails-at-WLEN and bitline-split rows printed no value at
-70 C. The planted circuit fault of that commit (a write driver with swapped gates) also moved the
-model testbench's split only to 177 mV and was not caught. The latched start has since been taken
-out and the fault replaced by one that shortens the read window (`doc/notes/clock_high_time.rst`).
-The final commit was not run through the whole CI. Its control was checked with the access
-testbench at ss, 0 and 70 C, in states 0 and 15: every read right, read access 0.684 to 0.760 ns,
-bitline split at least 213 mV, rail error at most 0.70 mV. On the final control the address
-pattern testbench read 0 bits wrong at ss, energy is 3.73 pJ at tt, and the clocking testbench
-needs CLK high for 2.5 ns at ss and 0 C. The function testbench read 0 bits wrong at ss, sf and ff on it.
+The table below is the last clean-clone run of `bash .ci/run` (commit 7c85289, `make test`, 80
+minutes on 8 cores: set-up and pytest about 1 minute, `signoff/core.toml` about 8 minutes,
+`signoff/novarail.toml` 68 minutes for its rows and 4 minutes for its planted faults), from
+`build/signoff/novarail/spec/table.md`. That run ended `SIGNOFF OPEN`, so it is not a sign-off:
+every row of the table but one is met, and the missed row, the neighbours that a tuned row or
+column drops (`repair_dropped`), stands open as out of reach in `signoff/pending`. Both planted faults
+of the macro were caught: the BIST whose up elements stop at word 14 by the bist testbench, and
+the control whose read window is cut short (the split falls from 213 to 3.54 mV) by the model
+testbench's split row.
 
 The *Simulated on* column says what each row simulates: the macro testbenches run the core as
 its extracted layout (capacitance only) with the periphery on its schematic, the bitcell, footer
@@ -60,27 +56,28 @@ periphery cells are not drawn. Every row that stays open is listed with its reas
 | Weak cells lifted above the 2nd percentile of their failing margin by tuning (transistors, schematic) | at least 60 | 77.5 | % | ss temp=0 sample 2 | 77.5 | 83.75 | met on the schematic | bitcell and footer schematics |
 | Cells sharing only the row or only the column of a tuned weak cell that fall below the 2nd percentile (transistors, schematic) | at most 0 | 838 | cells | ss temp=70 sample 2 | 769 | 838 | missed on the schematic | bitcell and footer schematics |
 | Data retention voltage, mean plus 3 sigma of 2,000 cells, untuned (transistors, schematic) | at most 0.7 | 0.1326 | V | tt sample 1 | 0.1322 | 0.1326 | met on the schematic (stretch) | bitcell schematic |
-| Read access, wordline to valid sense output, any tuning state (transistors, extracted core) | at most 5 |  | ns |  |  |  | not measured | macro: extracted core, schematic periphery |
-| Model against extracted transistors on read access time, untuned and fully tuned (model) | at most 15 | 10.976 | % | ff tuning=0 | 0.858 | 10.976 | met on the schematic | model against the macro: extracted core, schematic periphery |
+| Read access, wordline to valid sense output, any tuning state (transistors, extracted core) | at most 5 | 0.76519 | ns | ss temp=70 tuning=11 | 0.68047 | 0.76519 | met on the schematic | macro: extracted core, schematic periphery |
+| Model against extracted transistors on read access time, untuned and fully tuned (model) | at most 15 | 10.93 | % | ff tuning=0 | 1.155 | 10.93 | met on the schematic | model against the macro: extracted core, schematic periphery |
 | Standby leakage of array, headers, footers and precharge (transistors) | at most 500 | 445.09 | nA | ff data=0 tuning=15 | 422.14 | 445.09 | met on the schematic | macro: extracted core, schematic periphery |
-| Read-plus-write energy per word (transistors) | at most 4 | 3.7808 | pJ | tt | 3.7808 | 3.7808 | met on the schematic | macro: extracted core, schematic periphery |
+| Read-plus-write energy per word (transistors) | at most 4 | 3.734 | pJ | tt | 3.734 | 3.734 | met on the schematic | macro: extracted core, schematic periphery |
 | Self-checking BIST bench around the model, failed checks (model, margins from the schematic cells) | at most 0 | 0 | failures | ss sample 1 | 0 | 0 | met on the schematic | model; margins from the testbench's own die of schematic cells |
 | BIST outputs unknown after reset (Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met | BIST RTL in Icarus |
 | A word of its own in every row written and read under a repair pattern of TUNE bits, bit errors (transistors, schematic) | at most 0 | 0 | bits | ss | 0 | 0 | met on the schematic | macro: extracted core, schematic periphery |
-| Peak GNDL rise above its level while row 15 reads 0x0000 (transistors, schematic) | at most 30 | 26.441 | mV | ff tuning=0 | 24.549 | 26.441 | met on the schematic | macro: extracted core, schematic periphery |
-| Peak GNDR rise above its level while row 15 reads 0xFFFF (transistors, schematic) | at most 30 | 26.638 | mV | ff tuning=0 | 24.581 | 26.638 | met on the schematic | macro: extracted core, schematic periphery |
-| Largest error of eight VDD and GND rails against their tuned level when WLEN rises after standby (transistors, schematic) | at most 10 |  | mV |  |  |  | not measured | macro: extracted core, schematic periphery |
-| Bitline split of column 15 when SAE rises, smaller of the two reads (transistors, schematic) | at least 120 |  | mV |  |  |  | not measured | macro: extracted core, schematic periphery |
-| Read access of row 15, column 15 under mismatch; a wrong read prints no figure (transistors, schematic) | at most 5 | 0.72086 | ns | ss temp=0 tuning=15 sample 3 | 0.66686 | 0.72086 | met on the schematic | macro: extracted core, schematic periphery |
+| Peak GNDL rise above its level while row 15 reads 0x0000 (transistors, schematic) | at most 30 | 26.464 | mV | ff tuning=0 | 24.54 | 26.464 | met on the schematic | macro: extracted core, schematic periphery |
+| Peak GNDR rise above its level while row 15 reads 0xFFFF (transistors, schematic) | at most 30 | 26.699 | mV | ff tuning=0 | 24.541 | 26.699 | met on the schematic | macro: extracted core, schematic periphery |
+| Largest error of eight VDD and GND rails against their tuned level when WLEN rises after standby (transistors, schematic) | at most 10 | 0.69953 | mV | ss temp=0 tuning=0 | 0.001 | 0.69953 | met on the schematic | macro: extracted core, schematic periphery |
+| Bitline split of column 15 when SAE rises, smaller of the two reads (transistors, schematic) | at least 120 | 212.98 | mV | ss temp=0 tuning=6 | 212.98 | 552.59 | met on the schematic | macro: extracted core, schematic periphery |
+| Read access of row 15, column 15 under mismatch; a wrong read prints no figure (transistors, schematic) | at most 5 | 0.76409 | ns | ss temp=0 tuning=15 sample 1 | 0.6401 | 0.76409 | met on the schematic | macro: extracted core, schematic periphery |
 | Sense amplifier input offset, 3 sigma about the mean of 30 samples (transistors, schematic) | at least -40, at most 40 | -35.225 | mV | ss, 3sigma of 30 samples | -35.225 | 30.173 | met on the schematic | sense amplifier schematic |
 | Sense amplifier decision time from SAE to OUT at a 50 mV split, every one of 30 samples (transistors, schematic) | at most 0.5 | 0.44804 | ns | ss sample 3 | 0.37404 | 0.44804 | met on the schematic | sense amplifier schematic |
-| Bitline split of column 15 at SAE in the model bench's own read of row 15, slowest state (transistors, extracted core) | at least 120 | 213.91 | mV | ss tuning=15 | 213.91 | 213.91 | met on the schematic | model against the macro: extracted core, schematic periphery |
+| Bitline split of column 15 at SAE in the model bench's own read of row 15, slowest state (transistors, extracted core) | at least 120 | 213.38 | mV | ss tuning=15 | 213.38 | 213.38 | met on the schematic | model against the macro: extracted core, schematic periphery |
 
-The model agrees with the extracted transistors within 0.9 to 11.0 % at every corner in states 0
+The model agrees with the extracted transistors within 1.2 to 10.9 % at every corner in states 0
 and 15 (`doc/model.rst`). The BIST passes its self-checking testbench on both dies (0 failed
 checks), leaves no output unknown after reset, and goes through the stock OpenROAD flow with no
 violation and slacks of 0.334 ns (slow) and 0.139 ns (fast) at a 5 % derate (`doc/bist.rst`).
-The planted logic fault (the BIST's up elements stop at word 14) was caught by the bist testbench.
+Read access at ss is 0.680 to 0.687 ns at 0 C and 0.758 to 0.765 ns at 70 C over the 16 tuning
+states, against the 5 ns limit.
 The datasheet is `doc/datasheet.md`.
 
 ## Set-up and use

@@ -12,10 +12,8 @@ Every figure below names the run that made it and what it simulates: **extracted
 drawn core extracted with its wiring capacitance and the periphery on its schematic,
 **schematic** means schematic cells with estimated wire loads, and **model** means the
 real-number SystemVerilog model. Unless a figure says otherwise it comes from the clean-clone
-CI run of commit b4372db (`bash .ci/run`, `signoff run` on `signoff/novarail.toml`) or from the
-runs named beside it. That run had a self-timed start in the control, which was taken out after it
-(see Timing), so the figures that the control can move are marked where they predate the final
-control.
+CI run of commit 7c85289 (`bash .ci/run`, `signoff run` on `signoff/novarail.toml`) or from the
+runs named beside it.
 
 ```
                  TUNE_VDDL[15:0]  TUNE_VDDR[15:0]      VDD_HI  VDD_LO
@@ -77,7 +75,7 @@ DOUT with a kit inverter.
 | Clock to DOUT | 3.72 to 3.74 ns | clocking testbench, tuning 15, extracted (`doc/results/clocking.csv`) |
 | Minimum CLK high time | 2.5 ns (2 ns reads 16 bits wrong) | clocking testbench, 10 ns period, tuning 15 |
 | Cycle | 9 ns with CLK high 4.5 ns reads right; shorter cycles were not measured | clocking testbench, tuning 15 |
-| Read access, wordline to sense output | 0.68 to 0.69 ns at 0 C, 0.76 ns at 70 C | access testbench, extracted |
+| Read access, wordline to sense output | 0.68 to 0.69 ns at 0 C, 0.76 to 0.77 ns at 70 C | access testbench, extracted |
 
 Cycles under 9 ns were not tried. A 5 ns cycle at a 50 % duty cycle would hold CLK high for
 exactly the minimum, with no margin. The clocking runs (`make clocking`) write row 15 and row 0 and read them back to back, so every
@@ -98,16 +96,16 @@ specification's limit is 5 ns at ss, 1.08 V, 0 and 70 C, in every tuning state.
 
 | Corner | State 0, transistors (ns) | State 0, model (ns) | State 15, transistors (ns) | State 15, model (ns) |
 |---|---|---|---|---|
-| ss, 1.08 V, 0 C | 0.688 | 0.665 | 0.686 | 0.692 |
-| tt, 1.2 V, 27 C | 0.507 | 0.467 | 0.501 | 0.474 |
-| ff, 1.32 V, 70 C | 0.425 | 0.378 | 0.418 | 0.381 |
-| sf, 1.08 V, 0 C | 0.564 | 0.538 | 0.559 | 0.551 |
-| fs, 1.08 V, 70 C | 0.633 | 0.604 | 0.635 | 0.614 |
+| ss, 1.08 V, 0 C | 0.686 | 0.665 | 0.684 | 0.692 |
+| tt, 1.2 V, 27 C | 0.510 | 0.467 | 0.511 | 0.474 |
+| ff, 1.32 V, 70 C | 0.425 | 0.379 | 0.419 | 0.381 |
+| sf, 1.08 V, 0 C | 0.562 | 0.538 | 0.558 | 0.551 |
+| fs, 1.08 V, 70 C | 0.631 | 0.604 | 0.633 | 0.614 |
 
-The table comes from the model testbench of the CI run of b4372db (`doc/results/model_access.csv`),
-which reads row 15 on the extracted core and runs the model at the same corner. At ss and 0 C
-the access testbench gives 0.682 to 0.689 ns over all 16 states (`doc/results/read_access.csv`),
-and at ss and 70 C 0.758 and 0.760 ns in states 15 and 0 with the final control. Read access is about 0.7 ns
+The table comes from the model testbench of the CI run of 7c85289 (`doc/results/model_access.csv`),
+which reads row 15 on the extracted core and runs the model at the same corner. At ss the access
+testbench of the same run gives 0.680 to 0.687 ns at 0 C and 0.758 to 0.765 ns at 70 C over all
+16 states (`doc/results/read_access.csv`). Read access is under 0.8 ns
 against the 5 ns limit at every point measured.
 
 ## Energy
@@ -122,8 +120,8 @@ bits (tt, 1.2 V, 27 C, sign-off `energy`, extracted).
 | Read | 2.03 pJ |
 | Write plus read | 3.73 pJ (limit 4 pJ) |
 
-These figures come from `signoff sim signoff/novarail.toml energy --corner tt` on the final
-control. The CI run of b4372db, with the latched start, gave 3.78 pJ (1.73 write, 2.05 read).
+These figures come from the energy testbench of the CI run of 7c85289 (3.734 pJ: 1.706 write,
+2.028 read).
 
 ## Standby leakage
 
@@ -134,12 +132,12 @@ moves the figure very little. The periphery supply VDD is given apart.
 
 | Corner | Array, headers, footers, precharge | Periphery (VDD) | Run |
 |---|---|---|---|
-| ff, 1.32 V, 70 C | 422 to 445 nA (limit 500 nA) | 502 nA | sign-off `leakage`, 16 states, both data values |
-| tt, 1.2 V, 27 C | 19.9 to 20.0 nA | 12.2 nA | `signoff sim signoff/novarail.toml leakage --corner tt --at tuning=0,15 --at data=0,1` |
+| ff, 1.32 V, 70 C | 422 to 445 nA (limit 500 nA) | 493 nA | sign-off `leakage`, 16 states, both data values |
+| tt, 1.2 V, 27 C | 19.9 to 20.0 nA | 12.1 nA | `signoff sim signoff/novarail.toml leakage --corner tt --at tuning=0,15 --at data=0,1` |
 | ss, 1.08 V, 0 C | 1.66 to 1.71 nA | 0.66 nA | the same at ss |
 
-The tt and ss runs were made before the control got its set-reset latch and its longer read
-window, which draw from VDD only, so their periphery figures leave those out.
+The tt and ss rows were run on commit 7c85289, the commit of the CI run, in states 0 and 15
+with both data values.
 
 ## Area
 
@@ -225,7 +223,7 @@ block simulations at the corner of its run and its cell margins from a simulated
 access is the wordline on-time before SAE plus the sense amplifier's decision time, which falls
 with the log of the bitline split that the cell current of the access's tuning state develops
 on the bitline capacitance. Against the extracted transistors its read access is within
-0.9 to 11.0 % at every corner in states 0 and 15 (sign-off `model_access`, limit 15 %).
+1.2 to 10.9 % at every corner in states 0 and 15 (sign-off `model_access`, limit 15 %).
 
 ## Rows not met
 
@@ -233,7 +231,7 @@ on the bitline capacitance. Against the extracted transistors its read access is
 |---|---|---|
 | Dropped cells (specification) | 769 to 838 of 2,000 cells drop, 724 with the 20 um footer | every half-tuning moves the other data value by 35 to 69 mV while the neighbours lie 49 to 84 to a sigma above the percentile; three recorded attempts, out of reach |
 | Sense amplifier offset at ff, 1.08 V, 70 C | -44.5 mV against 40 mV (3 sigma) | three attempts recorded, best -40.5 mV; the split there is at least 345 mV |
-| Self-timed access | CLK high of about 2 ns | the latched start overran the 10 ns cycle at ss and 70 C |
+| Self-timed access | CLK high of 2.5 ns at ss and 0 C | the windows are taps of CLK; a latched start from the rising edge overran the 10 ns cycle at ss and 70 C and was taken out |
 | BIST block density | density rules fail on the block alone | the kit fills only inside a seal ring |
 
 These are kept with their reasons in `signoff/pending`.
