@@ -185,8 +185,8 @@ Flow
 ``flow/config.mk`` and ``flow/constraint.sdc``, in ``build/flow``, from synthesis every time.
 The flow repairs at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty corners with a
 fixed OR_SEED. The constraints use the 10 ns bench clock, 2 ns of input and output delay, and
-5 ns for DOUT. The clocking bench measured 3.79 ns from CLK to DOUT at ss, 0 C and tuning 15
-(``doc/results/clocking.csv``), and 70 C was not measured. The macro's input-flop hold time
+5 ns for DOUT. The clocking bench measured 3.55 to 3.74 ns from CLK to DOUT at ss and 0 C, and
+4.14 to 4.38 ns at ss and 70 C, in tuning state 15 (``doc/results/clocking.csv``). The macro's input-flop hold time
 against the BIST's outputs is not characterised, so hold at the macro's inputs is not checked.
 The clock tree keeps to the Liberty fanout limit of 8 (CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE
 100), and hold is repaired with a margin of 0.1 ns, which covers the 5 % derate. The routing tracks are placed on

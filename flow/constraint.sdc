@@ -8,8 +8,8 @@ set control_inputs [list [get_ports rst_n] [get_ports request]]
 set_input_delay 2.0 -clock clk $control_inputs
 
 # Read data comes from the macro's output latches after the same edge. The clocking bench
-# measured 3.79 ns from CLK to DOUT at ss, 0 C and tuning 15 (doc/results/clocking.csv), and
-# 70 C was not measured, so we allow 5 ns.
+# measured 3.55 to 3.74 ns from CLK to DOUT at ss and 0 C, and 4.14 to 4.38 ns at ss and
+# 70 C, in tuning state 15 (doc/results/clocking.csv), so we allow 5 ns.
 set_input_delay 5.0 -clock clk [get_ports mem_dout*]
 
 # The macro's input-flop hold time against the BIST's outputs is not characterised. The output

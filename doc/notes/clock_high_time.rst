@@ -22,10 +22,10 @@ after the edge and the line takes as long again to return, so the next edge at 1
 latch still held in reset. With CLK on the line, the return starts when CLK falls, which is
 what lets the 10 ns cycle work at ss and 70 C. The control therefore stays driven by CLK.
 
-**What stays.** With the read-window stages at 0.40 um an access needs CLK high for 2.5 ns at
-ss and 0 C (2 ns reads 16 bits wrong, ``make clocking``, ``doc/results/clocking.csv``), and a
-9 ns cycle at a 50 % duty cycle reads right. Every testbench clocks at 10 ns with a 50 % duty
-cycle. A
-self-timed start needs a delay line that returns much faster than it rises, so that the whole
-internal cycle fits 10 ns at ss and 70 C. That moves every window of the control and was not
-tried here. The item is listed as open.
+**What stays.** With the read-window stages at 0.40 um an access needs CLK high for 2.5 ns at ss,
+at 0 and at 70 C (2 ns reads 16 and 32 bits wrong, ``make clocking``,
+``doc/results/clocking.csv``). With CLK high for 2.5 ns the shortest cycle is 5 ns at 0 C and 5.5
+ns at 70 C (4.5 and 5 ns read bits wrong). Every sign-off testbench clocks at 10 ns with a 50 %
+duty cycle. A self-timed start needs a delay line that returns much faster than it rises, so that
+the whole internal cycle fits 10 ns at ss and 70 C. That moves every window of the control and was
+not tried here. The item is listed as open.

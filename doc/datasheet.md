@@ -70,21 +70,23 @@ next read. Every testbench of the sign-off drives the inputs 5 ns ahead of the e
 buffers (sg13g2_buf_2), clocks at 10 ns with a 50 % duty cycle and 100 ps edges, and loads each
 DOUT with a kit inverter.
 
-| Parameter | ss, 1.08 V, 0 C | Run |
-|---|---|---|
-| Clock to DOUT | 3.72 to 3.74 ns | clocking testbench, tuning 15, extracted (`doc/results/clocking.csv`) |
-| Minimum CLK high time | 2.5 ns (2 ns reads 16 bits wrong) | clocking testbench, 10 ns period, tuning 15 |
-| Cycle | 9 ns with CLK high 4.5 ns reads right; shorter cycles were not measured | clocking testbench, tuning 15 |
-| Read access, wordline to sense output | 0.68 to 0.69 ns at 0 C, 0.76 to 0.77 ns at 70 C | access testbench, extracted |
+| Parameter | ss, 1.08 V, 0 C | ss, 1.08 V, 70 C | Run |
+|---|---|---|---|
+| Clock to DOUT | 3.55 to 3.74 ns | 4.14 to 4.38 ns | clocking testbench, tuning 15, extracted (`doc/results/clocking.csv`) |
+| Minimum CLK high time | 2.5 ns (2 ns reads 16 bits wrong, 1.5 ns 32) | 2.5 ns (2 ns and 1.5 ns read 32 bits wrong) | clocking testbench, 10 ns period, tuning 15 |
+| Minimum cycle | 5 ns (4.5 ns reads 16 bits wrong) | 5.5 ns (5 ns reads 32 bits wrong, 4.5 ns 34) | clocking testbench, CLK high 2.5 ns, tuning 15 |
+| Read access, wordline to sense output | 0.68 to 0.69 ns | 0.76 to 0.77 ns | access testbench of the CI run, extracted |
 
-Cycles under 9 ns were not tried. A 5 ns cycle at a 50 % duty cycle would hold CLK high for
-exactly the minimum, with no margin. The clocking runs (`make clocking`) write row 15 and row 0 and read them back to back, so every
-read follows two writes and flips DOUT, and a point passes when every DOUT bit is right at the
-next rising edge. A self-timed start from the rising edge was built and read right with CLK high
-for 0.3 to 8 ns at ss and 0 C, but it overran the 10 ns cycle at ss and 70 C and was taken out
-(`doc/notes/clock_high_time.rst`). Setup and hold times of the inputs against CLK are not
-characterised. Every testbench changes the inputs 5 ns before the edge and holds them until the
-next cycle starts.
+Over 0 to 70 C at ss the macro therefore needs CLK high for at least 2.5 ns and a cycle of at
+least 5.5 ns, and DOUT is valid 4.4 ns after the edge. The cycle runs hold CLK high for the
+shortest 2.5 ns and shorten the low phase, with each period tried at both temperatures: 4.5,
+5, 5.5, 6, 7, 8 and 9 ns. The sign-off testbenches clock at 10 ns with a 50 % duty cycle. The
+clocking runs (`make clocking`) write row 15 and row 0 and read them back to back, so every read
+follows two writes and flips DOUT, and a point passes when every DOUT bit is right at the next
+rising edge; they change the inputs half a period before each edge. A self-timed start from the
+rising edge was built and read right with CLK high for 0.3 to 8 ns at ss and 0 C, but it overran
+the 10 ns cycle at ss and 70 C and was taken out (`doc/notes/clock_high_time.rst`). Setup and
+hold times of the inputs against CLK are not characterised.
 
 ## Read access by corner and tuning state
 
@@ -231,7 +233,7 @@ on the bitline capacitance. Against the extracted transistors its read access is
 |---|---|---|
 | Dropped cells (specification) | 769 to 838 of 2,000 cells drop, 724 with the 20 um footer | every half-tuning moves the other data value by 35 to 69 mV while the neighbours lie 49 to 84 to a sigma above the percentile; three recorded attempts, out of reach |
 | Sense amplifier offset at ff, 1.08 V, 70 C | -44.5 mV against 40 mV (3 sigma) | three attempts recorded, best -40.5 mV; the split there is at least 345 mV |
-| Self-timed access | CLK high of 2.5 ns at ss and 0 C | the windows are taps of CLK; a latched start from the rising edge overran the 10 ns cycle at ss and 70 C and was taken out |
+| Self-timed access | CLK high of 2.5 ns and a cycle of 5.5 ns at ss, 0 to 70 C | the windows are taps of CLK; a latched start from the rising edge overran the 10 ns cycle at ss and 70 C and was taken out |
 | BIST block density | density rules fail on the block alone | the kit fills only inside a seal ring |
 
 These are kept with their reasons in `signoff/pending`.
