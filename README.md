@@ -155,7 +155,7 @@ An access starts at the rising edge of CLK, when the flops capture ADDR, DIN, CS
 registered CS raises ACTIVE, which applies the TUNE bits to the headers. The decoder raises
 ROWACT of the addressed row only, which applies the TUNE bits to the two footers of that row;
 every other GND rail stays on GND_HI. In standby (registered CS low) every VDD rail sits on
-VDD_LO and every GND rail on GND_HI whatever the TUNE bits. A delay line on CLK gives the taps C1 to C6, and each pulse is the AND of an early tap and an inverted late one: PCB releases the bitlines at C1, WLEN rises at C2, a read fires SAE and ends the wordline at C3, a write holds WREN from C1 to C5 and ends the wordline at C4, and the precharge returns at C6. The windows rely on CLK staying high for 2.5 ns at ss and 0 C. A self-timed start from the rising edge was built and taken out, because at ss and 70 C it needs more than the 10 ns cycle (`doc/notes/clock_high_time.rst`). Every testbench clocks at 10 ns with a 50 % duty cycle.
+VDD_LO and every GND rail on GND_HI whatever the TUNE bits. A delay line on CLK gives the taps C1 to C6, and each pulse is the AND of an early tap and an inverted late one: PCB releases the bitlines at C1, WLEN rises at C2, a read fires SAE and ends the wordline at C3, a write holds WREN from C1 to C5 and ends the wordline at C4, and the precharge returns at C6. The windows rely on CLK staying high for 2.5 ns at ss, 0 and 70 C, and the shortest cycle there is 5.5 ns, with DOUT valid 4.4 ns after the edge (`make clocking`, `doc/results/clocking.csv`, extracted core). A self-timed start from the rising edge was built and taken out, because at ss and 70 C it needs more than the 10 ns cycle (`doc/notes/clock_high_time.rst`). Every testbench clocks at 10 ns with a 50 % duty cycle.
 
 The repair table is kept in `benches/repair_table.json`: a ZERO failure at row r sets
 TUNE_GNDR[r], a ONE failure sets TUNE_GNDL[r], and no column bit is set. This departs from the
