@@ -97,15 +97,19 @@ clean:
 # shortest CLK high time and cycle at ss, 0 and 70 C, in the slowest state, outside CI: the reads
 # of the clocking testbench at each point, the high time at a 10 ns period and then the cycle at
 # the shortest high time, about 40 minutes on 6 cores
-CLOCKING_SIM := signoff sim $(CONFIG) clocking --corner ss --at temp=0,70 --at tuning=15 -j 6
+CLOCKING_AT := --at temp=0,70 --at tuning=15
+CLOCKING_SIM := signoff sim $(CONFIG) clocking --corner ss $(CLOCKING_AT) -j 6
 CLOCKING_HIGH := --at period=10n --at clock_high=1.5n,2n,2.5n,3n
 CLOCKING_CYCLE := --at period=4.5n,5n,5.5n,6n,7n,8n,9n --at clock_high=2.5n
 # A point that reads bits wrong makes signoff sim exit 1, and the sweeps look for such points,
-# so make goes on past them; clocking_table.py then fails on any run that printed no bit count.
+# so make goes on past them; clocking_table.py then fails on any point of the sweeps that has no
+# run, and on any run that printed no bit count.
 clocking: generate layout
 	-$(CLOCKING_SIM) $(CLOCKING_HIGH) --out build/clocking/high
 	-$(CLOCKING_SIM) $(CLOCKING_CYCLE) --out build/clocking/cycle
-	$(PYTHON) benches/clocking_table.py build/clocking/high build/clocking/cycle \
+	$(PYTHON) benches/clocking_table.py \
+		--run build/clocking/high "$(CLOCKING_AT) $(CLOCKING_HIGH)" \
+		--run build/clocking/cycle "$(CLOCKING_AT) $(CLOCKING_CYCLE)" \
 		--command "$(CLOCKING_SIM) $(CLOCKING_HIGH); $(CLOCKING_SIM) $(CLOCKING_CYCLE)" \
 		--output doc/results/clocking.csv
 

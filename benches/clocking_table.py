@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Collects the clocking runs into one table of temperature, CLK high time, period and result."""
 import argparse
+import itertools
 import re
+import shlex
 import sys
 from pathlib import Path
 
@@ -71,14 +73,54 @@ def table(points, command):
     return "\n".join(lines) + "\n"
 
 
+# the --at parameters of a sweep, each read as the table stores it
+SWEEP_NAMES = {"temp": ("temp_c", float), "tuning": ("tuning", lambda text: int(float(text))),
+               "period": ("period_ns", nanoseconds), "clock_high": ("clock_high_ns", nanoseconds)}
+
+
+def sweep_points(sweep):
+    """Every point of a sweep given as signoff sim's --at options, as (temp, tuning, period, high)."""
+    words = shlex.split(sweep)
+    if len(words) % 2 or any(word != "--at" for word in words[::2]):
+        raise TableError(f"sweep {sweep!r} is not a list of --at NAME=VALUES")
+    values = {}
+    for option in words[1::2]:
+        name, _, text = option.partition("=")
+        if name not in SWEEP_NAMES or name in values or not text:
+            raise TableError(f"sweep {sweep!r}: {option!r} is not a new --at of {', '.join(SWEEP_NAMES)}")
+        convert = SWEEP_NAMES[name][1]
+        try:
+            values[name] = [convert(value) for value in text.split(",")]
+        except ValueError:
+            raise TableError(f"sweep {sweep!r}: unreadable value in {option!r}") from None
+    missing = [name for name in SWEEP_NAMES if name not in values]
+    if missing:
+        raise TableError(f"sweep {sweep!r} does not set {', '.join(missing)}")
+    return set(itertools.product(*(values[name] for name in SWEEP_NAMES)))
+
+
+def check_sweep(points, sweep, folder):
+    """The runs of a folder must be exactly the points of its sweep: a run that signoff sim never
+    started, or one left from another sweep, is an error."""
+    keys = [SWEEP_NAMES[name][0] for name in SWEEP_NAMES]
+    found = {tuple(point[key] for key in keys) for point in points}
+    wanted = sweep_points(sweep)
+    if found != wanted:
+        raise TableError(f"{folder}: runs missing for {sorted(wanted - found)}, "
+                         f"runs outside the sweep {sorted(found - wanted)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("folders", nargs="+", help="output folders of signoff sim runs of the clocking bench")
+    parser.add_argument("--run", nargs=2, action="append", required=True, metavar=("FOLDER", "SWEEP"),
+                        help="output folder of a signoff sim run of the clocking bench, and its --at options")
     parser.add_argument("--command", required=True, help="the commands that made the runs, for the first line")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
     try:
-        points = collect(arguments.folders)
+        for folder, sweep in arguments.run:
+            check_sweep(collect([folder]), sweep, folder)
+        points = collect([folder for folder, _ in arguments.run])
     except TableError as error:
         print(f"clocking table failed: {error}", file=sys.stderr)
         return 1

@@ -74,3 +74,50 @@ def test_point_without_a_temperature_fails(tmp_path):
     directory = run(tmp_path, "ss_clock_high_2.5n_period_10n_tuning_15.0", "bit_errors = 0\nclock_to_dout_ns = 3.7\n")
     with pytest.raises(clocking_table.TableError):
         clocking_table.read_point(directory)
+
+
+SWEEP = "--at temp=0,70 --at tuning=15 --at period=5n,10n --at clock_high=2.5n"
+
+
+def sweep_runs(folder, leave_out=None):
+    for temp in ("0.0", "70.0"):
+        for period in ("5n", "10n"):
+            name = f"ss_clock_high_2.5n_period_{period}_temp_{temp}_tuning_15.0"
+            if name != leave_out:
+                run(folder, name, "bit_errors = 0\nclock_to_dout_ns = 4.1\n")
+
+
+def test_complete_sweep_writes_its_table(tmp_path):
+    sweep_runs(tmp_path)
+    output = tmp_path / "clocking.csv"
+    assert clocking_table.main(["--run", str(tmp_path), SWEEP, "--command", "make clocking",
+                                "--output", str(output)]) == 0
+    assert output.read_text().splitlines()[2:] == ["ss,0,15,5,2.5,0,4.100", "ss,0,15,10,2.5,0,4.100",
+                                                   "ss,70,15,5,2.5,0,4.100", "ss,70,15,10,2.5,0,4.100"]
+
+
+@pytest.mark.parametrize("leave_out", ["ss_clock_high_2.5n_period_5n_temp_0.0_tuning_15.0",
+                                       "ss_clock_high_2.5n_period_10n_temp_70.0_tuning_15.0"])
+def test_point_that_never_ran_fails(tmp_path, leave_out):
+    sweep_runs(tmp_path, leave_out)
+    output = tmp_path / "clocking.csv"
+    assert clocking_table.main(["--run", str(tmp_path), SWEEP, "--command", "make clocking",
+                                "--output", str(output)]) == 1
+    assert not output.exists()
+
+
+def test_run_outside_the_sweep_fails(tmp_path):
+    sweep_runs(tmp_path)
+    run(tmp_path, "ss_clock_high_3n_period_10n_temp_0.0_tuning_15.0", "bit_errors = 0\nclock_to_dout_ns = 4.0\n")
+    with pytest.raises(clocking_table.TableError, match="outside the sweep"):
+        clocking_table.check_sweep(clocking_table.collect([tmp_path]), SWEEP, tmp_path)
+
+
+@pytest.mark.parametrize("sweep", ["", "--at temp=0,70 --at tuning=15 --at period=5n",
+                                   "--at temp=0 --at tuning=15 --at period=5n --at clock_high=2.5n --at vdd=1",
+                                   "--at temp=zero --at tuning=15 --at period=5n --at clock_high=2.5n",
+                                   "--at temp=0 --at temp=70 --at tuning=15 --at period=5n --at clock_high=2.5n",
+                                   "temp=0 tuning=15 period=5n clock_high=2.5n"])
+def test_garbled_sweep_fails(sweep):
+    with pytest.raises(clocking_table.TableError):
+        clocking_table.sweep_points(sweep)
