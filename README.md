@@ -72,12 +72,12 @@ periphery cells are not drawn. Every row that stays open is listed with its reas
 | Sense amplifier decision time from SAE to OUT at a 50 mV split, every one of 30 samples (transistors, schematic) | at most 0.5 | 0.44804 | ns | ss sample 3 | 0.37404 | 0.44804 | met on the schematic | sense amplifier schematic |
 | Bitline split of column 15 at SAE in the model bench's own read of row 15, slowest state (transistors, extracted core) | at least 120 | 213.38 | mV | ss tuning=15 | 213.38 | 213.38 | met on the schematic | model against the macro: extracted core, schematic periphery |
 
-The model agrees with the extracted transistors within 1.2 to 10.9 % at every corner in states 0
-and 15 (`doc/model.rst`). The BIST passes its self-checking testbench on both dies (0 failed
-checks), leaves no output unknown after reset, and goes through the stock OpenROAD flow with no
+In that run the model agrees with the extracted transistors within 1.2 to 10.9 % at every corner
+in states 0 and 15 (model testbench, `doc/model.rst`). The BIST passes its self-checking testbench
+on both dies (0 failed checks, model with margins of schematic cells), leaves no output unknown after reset, and goes through the stock OpenROAD flow with no
 violation and slacks of 0.334 ns (slow) and 0.139 ns (fast) at a 5 % derate (`doc/bist.rst`).
 Read access at ss is 0.680 to 0.687 ns at 0 C and 0.758 to 0.765 ns at 70 C over the 16 tuning
-states, against the 5 ns limit.
+states, against the 5 ns limit (access testbench of that run, extracted core).
 The datasheet is `doc/datasheet.md`.
 
 ## Set-up and use

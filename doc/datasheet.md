@@ -73,8 +73,8 @@ DOUT with a kit inverter.
 | Parameter | ss, 1.08 V, 0 C | ss, 1.08 V, 70 C | Run |
 |---|---|---|---|
 | Clock to DOUT | 3.55 to 3.74 ns | 4.14 to 4.38 ns | clocking testbench, tuning 15, extracted (`doc/results/clocking.csv`) |
-| Minimum CLK high time | 2.5 ns (2 ns reads 16 bits wrong, 1.5 ns 32) | 2.5 ns (2 ns and 1.5 ns read 32 bits wrong) | clocking testbench, 10 ns period, tuning 15 |
-| Minimum cycle | 5 ns (4.5 ns reads 16 bits wrong) | 5.5 ns (5 ns reads 32 bits wrong, 4.5 ns 34) | clocking testbench, CLK high 2.5 ns, tuning 15 |
+| Minimum CLK high time | 2.5 ns (2 ns reads 16 bits wrong, 1.5 ns 32) | 2.5 ns (2 ns and 1.5 ns read 32 bits wrong) | clocking testbench, 10 ns period, tuning 15, extracted |
+| Minimum cycle | 5 ns (4.5 ns reads 16 bits wrong) | 5.5 ns (5 ns reads 32 bits wrong, 4.5 ns 34) | clocking testbench, CLK high 2.5 ns, tuning 15, extracted |
 | Read access, wordline to sense output | 0.68 to 0.69 ns | 0.76 to 0.77 ns | access testbench of the CI run, extracted |
 
 Over 0 to 70 C at ss the macro therefore needs CLK high for at least 2.5 ns and a cycle of at
@@ -186,8 +186,9 @@ footer gives, and write margin the smaller write noise margin (schematic).
 ![read SNM and write margin of one die](plot_margins.png)
 
 On the die shown (ss, 0 C, seed 1, untuned) the 2nd percentiles are 190.8 mV in read SNM and
-398.7 mV in write margin (`doc/results/margin_histogram.csv`). Over the four sign-off points the
-read SNM is 167.7 to 179.8 mV as mean minus 3 sigma, against the limit of 60 mV.
+398.7 mV in write margin (`doc/results/margin_histogram.csv`, from the CI run). Over the four
+sign-off points of that run the read SNM is 167.7 to 179.8 mV as mean minus 3 sigma, against the
+limit of 60 mV (schematic).
 
 ## Tuning voltage
 
@@ -231,9 +232,9 @@ on the bitline capacitance. Against the extracted transistors its read access is
 
 | Item | Best figure | Reason |
 |---|---|---|
-| Dropped cells (specification) | 769 to 838 of 2,000 cells drop, 724 with the 20 um footer | every half-tuning moves the other data value by 35 to 69 mV while the neighbours lie 49 to 84 to a sigma above the percentile; three recorded attempts, out of reach |
-| Sense amplifier offset at ff, 1.08 V, 70 C | -44.5 mV against 40 mV (3 sigma) | three attempts recorded, best -40.5 mV; the split there is at least 345 mV |
-| Self-timed access | CLK high of 2.5 ns and a cycle of 5.5 ns at ss, 0 to 70 C | the windows are taps of CLK; a latched start from the rising edge overran the 10 ns cycle at ss and 70 C and was taken out |
-| BIST block density | density rules fail on the block alone | the kit fills only inside a seal ring |
+| Dropped cells (specification) | 769 to 838 of 2,000 cells drop in the CI run, 724 with the 20 um footer (schematic) | every half-tuning moves the other data value by 35 to 69 mV while the neighbours lie 49 to 84 to a sigma above the percentile; three recorded attempts, out of reach |
+| Sense amplifier offset at ff, 1.08 V, 70 C | -44.5 mV against 40 mV (3 sigma; `make crossings`, schematic) | three attempts recorded, best -40.5 mV; the split there is at least 345 mV |
+| Self-timed access | CLK high of 2.5 ns and a cycle of 5.5 ns at ss, 0 to 70 C (`make clocking`, extracted) | the windows are taps of CLK; a latched start from the rising edge overran the 10 ns cycle at ss and 70 C and was taken out |
+| BIST block density | density rules fail on the block alone (`make flow`, the kit's DRC on the routed block) | the kit fills only inside a seal ring |
 
 These are kept with their reasons in `signoff/pending`.
