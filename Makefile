@@ -7,7 +7,7 @@ CONFIG := signoff/novarail.toml
 CONFIGS := signoff/core.toml signoff/novarail.toml
 GENERATED := spice/decoder.spice spice/core.spice spice/novarail.spice \
 	benches/function.sp benches/access.sp benches/leakage.sp benches/energy.sp \
-	benches/pattern.sp benches/core_tunemap.sp benches/clocking.sp rtl/repair_table.svh
+	benches/pattern.sp benches/core_tunemap.sp benches/clocking.sp benches/control.sp rtl/repair_table.svh
 
 .PHONY: all generate layout picture check-generated pytest signoff pending run test clean crossings vtune-curve \
 	clocking repair-yield datasheet-plots lint reset flow
@@ -94,23 +94,23 @@ vtune-curve:
 clean:
 	rm -rf build
 
-# shortest CLK high time and cycle at ss, 0 and 70 C, in the slowest state, outside CI: the reads
-# of the clocking testbench at each point, the high time at a 10 ns period and then the cycle at
-# the shortest high time, about 40 minutes on 6 cores
+# CLK high and low times and the shortest cycle at ss, 0 and 70 C, in the slowest state, outside
+# CI: high times down to 0.5 ns and low times down to 0.5 ns at the 5 ns cycle, then the cycle
+# down past its first failure with CLK high for 0.5 ns, about 25 minutes on 6 cores
 CLOCKING_AT := --at temp=0,70 --at tuning=15
 CLOCKING_SIM := signoff sim $(CONFIG) clocking --corner ss $(CLOCKING_AT) -j 6
-CLOCKING_HIGH := --at period=10n --at clock_high=1.5n,2n,2.5n,3n
-CLOCKING_CYCLE := --at period=4.5n,5n,5.5n,6n,7n,8n,9n --at clock_high=2.5n
+CLOCKING_PHASE := --at period=5n --at clock_high=0.5n,1n,1.5n,2.5n,3.5n,4n,4.5n
+CLOCKING_CYCLE := --at period=2.5n,3n,3.5n,4n,4.5n --at clock_high=0.5n
 # A point that reads bits wrong makes signoff sim exit 1, and the sweeps look for such points,
 # so make goes on past them; clocking_table.py then fails on any point of the sweeps that has no
 # run, and on any run that printed no bit count.
 clocking: generate layout
-	-$(CLOCKING_SIM) $(CLOCKING_HIGH) --out build/clocking/high
+	-$(CLOCKING_SIM) $(CLOCKING_PHASE) --out build/clocking/phase
 	-$(CLOCKING_SIM) $(CLOCKING_CYCLE) --out build/clocking/cycle
 	$(PYTHON) benches/clocking_table.py \
-		--run build/clocking/high "$(CLOCKING_AT) $(CLOCKING_HIGH)" \
+		--run build/clocking/phase "$(CLOCKING_AT) $(CLOCKING_PHASE)" \
 		--run build/clocking/cycle "$(CLOCKING_AT) $(CLOCKING_CYCLE)" \
-		--command "$(CLOCKING_SIM) $(CLOCKING_HIGH); $(CLOCKING_SIM) $(CLOCKING_CYCLE)" \
+		--command "$(CLOCKING_SIM) $(CLOCKING_PHASE); $(CLOCKING_SIM) $(CLOCKING_CYCLE)" \
 		--output doc/results/clocking.csv
 
 # repair yield of the BIST on the model at ss and 0 C, outside CI: each die is the bist testbench's

@@ -1,79 +1,115 @@
-* Novarail access control, stateless pulses from the rising clock edge
+* Novarail access control, self-timed from the rising clock edge
 .subckt control CLK CSR WER ACTIVE PCB WLEN WREN SAE VDD GND
-* delay line; every tap is CLK delayed by an even number of stages, so each
-* window is the AND of an early tap and an inverted late tap. A window must be
-* shorter than the high phase of CLK: at ss and 0 C, CLK high for 2 ns read 16 bits
-* wrong and 2.5 ns read every bit right.
-* A self-timed start from a latch was tried and taken out: at ss and 70 C the line
-* needs 5.8 ns to C6 and as long again to return, over the 10 ns cycle. The stages
-* are minimum width and long channel, since their gate area sets most of the energy
-* of the control block.
-* CLK to C1, precharge release
-xd1a_p D1A CLK VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-xd1a_n D1A CLK GND GND sg13_lv_nmos w=0.15u l=0.40u
-xd1b_p C1 D1A VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-xd1b_n C1 D1A GND GND sg13_lv_nmos w=0.15u l=0.40u
+* The rising CLK edge sets the internal clock ICLK, and the last tap of its own delay line
+* clears it. Every window is an AND with ICLK, so the clear ends all of them at once, and the
+* line's stages are NANDs with the line clock LINE, which follows ICLK two inverters later.
+* The windows are therefore off before any tap moves, whatever order the taps return in, and
+* every tap is back at rest within three gates of the clear, whatever CLK does.
 
-* C1 to C2, wordline start after decode and rail settling. A row woken by its own
-* access leaves GND_HI through ROWACT and its footer's select logic, which takes 1.2 ns
-* at ss and 0 C on the drawn core; with 1 um stages WLEN rose 0.1 ns too early and the
-* rail was 59 mV off. 1.2 um stages add about 0.4 ns and still end the precharge
-* window (C6) before CLK falls at ss.
-xd2a_p D2A C1 VDD VDD sg13_lv_pmos w=0.15u l=1.20u
-xd2a_n D2A C1 GND GND sg13_lv_nmos w=0.15u l=1.20u
-xd2b_p C2 D2A VDD VDD sg13_lv_pmos w=0.15u l=1.20u
-xd2b_n C2 D2A GND GND sg13_lv_nmos w=0.15u l=1.20u
+* edge pulse: SETB is low for three long-channel inverters after CLK rises
+xp1_p P1 CLK VDD VDD sg13_lv_pmos w=0.15u l=0.50u
+xp1_n P1 CLK GND GND sg13_lv_nmos w=0.15u l=0.50u
+xp2_p P2 P1 VDD VDD sg13_lv_pmos w=0.15u l=0.50u
+xp2_n P2 P1 GND GND sg13_lv_nmos w=0.15u l=0.50u
+xp3_p P3 P2 VDD VDD sg13_lv_pmos w=0.15u l=0.50u
+xp3_n P3 P2 GND GND sg13_lv_nmos w=0.15u l=0.50u
+xps_pa SETB CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xps_pb SETB P3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xps_na SETB CLK PS1 GND sg13_lv_nmos w=0.45u l=0.13u
+xps_nb PS1 P3 GND GND sg13_lv_nmos w=0.45u l=0.13u
 
-* C2 to C3, read wordline width and sense enable. At 0.34 um the split of the far column
-* at SAE was 119 to 121 mV at ss and 0 C against the 120 mV budget; 0.40 um stages keep the
-* wordline on about 0.1 ns longer, for 214 to 222 mV there.
-xd3a_p D3A C2 VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-xd3a_n D3A C2 GND GND sg13_lv_nmos w=0.15u l=0.40u
-xd3b_p C3 D3A VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-xd3b_n C3 D3A GND GND sg13_lv_nmos w=0.15u l=0.40u
+* internal clock: NAND set-reset latch, set by SETB, cleared by DONEB; set wins a tie
+xlq_pa LQ SETB VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+xlq_pb LQ LQB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xlq_na LQ SETB LQ1 GND sg13_lv_nmos w=0.60u l=0.13u
+xlq_nb LQ1 LQB GND GND sg13_lv_nmos w=0.60u l=0.13u
+xlb_pa LQB LQ VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xlb_pb LQB DONEB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xlb_na LQB LQ LB1 GND sg13_lv_nmos w=0.30u l=0.13u
+xlb_nb LB1 DONEB GND GND sg13_lv_nmos w=0.30u l=0.13u
 
-* C3 to C4, end of the write wordline
-xd4a_p D4A C3 VDD VDD sg13_lv_pmos w=0.15u l=0.80u
-xd4a_n D4A C3 GND GND sg13_lv_nmos w=0.15u l=0.80u
-xd4b_p C4 D4A VDD VDD sg13_lv_pmos w=0.15u l=0.80u
-xd4b_n C4 D4A GND GND sg13_lv_nmos w=0.15u l=0.80u
+* ICLK drives the four window gates, LINE the five stages of the line
+xic1_p ICLKB LQ VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xic1_n ICLKB LQ GND GND sg13_lv_nmos w=0.30u l=0.13u
+xic2_p ICLK ICLKB VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+xic2_n ICLK ICLKB GND GND sg13_lv_nmos w=0.60u l=0.13u
+xln1_p LINEB ICLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xln1_n LINEB ICLK GND GND sg13_lv_nmos w=0.30u l=0.13u
+xln2_p LINE LINEB VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+xln2_n LINE LINEB GND GND sg13_lv_nmos w=0.60u l=0.13u
 
-* C4 to C5, write driver off after the wordline has fallen. The wordline falls about
-* 0.26 ns after WLEN at sf, through the row NAND3 and its driver, so 0.4 um stages let
-* WREN fall first and the write ended on floating bitlines; 1 um stages keep it on
-* until the wordline is off.
-xd5a_p D5A C4 VDD VDD sg13_lv_pmos w=0.15u l=1.00u
-xd5a_n D5A C4 GND GND sg13_lv_nmos w=0.15u l=1.00u
-xd5b_p C5 D5A VDD VDD sg13_lv_pmos w=0.15u l=1.00u
-xd5b_n C5 D5A GND GND sg13_lv_nmos w=0.15u l=1.00u
+* Delay stages: a NAND2 of LINE and the previous tap, then an inverter. The rise of a tap is
+* slow (long NMOS stack in the NAND, long PMOS in the inverter) and its fall is fast (short
+* LINE PMOS in the NAND, short NMOS in the inverter), so the line rises in nanoseconds and
+* returns in two gates.
+* LINE to C1, wake of the addressed row's footers: CLK to ACTIVE, ACTIVE to ROWACT and the
+* footer's own settling, two stages
+xs1a_pl S1A LINE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xs1a_pi S1A LINE VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xs1a_na S1A LINE S1AN GND sg13_lv_nmos w=0.15u l=0.60u
+xs1a_nb S1AN LINE GND GND sg13_lv_nmos w=0.15u l=0.60u
+xs1b_p T1 S1A VDD VDD sg13_lv_pmos w=0.15u l=0.60u
+xs1b_n T1 S1A GND GND sg13_lv_nmos w=0.30u l=0.13u
+xs2a_pl S2A LINE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xs2a_pi S2A T1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xs2a_na S2A LINE S2AN GND sg13_lv_nmos w=0.15u l=0.60u
+xs2a_nb S2AN T1 GND GND sg13_lv_nmos w=0.15u l=0.60u
+xs2b_p C1 S2A VDD VDD sg13_lv_pmos w=0.15u l=0.60u
+xs2b_n C1 S2A GND GND sg13_lv_nmos w=0.30u l=0.13u
 
-* C5 to C6, precharge back on once the write driver has let go
-xd6a_p D6A C5 VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-xd6a_n D6A C5 GND GND sg13_lv_nmos w=0.15u l=0.40u
-xd6b_p C6 D6A VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-xd6b_n C6 D6A GND GND sg13_lv_nmos w=0.15u l=0.40u
+* C1 to C2, two inverters: bitlines released and write data on them just before the
+* wordline opens
+xb2a_p B2 C1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xb2a_n B2 C1 GND GND sg13_lv_nmos w=0.15u l=0.13u
+xb2b_p C2 B2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xb2b_n C2 B2 GND GND sg13_lv_nmos w=0.15u l=0.13u
 
-* inverted late taps and read flag
-xi5_p C5B C5 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xi5_n C5B C5 GND GND sg13_lv_nmos w=0.15u l=0.13u
-xi6_p C6B C6 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xi6_n C6B C6 GND GND sg13_lv_nmos w=0.15u l=0.13u
+* C2 to C3, read wordline width, which sets the far column's split at SAE
+xs3a_pl S3A LINE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xs3a_pi S3A C2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xs3a_na S3A LINE S3AN GND sg13_lv_nmos w=0.15u l=0.25u
+xs3a_nb S3AN C2 GND GND sg13_lv_nmos w=0.15u l=0.25u
+xs3b_p C3 S3A VDD VDD sg13_lv_pmos w=0.15u l=0.25u
+xs3b_n C3 S3A GND GND sg13_lv_nmos w=0.30u l=0.13u
+
+* C3 to C4, the read wordline falls below VDD/2 before SAE, so the amplifier's kick does not
+* reach the cell; C4 also ends the write wordline
+xs4a_pl S4A LINE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xs4a_pi S4A C3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xs4a_na S4A LINE S4AN GND sg13_lv_nmos w=0.15u l=0.40u
+xs4a_nb S4AN C3 GND GND sg13_lv_nmos w=0.15u l=0.40u
+xs4b_p C4 S4A VDD VDD sg13_lv_pmos w=0.15u l=0.40u
+xs4b_n C4 S4A GND GND sg13_lv_nmos w=0.30u l=0.13u
+
+* C4 to C5, sense decision and output latch in a read, wordline off before WREN in a write
+xs5a_pl S5A LINE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xs5a_pi S5A C4 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xs5a_na S5A LINE S5AN GND sg13_lv_nmos w=0.15u l=0.80u
+xs5a_nb S5AN C4 GND GND sg13_lv_nmos w=0.15u l=0.80u
+xs5b_p C5 S5A VDD VDD sg13_lv_pmos w=0.15u l=0.80u
+xs5b_n C5 S5A GND GND sg13_lv_nmos w=0.30u l=0.13u
+
+* C5 clears the internal clock
+xdn_p DONEB C5 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xdn_n DONEB C5 GND GND sg13_lv_nmos w=0.30u l=0.13u
+
+* registered flags
 xiw_p WERB WER VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xiw_n WERB WER GND GND sg13_lv_nmos w=0.15u l=0.13u
 
-* ACTIVE follows the registered CS and drives 64 header and footer gates
+* ACTIVE follows the registered CS and drives 32 header gates and 16 row wake gates
 xa1_p ACTB CSR VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xa1_n ACTB CSR GND GND sg13_lv_nmos w=0.30u l=0.13u
 xa2_p ACTIVE ACTB VDD VDD sg13_lv_pmos w=3.0u l=0.13u
 xa2_n ACTIVE ACTB GND GND sg13_lv_nmos w=1.5u l=0.13u
 
-* PCB = CSR & C1 & !C6
-xpn_pa PCBN CSR VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xpn_pb PCBN C1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xpn_pc PCBN C6B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xpn_na PCBN CSR PN1 GND sg13_lv_nmos w=0.45u l=0.13u
-xpn_nb PN1 C1 PN2 GND sg13_lv_nmos w=0.45u l=0.13u
-xpn_nc PN2 C6B GND GND sg13_lv_nmos w=0.45u l=0.13u
+* PCB = ICLK & CSR & C1, high releases the precharge
+xpn_pa PCBN ICLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xpn_pb PCBN CSR VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xpn_pc PCBN C1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xpn_na PCBN ICLK PN1 GND sg13_lv_nmos w=0.45u l=0.13u
+xpn_nb PN1 CSR PN2 GND sg13_lv_nmos w=0.45u l=0.13u
+xpn_nc PN2 C1 GND GND sg13_lv_nmos w=0.45u l=0.13u
 xpb_p PCB PCBN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 xpb_n PCB PCBN GND GND sg13_lv_nmos w=1.0u l=0.13u
 
@@ -87,37 +123,39 @@ xe_nb EN1 C4 GND GND sg13_lv_nmos w=0.30u l=0.13u
 xe_nc ENDB WERB EN2 GND sg13_lv_nmos w=0.30u l=0.13u
 xe_nd EN2 C3 GND GND sg13_lv_nmos w=0.30u l=0.13u
 
-* WLEN = CSR & C2 & ENDB
-xwn_pa WLN CSR VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xwn_pb WLN C2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xwn_pc WLN ENDB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xwn_na WLN CSR WN1 GND sg13_lv_nmos w=0.45u l=0.13u
-xwn_nb WN1 C2 WN2 GND sg13_lv_nmos w=0.45u l=0.13u
-xwn_nc WN2 ENDB GND GND sg13_lv_nmos w=0.45u l=0.13u
+* WLEN = ICLK & CSR & C2 & ENDB
+xwn_pa WLN ICLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xwn_pb WLN CSR VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xwn_pc WLN C2 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xwn_pd WLN ENDB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xwn_na WLN ICLK WN1 GND sg13_lv_nmos w=0.90u l=0.13u
+xwn_nb WN1 CSR WN2 GND sg13_lv_nmos w=0.90u l=0.13u
+xwn_nc WN2 C2 WN3 GND sg13_lv_nmos w=0.90u l=0.13u
+xwn_nd WN3 ENDB GND GND sg13_lv_nmos w=0.90u l=0.13u
 xwb_p WLEN WLN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 xwb_n WLEN WLN GND GND sg13_lv_nmos w=1.0u l=0.13u
 
-* SAE = CSR & !WER & C3 & !C6
-xsn_pa SAN CSR VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xsn_pb SAN WERB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xsn_pc SAN C3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xsn_pd SAN C6B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xsn_na SAN CSR SN1 GND sg13_lv_nmos w=0.60u l=0.13u
-xsn_nb SN1 WERB SN2 GND sg13_lv_nmos w=0.60u l=0.13u
-xsn_nc SN2 C3 SN3 GND sg13_lv_nmos w=0.60u l=0.13u
-xsn_nd SN3 C6B GND GND sg13_lv_nmos w=0.60u l=0.13u
+* SAE = ICLK & CSR & !WER & C4
+xsn_pa SAN ICLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xsn_pb SAN CSR VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xsn_pc SAN WERB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xsn_pd SAN C4 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xsn_na SAN ICLK SN1 GND sg13_lv_nmos w=0.90u l=0.13u
+xsn_nb SN1 CSR SN2 GND sg13_lv_nmos w=0.90u l=0.13u
+xsn_nc SN2 WERB SN3 GND sg13_lv_nmos w=0.90u l=0.13u
+xsn_nd SN3 C4 GND GND sg13_lv_nmos w=0.90u l=0.13u
 xsb_p SAE SAN VDD VDD sg13_lv_pmos w=4.0u l=0.13u
 xsb_n SAE SAN GND GND sg13_lv_nmos w=2.0u l=0.13u
 
-* WREN = CSR & WER & C1 & !C5
-xrn_pa WRN CSR VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xrn_pb WRN WER VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xrn_pc WRN C1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xrn_pd WRN C5B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xrn_na WRN CSR RN1 GND sg13_lv_nmos w=0.60u l=0.13u
-xrn_nb RN1 WER RN2 GND sg13_lv_nmos w=0.60u l=0.13u
-xrn_nc RN2 C1 RN3 GND sg13_lv_nmos w=0.60u l=0.13u
-xrn_nd RN3 C5B GND GND sg13_lv_nmos w=0.60u l=0.13u
+* WREN = ICLK & CSR & WER & C1
+xrn_pa WRN ICLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xrn_pb WRN CSR VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xrn_pc WRN WER VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xrn_pd WRN C1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xrn_na WRN ICLK RN1 GND sg13_lv_nmos w=0.60u l=0.13u
+xrn_nb RN1 CSR RN2 GND sg13_lv_nmos w=0.60u l=0.13u
+xrn_nc RN2 WER RN3 GND sg13_lv_nmos w=0.60u l=0.13u
+xrn_nd RN3 C1 GND GND sg13_lv_nmos w=0.60u l=0.13u
 xrb_p WREN WRN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 xrb_n WREN WRN GND GND sg13_lv_nmos w=1.0u l=0.13u
 .ends control

@@ -18,21 +18,58 @@ def test_checkerboard_alternates_by_row_and_inverts():
         assert generate.checkerboard(row, inverse=True) == word ^ 0xFFFF
 
 
-def test_function_sequence_covers_64_accesses_with_standby_between_phases():
+def test_function_sequence_covers_64_accesses_and_enters_standby_between_phases():
     cycles = generate.function_cycles()
     kinds = [c.kind for c in cycles]
     assert kinds.count("write") == 32 and kinds.count("read") == 32
-    assert kinds[0] == "standby" and kinds[17] == "standby" and kinds[34] == "standby"
+    assert kinds[0] == "standby" and kinds[17] == "standby" and kinds.count("standby") == 2
     for read, write in zip(cycles[18:34], cycles[1:17]):
         assert (read.row, read.data) == (write.row, write.data)
+    for read, write in zip(cycles[50:66], cycles[34:50]):
+        assert (read.row, read.data) == (write.row, write.data)
+        assert read.data == generate.checkerboard(read.row, inverse=True)
 
 
-def test_read_checks_sample_each_bit_at_the_end_of_its_read():
+def test_clock_rises_half_a_period_after_the_inputs_change():
+    assert generate.PERIOD == 5e-9
+    assert generate.clock_edge(0) == 2.5e-9
+    assert abs(generate.clock_edge(7) - 37.5e-9) < 1e-18
+    # DOUT of cycle k is taken 0.2 ns before the edge of cycle k + 1, never at or after it
+    assert abs(generate.sample_time(3) - (4 * 5e-9 + 2.5e-9 - 0.2e-9)) < 1e-18
+    assert generate.sample_time(3) < generate.clock_edge(4)
+    assert generate.sample_time(3) > generate.clock_edge(3) + 4e-9
+    deck = generate.function_deck()
+    assert "vclk clk_src 0 pulse(0 {vdd} 2.5n 0.1n 0.1n 2.4n 5n)" in deck
+    # the clock follows the period it is given, not an absolute delay
+    ten = "\n".join(generate.input_lines([generate.Cycle("read")], tune_static={}, period=10e-9))
+    assert "vclk clk_src 0 pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)" in ten
+
+
+def test_times_are_written_exactly():
+    assert generate.seconds(1030.1e-9) == "1030.1n"
+    assert generate.seconds(1030e-9) == "1030n"
+    assert generate.seconds(2.5e-9) == "2.5n"
+    assert generate.seconds(0.0) == "0n"
+    assert generate.seconds(12345.675e-9) == "12345.675n"
+    with pytest.raises(ValueError):
+        generate.seconds(-1e-9)
+    with pytest.raises(ValueError):
+        generate.seconds(float("nan"))
+
+
+def test_a_0p1_ns_edge_past_1_us_survives():
+    levels = [0] * 206 + [1]
+    text = generate.pwl(levels)
+    # the change at cycle 206 starts at 1030 ns and ends 0.1 ns later
+    assert text == "0n 0 1030n 0 1030.1n {vdd}"
+
+
+def test_read_checks_sample_each_bit_just_before_the_next_edge():
     cycles = [generate.Cycle("standby"), generate.Cycle("read", 3, 0x8001)]
     lines = generate.read_checks(cycles)
-    at = f"at={generate.seconds(1 * generate.PERIOD + generate.CLOCK_DELAY + generate.SAMPLE_DELAY)}"
+    assert generate.seconds(generate.sample_time(1)) == "12.3n"
     measures = [line for line in lines if line.startswith("meas tran d1_")]
-    assert len(measures) == 16 and all(at in line for line in measures)
+    assert len(measures) == 16 and all("at=12.3n" in line for line in measures)
     # an expected 1 fails below 80 % of the supply, an expected 0 above 20 %
     assert "let errors = errors + (d1_0 lt 0.8*supply)" in lines
     assert "let errors = errors + (d1_15 lt 0.8*supply)" in lines
@@ -47,11 +84,20 @@ def test_a_figure_needs_every_check_done():
     assert generate.read_check_count(cycles) == 512
     deck = generate.function_deck()
     assert "if checked = 512\n  let bit_errors = errors\n  print bit_errors\nend" in deck
+    # the run ends at the edge after the last read, past its sample
+    assert "tran 50p 332.5n 0 0.1n" in deck
 
 
 def test_pwl_edges_sit_at_cycle_starts():
     text = generate.pwl([0, 1, 1, 0])
-    assert text == "0n 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0"
+    assert text == "0n 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0"
+    assert generate.pwl([0, 1], period=10e-9) == "0n 0 10n 0 10.1n {vdd}"
+
+
+def test_energy_keeps_the_10_ns_cycle_of_its_definition():
+    deck = generate.energy_deck()
+    assert "vclk clk_src 0 pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)" in deck
+    assert "tran 50p 65n 0 0.1n" in deck
 
 
 def test_tunemap_code_is_unique_and_never_empty():
@@ -63,10 +109,22 @@ def test_tunemap_code_is_unique_and_never_empty():
 
 def test_access_deck_times_each_read_to_the_output_that_must_rise():
     deck = generate.access_deck()
-    assert "meas tran access0 trig v(WL15) val=$&half rise=1 td=20n targ v(SOB15)" in deck
-    assert "meas tran access1 trig v(WL15) val=$&half rise=1 td=50n targ v(SO15)" in deck
+    assert "meas tran access0 trig v(WL15) val=$&half rise=1 td=12.5n targ v(SOB15)" in deck
+    assert "meas tran access1 trig v(WL15) val=$&half rise=1 td=27.5n targ v(SO15)" in deck
     assert "if checked = 32\n  let read_errors = errors" in deck
     assert "  if errors = 0\n    print read_access_ns\n  end" in deck
+
+
+def test_access_deck_takes_the_dip_of_the_bitline_that_stays_high():
+    deck = generate.access_deck()
+    # a read of 0 discharges BL, so BLB must hold; a read of 1 the other way round
+    assert "meas tran high_open0 find v(BLB15) at=$&twl0" in deck
+    assert "meas tran high_low0 min v(BLB15) from=$&twl0 to=$&twloff0" in deck
+    assert "meas tran high_open1 find v(BL15) at=$&twl1" in deck
+    assert "meas tran twloff1 when v(WL15)=$&half fall=1 td=27.5n" in deck
+    assert "let dip1 = high_open1 - high_low1" in deck
+    # the worst of both reads, whichever is larger
+    assert "let bitline_dip_mv = dip0*1e3\nif dip1*1e3 > bitline_dip_mv\n  let bitline_dip_mv = dip1*1e3\nend" in deck
 
 
 def test_wake_cycles_are_the_accesses_that_change_row():
@@ -91,23 +149,24 @@ def test_access_deck_rail_targets_follow_the_row_of_the_access():
         assert f"let error = abs(at{point}_gndl15 - (tbit2*ghi))" in deck
         assert f"let error = abs(at{point}_gndr15 - (tbit3*ghi))" in deck
         assert f"let error = abs(at{point}_vddr0 - (supply - tbit1*(supply - vlo)))" in deck
-    assert "meas tran twlen0 when v(WLEN)=$&half rise=1 td=10n" in deck
-    assert "meas tran twlen1 when v(WLEN)=$&half rise=1 td=50n" in deck
+    assert "meas tran twlen0 when v(WLEN)=$&half rise=1 td=7.5n" in deck
+    assert "meas tran twlen1 when v(WLEN)=$&half rise=1 td=27.5n" in deck
     # the figure needs all 16 rail measures
     assert "  if rails_checked = 16\n    print rail_error_mv\n  end" in deck
 
 
 def test_access_deck_takes_the_gnd_peak_from_the_wordline_edge():
     deck = generate.access_deck()
-    assert "meas tran peak_gndl1 max v(xcore.GNDL15) from=$&twl1 to=60n" in deck
-    assert "meas tran peak_gndr0 max v(xcore.GNDR15) from=$&twl0 to=30n" in deck
+    assert "meas tran peak_gndl1 max v(xcore.GNDL15) from=$&twl1 to=32.5n" in deck
+    assert "meas tran peak_gndr0 max v(xcore.GNDR15) from=$&twl0 to=17.5n" in deck
 
 
 def test_generated_files_match_the_generator():
     for name, text in [("function.sp", generate.function_deck()), ("access.sp", generate.access_deck()),
                        ("leakage.sp", generate.leakage_deck()),
                        ("energy.sp", generate.energy_deck()), ("core_tunemap.sp", generate.core_tunemap_deck()),
-                       ("pattern.sp", generate.pattern_deck())]:
+                       ("pattern.sp", generate.pattern_deck()), ("clocking.sp", generate.clocking_deck()),
+                       ("control.sp", generate.control_deck())]:
         assert (generate.HERE / name).read_text() == text, name
 
 
