@@ -1,9 +1,10 @@
 // March C- BIST with Crosshairs repair for the Novarail macro.
 // A request runs March C- untuned and records ZERO and ONE read failures as row and column
-// vectors. In standby it then sets the TUNE buses from those records by the repair table (a row
-// with both kinds takes only the ZERO row half) and runs March C- again under that tuning.
-// At the end it clears the row half of every row and the column half of every column that
-// failed the retest, so the TUNE buses keep only confirmed repairs for mission use.
+// vectors, comparing each read a cycle after it registers mem_dout. In standby it then sets the
+// TUNE buses from those records by the repair table (a row with both kinds takes only the ZERO
+// row half) and runs March C- again under that tuning. At the end it clears the row half of
+// every row and the column half of every column that failed the retest, so the TUNE buses keep
+// only confirmed repairs for mission use.
 
 `include "repair_table.svh"
 
@@ -51,7 +52,7 @@ module novarail_bist #(
 
   phase_t      phase;
   logic        retest;
-  logic        drained;
+  logic [1:0]  drain_cycles;
 
   // March position: element 0 to 5, operation within the element, word
   logic [2:0]  element;
@@ -61,10 +62,16 @@ module novarail_bist #(
   // the data bit of the access on the bus; a read expects it back
   logic        data;
 
-  // read in flight, captured when the macro samples it
+  // read in flight, taken when the macro samples the access
   logic        check_valid;
   logic        check_data;
   logic [3:0]  check_row;
+
+  // read data registered from mem_dout, with its access one stage behind
+  logic [15:0] read_data;
+  logic        compare_valid;
+  logic        compare_data;
+  logic [3:0]  compare_row;
 
   // March C- elements
   logic        down;
@@ -83,15 +90,15 @@ module novarail_bist #(
     last_word = down ? (word == 4'd0) : (word == 4'd15);
   end
 
-  // compare of the read data
+  // compare of the registered read data
   logic [15:0] zero_bits;
   logic [15:0] one_bits;
   logic [15:0] row_select;
 
   always_comb begin
-    zero_bits  = (check_valid && !check_data) ? mem_dout : 16'h0000;
-    one_bits   = (check_valid && check_data) ? ~mem_dout : 16'h0000;
-    row_select = 16'h0001 << check_row;
+    zero_bits  = (compare_valid && !compare_data) ? read_data : 16'h0000;
+    one_bits   = (compare_valid && compare_data) ? ~read_data : 16'h0000;
+    row_select = 16'h0001 << compare_row;
   end
 
   // repair from the first records
@@ -128,19 +135,19 @@ module novarail_bist #(
   // sequencer and bus
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase    <= IDLE;
-      busy     <= 1'b0;
-      done     <= 1'b0;
-      pass     <= 1'b0;
-      retest   <= 1'b0;
-      drained  <= 1'b0;
-      element  <= 3'd0;
-      step     <= 1'b0;
-      word     <= 4'd0;
-      mem_cs   <= 1'b0;
-      mem_we   <= 1'b0;
-      mem_addr <= 4'd0;
-      data     <= 1'b0;
+      phase        <= IDLE;
+      busy         <= 1'b0;
+      done         <= 1'b0;
+      pass         <= 1'b0;
+      retest       <= 1'b0;
+      drain_cycles <= 2'd0;
+      element      <= 3'd0;
+      step         <= 1'b0;
+      word         <= 4'd0;
+      mem_cs       <= 1'b0;
+      mem_we       <= 1'b0;
+      mem_addr     <= 4'd0;
+      data         <= 1'b0;
     end else begin
       case (phase)
         IDLE: begin
@@ -171,22 +178,23 @@ module novarail_bist #(
               element <= element + 3'd1;
               word    <= (element == 3'd2 || element == 3'd3) ? 4'd15 : 4'd0;
             end else begin
-              phase   <= DRAIN;
-              drained <= 1'b0;
+              phase        <= DRAIN;
+              drain_cycles <= 2'd0;
             end
           end
         end
 
-        // Two cycles in standby: the last read is sampled by the macro, then compared.
+        // Three cycles in standby: the macro samples the last read, its data is registered,
+        // and the compare lands in the records before REPAIR or FINISH reads them.
         DRAIN: begin
-          mem_cs   <= 1'b0;
-          mem_we   <= 1'b0;
-          mem_addr <= 4'd0;
-          data     <= 1'b0;
-          drained  <= 1'b1;
-          if (drained && retest) begin
+          mem_cs       <= 1'b0;
+          mem_we       <= 1'b0;
+          mem_addr     <= 4'd0;
+          data         <= 1'b0;
+          drain_cycles <= drain_cycles + 2'd1;
+          if (drain_cycles == 2'd2 && retest) begin
             phase <= FINISH;
-          end else if (drained) begin
+          end else if (drain_cycles == 2'd2) begin
             phase <= REPAIR;
           end
         end
@@ -213,17 +221,28 @@ module novarail_bist #(
     end
   end
 
-  // read in flight
+  // read in flight, then its compare stage
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      check_valid <= 1'b0;
-      check_data  <= 1'b0;
-      check_row   <= 4'd0;
+      check_valid   <= 1'b0;
+      check_data    <= 1'b0;
+      check_row     <= 4'd0;
+      compare_valid <= 1'b0;
+      compare_data  <= 1'b0;
+      compare_row   <= 4'd0;
     end else begin
-      check_valid <= mem_cs && !mem_we;
-      check_data  <= data;
-      check_row   <= mem_addr;
+      check_valid   <= mem_cs && !mem_we;
+      check_data    <= data;
+      check_row     <= mem_addr;
+      compare_valid <= check_valid;
+      compare_data  <= check_data;
+      compare_row   <= check_row;
     end
+  end
+
+  // DOUT arrives late in the cycle, so mem_dout goes straight into flops with no logic in front.
+  always_ff @(posedge clk) begin
+    read_data <= mem_dout;
   end
 
   // failure records

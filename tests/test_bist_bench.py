@@ -40,8 +40,8 @@ def synthetic_log(case):
 
     # (access or None, read data, TUNE) for every cycle, with the standby cycles of the BIST
     cycles = [(None, None, Tune())] * 2
-    for result, tune, drain in ((run.first, Tune(), (Tune(), Tune(), run.retest_tune)),
-                                (run.second, run.retest_tune, (run.retest_tune, run.retest_tune, run.tune))):
+    for result, tune, drain in ((run.first, Tune(), (Tune(), Tune(), Tune(), run.retest_tune)),
+                                (run.second, run.retest_tune, (run.retest_tune,) * 3 + (run.tune,))):
         cycles += [(access, word, tune) for access, word in zip(march.march_pass(), result.reads)]
         cycles += [(None, None, drain_tune) for drain_tune in drain]
 
@@ -134,14 +134,14 @@ def test_missing_access_fails_the_trace():
 def test_missing_standby_between_passes_fails_the_trace():
     case = die_case()
     lines = synthetic_log(case).splitlines()
-    text = "\n".join(line for line in lines if not line.startswith("standby 162 ")
-                     and not line.startswith("standby 163 ") and not line.startswith("standby 164 "))
+    drain = tuple(f"standby {cycle} " for cycle in range(162, 166))
+    text = "\n".join(line for line in lines if not line.startswith(drain))
     # renumber the second pass to follow the first directly
     renumbered = []
     for line in text.splitlines():
         words = line.split()
-        if words[0] in ("access", "standby") and int(words[1]) >= 165:
-            words[1] = str(int(words[1]) - 3)
+        if words[0] in ("access", "standby") and int(words[1]) >= 166:
+            words[1] = str(int(words[1]) - 4)
         renumbered.append(" ".join(words))
     failed = checked(case, "\n".join(renumbered))
     assert any("no standby cycle" in line for line in failed)
@@ -278,7 +278,7 @@ def test_icarus_bist_loading_tune_on_the_first_drain_cycle_fails(tmp_path):
     assert source.count(condition) == 1
     mutant = tmp_path / "novarail_bist.sv"
     mutant.write_text(source.replace(condition, condition.replace(
-        "(phase == REPAIR)", "(phase == REPAIR || (phase == DRAIN && !drained && !retest))")))
+        "(phase == REPAIR)", "(phase == REPAIR || (phase == DRAIN && drain_cycles == 2'd0 && !retest))")))
     cases, _ = bist.build_cases(spread_die(), PRODUCT_TABLE)
     timing = tmp_path / "timing.txt"
     timing.write_text("# stub model reads no parameter\n")
