@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from novarail import icarus  # noqa: E402
 from novarail.errors import MeasureError  # noqa: E402
 
-PERIOD_NS = 10
+PERIOD_NS = 5
 RESET_CYCLES = 3
 FINISHED = "reset test finished"
 UNKNOWN = re.compile(r"^unknown (\S+) (after release|one clock later)$")

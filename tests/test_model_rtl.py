@@ -89,3 +89,14 @@ def test_model_flips_a_cell_whose_read_margin_is_under_the_percentile(binary, tm
     result = run(binary, f"+timing={timing_file(tmp_path / 't.txt')}", f"+margins={margins}")
     assert result.returncode != 0
     assert "model read 8000, expected 0000" in result.stdout
+
+
+def test_output_after_the_next_edge_fails(binary, tmp_path):
+    # CLK to WLEN of 4.5 ns puts DOUT past the 5 ns cycle
+    slow = parameters() | {"clock_to_wordline_enable": 4.5e-9}
+    path = tmp_path / "t.txt"
+    modeltiming.write_timing(path, slow)
+    result = run(binary, f"+timing={path}", "+margins=none")
+    assert result.returncode != 0
+    late = [line for line in result.stdout.splitlines() if line.startswith("model output at")]
+    assert len(late) == 2, result.stdout

@@ -23,7 +23,9 @@ module bist_tb #(
   logic [15:0] retest_zero_rows, retest_zero_columns, retest_one_rows, retest_one_columns;
   logic [4:0]  mixed_rows;
 
-  always #5 clk = ~clk;
+  localparam realtime PERIOD = 5.0;
+
+  always #(PERIOD / 2) clk = ~clk;
 
   novarail memory (
     .CLK(clk), .CS(mem_cs), .WE(mem_we), .ADDR(mem_addr), .DIN(mem_din), .DOUT(mem_dout),
@@ -38,6 +40,21 @@ module bist_tb #(
     ) bist (.*);
   end else begin : product
     novarail_bist bist (.*);
+  end
+
+  // The model's DOUT must land before the edge at which the BIST registers it. Its
+  // output_time is in ps, and each falling edge checks the read of the rising edge before.
+  real slowest_dout = 0.0;
+
+  always @(negedge clk) begin
+    real edge_ps;
+    edge_ps = ($realtime - PERIOD / 2) * 1000.0;
+    if (memory.output_time > edge_ps) begin
+      if (memory.output_time >= edge_ps + PERIOD * 1000.0)
+        $fatal(1, "bist_tb: DOUT of the read at %.0f ps lands at %.0f ps, after the next edge",
+               edge_ps, memory.output_time);
+      if (memory.output_time - edge_ps > slowest_dout) slowest_dout = memory.output_time - edge_ps;
+    end
   end
 
   string log_path;
@@ -122,6 +139,7 @@ module bist_tb #(
     $fdisplay(log, "cycles %0d", cycle);
     $fdisplay(log, "end");
     $fclose(log);
+    $display("bist_tb: slowest clock to DOUT %.0f ps in a %.0f ps cycle", slowest_dout, PERIOD * 1000.0);
     $finish;
   end
 

@@ -11,6 +11,9 @@ module directed_case #(
   parameter logic [3:0] ONE_REPAIR = 4'b0100,
   parameter int         FLIP_ROW = -1,
   parameter int         FLIP_COLUMN = 0,
+  parameter int         WRONG_ROW = -1,
+  parameter int         WRONG_COLUMN = 0,
+  parameter int         ACCESS_TIME = 1000,
   parameter logic [1:0] ZERO_COLUMN_HALF = 2'b00,
   parameter logic [1:0] ZERO_ROW_HALF = 2'b10,
   parameter logic [1:0] ONE_COLUMN_HALF = 2'b00,
@@ -44,7 +47,8 @@ module directed_case #(
   memory_stub #(
     .ZERO_ROW(ZERO_ROW), .ZERO_COLUMN(ZERO_COLUMN), .ZERO_REPAIR(ZERO_REPAIR),
     .ONE_ROW(ONE_ROW), .ONE_COLUMN(ONE_COLUMN), .ONE_REPAIR(ONE_REPAIR),
-    .FLIP_ROW(FLIP_ROW), .FLIP_COLUMN(FLIP_COLUMN)
+    .FLIP_ROW(FLIP_ROW), .FLIP_COLUMN(FLIP_COLUMN),
+    .WRONG_ROW(WRONG_ROW), .WRONG_COLUMN(WRONG_COLUMN), .ACCESS_TIME(ACCESS_TIME)
   ) memory (
     .CLK(clk), .CS(mem_cs), .WE(mem_we), .ADDR(mem_addr), .DIN(mem_din), .DOUT(mem_dout),
     .TUNE_VDDL(tune_vddl), .TUNE_VDDR(tune_vddr), .TUNE_GNDL(tune_gndl), .TUNE_GNDR(tune_gndr)
@@ -167,7 +171,7 @@ module directed_tb;
   logic [5:0] finished;
   int errors [6];
 
-  always #5000 clk = ~clk;
+  always #2500 clk = ~clk;
 
   directed_case #(.NAME("clean")) clean (.clk, .rst_n, .request, .finished(finished[0]), .errors(errors[0]));
 
@@ -210,7 +214,7 @@ module directed_tb;
   ) column_cleared (.clk, .rst_n, .request, .finished(finished[4]), .errors(errors[4]));
 
   // Cell (15, 3) flips before the last element in both runs, so only the last read of each run
-  // sees it. A BIST that drains for one cycle instead of two never compares that read.
+  // sees it. A BIST that drains for two cycles instead of three never compares that read.
   directed_case #(
     .NAME("last read"), .FLIP_ROW(15), .FLIP_COLUMN(3),
     .EXPECT_RECORDS({16'h8000, 16'h0008, 32'h0, 32'h0}),

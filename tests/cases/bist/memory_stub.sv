@@ -1,7 +1,8 @@
 // Behavioural 16 x 16 memory for the directed BIST check, with up to two weak cells.
 // A weak cell flips on a read of its weak value unless its tuning state holds the repair bits.
 // FLIP_ROW, if set, names a cell that flips once in every March C- run, when the last element
-// starts, whatever the tuning.
+// starts, whatever the tuning. WRONG_ROW, if set, names a word whose every read returns bit
+// WRONG_COLUMN inverted while the cell keeps its data.
 `timescale 1ps/1ps
 module memory_stub #(
   parameter int         ZERO_ROW = -1,
@@ -11,7 +12,10 @@ module memory_stub #(
   parameter int         ONE_COLUMN = 0,
   parameter logic [3:0] ONE_REPAIR = 4'b0100,
   parameter int         FLIP_ROW = -1,
-  parameter int         FLIP_COLUMN = 0
+  parameter int         FLIP_COLUMN = 0,
+  parameter int         WRONG_ROW = -1,
+  parameter int         WRONG_COLUMN = 0,
+  parameter int         ACCESS_TIME = 1000
 ) (
   input  logic        CLK,
   input  logic        CS,
@@ -55,7 +59,8 @@ module memory_stub #(
       if (ADDR == ONE_ROW && word[ONE_COLUMN] && (state(ONE_ROW, ONE_COLUMN) & ONE_REPAIR) != ONE_REPAIR)
         word[ONE_COLUMN] = 1'b0;
       array[ADDR] <= word;
-      DOUT <= #1000 word;
+      if (ADDR == WRONG_ROW) word[WRONG_COLUMN] = !word[WRONG_COLUMN];
+      DOUT <= #(ACCESS_TIME) word;
     end
   end
 endmodule

@@ -24,6 +24,9 @@ module novarail (
   real read_p2, write_p2;
   logic cells [0:255];
 
+  // in ps, as the model keeps it
+  realtime output_time = 0.0;
+
   initial begin : load
     string path, timing, line, key;
     int file, state, row, column, count, index;
@@ -91,7 +94,10 @@ module novarail (
           word[column] = cells[ADDR * 16 + column];
         end
       end
-      if (!WE) DOUT <= #1 word;
+      if (!WE) begin
+        output_time = ($realtime + 1) * 1000.0;
+        DOUT <= #1 word;
+      end
     end
   end
 
