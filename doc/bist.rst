@@ -5,15 +5,36 @@ BIST
 it finds by setting TUNE bits, and tests again under that tuning. It then keeps only the repairs
 that the second test confirmed. It shares the macro's clock,
 drives CS, WE, ADDR, DIN and the four TUNE buses, and reads DOUT. The failures are kept as row
-and column vectors rather than a 256-bit map, which keeps the block to about 1,300 cells after
+and column vectors rather than a 256-bit map, which keeps the block to about 1,400 cells after
 place and route.
 
 Operation
 ---------
 
 Every output is a register that changes at the rising edge of ``clk``, and the macro samples it
-at the next rising edge. The read data of an access that the macro samples at edge k is valid
-before edge k+1, where the BIST compares it. There is one access per cycle.
+at the next rising edge. There is one access per cycle. The read data of an access that the
+macro samples at edge k arrives on DOUT late in the cycle that follows, so the BIST takes it into
+a bank of 16 flip-flops (``read_data``) at edge k+1 with no logic in front of them, and compares
+the registered word during the next cycle. The expected data bit, the read flag and the row of
+the access travel beside the data in two register stages, so the compare always sees the row
+that was read:
+
+=======  ==========================================  ===============================================
+Edge     Macro                                       BIST
+=======  ==========================================  ===============================================
+k        samples CS, WE, ADDR of a read              ``check_valid``, ``check_data``, ``check_row``
+                                                     take the access
+k+1      DOUT has settled                            ``read_data`` takes ``mem_dout``, the
+                                                     ``compare_*`` registers take the check stage
+k+2                                                  the records take the result of the compare
+=======  ==========================================  ===============================================
+
+The register is there for timing. At the 5 ns cycle, clock to DOUT is budgeted at 3.5 ns at ss
+and 70 C, which leaves 1.5 ns to the next edge. An earlier version compared ``mem_dout`` in the
+cycle it arrived, through about 1.9 ns of logic into the records. At 5 ns that path is short of
+time, so the records would take the previous read's data and a failing bit of word k would be
+recorded against the word read after it, which tunes the wrong row. Icarus has no setup check,
+so only the flow can see this (note "BIST read compare out of time at a 5 ns cycle").
 
 A run starts when ``request`` is high at a rising edge while ``busy`` is low. At that edge the
 BIST clears its records, ``mixed_rows``, ``done`` and ``pass`` and sets every TUNE bit low, so
@@ -21,16 +42,17 @@ the macro sees one standby cycle with the new TUNE bits before the first access.
 goes through these steps:
 
 1. First March C-, untuned, 160 accesses. Every read that returns a wrong bit is recorded.
-2. Two standby cycles, in which the macro takes the last read and the BIST compares it.
+2. Three standby cycles, in which the macro takes the last read, the BIST registers its data,
+   and the compare reaches the records.
 3. One cycle in which the TUNE registers are loaded from the first records by the repair table.
    CS stays low, so the TUNE bits change only in standby, and the macro sees one more standby
    cycle under the new tuning.
 4. Second March C-, 160 accesses under that tuning, recorded in the ``retest_*`` vectors.
-5. Two standby cycles, then ``done`` rises and ``busy`` falls. At the same edge the TUNE
+5. Three standby cycles, then ``done`` rises and ``busy`` falls. At the same edge the TUNE
    registers drop the repairs that failed the retest (see Confirmed repairs below), still with CS
    low.
 
-``done`` rises 326 cycles after the request edge (3.26 us at the 10 ns bench clock) and stays
+``done`` rises 328 cycles after the request edge (1.64 us at the 5 ns bench clock) and stays
 high until the next request. ``pass`` is high when the second March C- found no failure. The
 TUNE registers keep the confirmed repairs after ``done`` for mission mode, until the next request
 or reset. ``rst_n`` clears every register asynchronously, and the reset test below checks that no
@@ -169,7 +191,12 @@ Check                                   What it runs
                                         of each run sees. It checks the access order of both runs,
                                         the standby cycles around every TUNE change, the records,
                                         the TUNE bits of the retest and at the end,
-                                        ``mixed_rows`` and ``pass``.
+                                        ``mixed_rows`` and ``pass``. Three more BISTs run at the
+                                        5 ns clock with DOUT 4.4 ns after the edge, on a memory
+                                        that reads one bit wrong in word 0, 7 or 15, and the
+                                        records must name that word and column alone. Yosys
+                                        synthesises the BIST, and every ``mem_dout`` bit must
+                                        drive the D input of one flip-flop and nothing else.
 ``make reset`` (bench ``reset``)        Icarus, every input driven and reset applied, then every
                                         output bit checked for X or Z just after release and one
                                         clock later (``unknowns``)
@@ -184,10 +211,30 @@ Flow
 ``benches/flow.py`` runs the stock OpenROAD flow of ``$FLOW_HOME`` on ihp-sg13g2 with
 ``flow/config.mk`` and ``flow/constraint.sdc``, in ``build/flow``, from synthesis every time.
 The flow repairs at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty corners with a
-fixed OR_SEED. The constraints use the 10 ns bench clock, 2 ns of input and output delay, and
-5 ns for DOUT. The clocking bench measured 3.55 to 3.74 ns from CLK to DOUT at ss and 0 C, and
-4.14 to 4.38 ns at ss and 70 C, in tuning state 15 (``doc/results/clocking.csv``). The macro's input-flop hold time
-against the BIST's outputs is not characterised, so hold at the macro's inputs is not checked.
+fixed OR_SEED. The clock is the macro's 5 ns cycle, and the ports are constrained as follows:
+
+=======================================  ===========  ============================================
+Ports                                    Delay        Reason
+=======================================  ===========  ============================================
+``mem_dout``                             3.5 ns in    clock to DOUT budget at ss, 1.08 V and 70 C
+``rst_n``, ``request``                   1.0 ns in    flops of the system on the same clock
+``mem_cs``, ``mem_we``, ``mem_addr``,    1.0 ns out   setup of the macro's input flops and the
+``mem_din``                                           route to them
+TUNE buses                               1.0 ns out   timed as macro inputs
+status and record outputs                1.0 ns out   flops of the system at the next edge
+=======================================  ===========  ============================================
+
+The 3.5 ns on ``mem_dout`` is the budget, not a measurement. The first control measured 3.55 to
+3.74 ns at ss and 0 C and 4.14 to 4.38 ns at ss and 70 C in its clocking runs, and it could
+not run a 5 ns cycle at 70 C at all. Once the clocking bench has measured the self-timed
+control at ss and 70 C, its figure replaces the budget in the constraints. The capture
+flip-flops have 1.69 ns of setup slack at the slow corner, so a measured figure somewhat above
+the budget still closes. The setup time of the macro's input flops is not characterised, and 1 ns is an
+allowance for it. TUNE changes only in standby, a cycle ahead of the access that uses it, but
+it is timed like the other macro inputs rather than given a multicycle exception. The macro's
+input-flop hold time against the BIST's outputs is not characterised either, so hold at the
+macro's inputs is not checked.
+
 The clock tree keeps to the Liberty fanout limit of 8 (CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE
 100), and hold is repaired with a margin of 0.1 ns, which covers the 5 % derate. The routing tracks are placed on
 the cells' own grid. With the platform's tracks a first run took 10 minutes, 9 of them in
@@ -208,22 +255,22 @@ Results of one run (``signoff sim signoff/novarail.toml flow --corner tt``):
 ==============================================  ======================================
 Result                                          Value
 ==============================================  ======================================
-Cells after synthesis (Yosys, ABC)              1,063, 196 of them flip-flops
-Cells after the flow, without fill              1,315 (304 of them repair buffers, 53 in
+Cells after synthesis (Yosys, ABC)              1,124, 219 of them flip-flops
+Cells after the flow, without fill              1,400 (299 of them repair buffers, 66 in
                                                 the clock tree)
-Cell area, core utilisation                     19,779 um\ :sup:`2`, 41 %
-Die                                             256.5 x 256.5 um
-Worst slack, slow corner (setup, hold)          3.099 ns, 0.334 ns
-Worst slack, fast corner (setup, hold)          4.239 ns, 0.139 ns
+Cell area, core utilisation                     22,139 um\ :sup:`2`, 43 %
+Die                                             264.3 x 264.3 um
+Worst slack, slow corner (setup, hold)          1.327 ns, 0.275 ns
+Worst slack, fast corner (setup, hold)          1.595 ns, 0.116 ns
+``mem_dout`` to ``read_data``, slow corner      1.688 ns setup slack
 Detailed router violations                      0
 Antenna violations                              0
 Kit DRC markers, density rules left out         0
 Global density rules below their minimum        AFil.g, GFil.g, M1.j to M5.j
-Wall time, flow alone                           2 to 3 min on two threads
-Whole bench with DRC and STA                    6 min 35 s, 7.7 CPU minutes
+Whole bench with DRC and STA                    5 min 12 s, about 6 CPU minutes
 ==============================================  ======================================
 
-At both corners the worst slack is a hold slack from ``mem_addr`` to the register that keeps
-the row of the read in flight, a direct register-to-register path. The worst setup path runs
-from ``mem_dout`` (5 ns after the edge) to the first records, and it has 3.1 ns in hand at the
-slow corner.
+At both corners the worst slack is a hold slack from ``check_valid`` to ``compare_valid``, two
+directly connected registers. The worst setup path at the slow corner runs from the first
+records through the count of mixed rows into ``mixed_rows``, with 1.33 ns in hand. The path from
+``mem_dout`` is the port buffer that the flow inserts and the D input of ``read_data``.

@@ -43,27 +43,34 @@ and column 11 are cleared and the buses end with TUNE_VDDL[5] and TUNE_GNDL[9].
 The testbench
 -------------
 
-``rtl/tb/bist_tb.sv`` clocks the BIST and the model at 10 ns from one clock, resets, raises
+``rtl/tb/bist_tb.sv`` clocks the BIST and the model at 5 ns from one clock, resets, raises
 ``request`` and waits for ``done`` for at most 1,000 cycles. It writes one line per cycle to the
 file given by ``+log=PATH``, and the results when ``done`` rises. Every value in a cycle's line is
 the one the macro samples at that cycle's rising edge. The TUNE buses as set for the retest are
 those of the second pass's access lines.
 
-=============  ==============================================================================
-Line           Fields
-=============  ==============================================================================
-``access``     cycle, CS, WE, ADDR, DIN, the read data registered at the next edge (``-`` for a
-               write), TUNE_VDDL, TUNE_VDDR, TUNE_GNDL, TUNE_GNDR at the access edge, and the
-               same four buses at the next edge
-``standby``    cycle and the four TUNE buses of a cycle with CS low
-``records``    first pass: ZERO rows, ZERO columns, ONE rows, ONE columns
-``retest``     second pass, the same vectors
-``tune``       the four TUNE buses when ``done`` rises
-``mixed_rows`` the BIST's count
-``pass``       1 when the second pass found no failure
-``cycles``     cycles from the request to ``done``
-``end``        the last line
-=============  ==============================================================================
+The model puts DOUT out at its own clock to DOUT after the edge, from the timing parameters of
+its block runs, and the BIST registers it at the next edge. At every falling edge the testbench
+checks that the read of the rising edge before lands before the next rising edge, and stops with
+``$fatal`` if it does not, because a late word would be logged and registered as the previous
+read's data. It prints the slowest clock to DOUT of the run in ``caseN_vvp.log`` (for example
+``bist_tb: slowest clock to DOUT 3503 ps in a 5000 ps cycle``).
+
+==============  ==============================================================================
+Line            Fields
+==============  ==============================================================================
+``access``      cycle, CS, WE, ADDR, DIN, the read data registered at the next edge (``-`` for a
+                write), TUNE_VDDL, TUNE_VDDR, TUNE_GNDL, TUNE_GNDR at the access edge, and the
+                same four buses at the next edge
+``standby``     cycle and the four TUNE buses of a cycle with CS low
+``records``     first pass: ZERO rows, ZERO columns, ONE rows, ONE columns
+``retest``      second pass, the same vectors
+``tune``        the four TUNE buses when ``done`` rises
+``mixed_rows``  the BIST's count
+``pass``        1 when the second pass found no failure
+``cycles``      cycles from the request to ``done``
+``end``         the last line
+==============  ==============================================================================
 
 By default the BIST takes the product table from ``rtl/repair_table.svh``. With
 ``-Pbist_tb.OWN_TABLE=1`` and the four ``*_HALF`` parameters the testbench hands the BIST a
@@ -147,7 +154,10 @@ Measured
 --------
 
 In the clean-clone CI run of 7c85289 (``signoff run``, ss, the model with its timing from block
-simulations at ss) the bench gave:
+simulations at ss, 10 ns clock) the bench gave the figures below. A run of the 5 ns testbench
+with the registered compare (``signoff sim signoff/novarail.toml bist --corner ss -j 2``, the
+same two dies) gave exactly the same figures, and the model's slowest clock to DOUT over its ten
+runs was 3.43 to 3.50 ns, inside the 5 ns cycle.
 
 ===========================  ==========  ==========
 Figure                       Sample 1    Sample 2

@@ -147,7 +147,7 @@ with both data values.
 |---|---|---|
 | Core (bitcells, 32 headers, 32 footers) | 139.4 x 47.6 um (6,636 um2) | `layout/core.py`, DRC and LVS clean in `signoff/core.toml` |
 | Periphery (decoder, control, flops, precharge, write drivers, sense amplifiers, output latches) | not drawn | schematic only |
-| BIST | 1,315 cells, 19,779 um2 of cells on a 256.5 x 256.5 um block | stock OpenROAD flow, `make flow` |
+| BIST | 1,400 cells, 22,139 um2 of cells on a 264.3 x 264.3 um block | stock OpenROAD flow at 5 ns, `make flow` |
 
 ![core layout](core_layout.png)
 
@@ -161,8 +161,10 @@ half hardly moves a failing read margin and costs the other data value 69 mV, so
 with a column half lifts only 62.5 % of the weak cells on some die against 77.5 % without.
 
 The BIST (`rtl/novarail_bist.sv`, `doc/bist.rst`) shares the macro's clock and drives CS, WE,
-ADDR, DIN and the four TUNE buses. To use it, assert `request` for one cycle while `busy` is low
-and wait for `done`, 326 cycles later. It runs March C- (up w0; up r0 w1; up r1 w0; down r0 w1;
+ADDR, DIN and the four TUNE buses. It registers DOUT at the edge after each read, with no logic in
+front of the flip-flops, and compares the word a cycle later, so DOUT needs only to settle before
+that edge. To use it, assert `request` for one cycle while `busy` is low
+and wait for `done`, 328 cycles later. It runs March C- (up w0; up r0 w1; up r1 w0; down r0 w1;
 down r1 w0; up r0) over the 16 words untuned, records ZERO and ONE failures by row and column,
 sets the TUNE bits from the table in standby, and runs March C- again. A row with failures of
 both kinds gets the ZERO row half only, and `mixed_rows` counts such rows. After the retest the
@@ -175,7 +177,7 @@ failure. Reset is for power-up or a macro in standby.
 | Failed checks of the bist testbench | 0 on both dies | sign-off `bist_bench`, ss, two dies, model |
 | Outputs unknown after reset | 0 | sign-off `bist_reset`, Icarus |
 | Flow violations | 0 (the kit's density rules are not counted, see below) | sign-off `flow_violations` |
-| Worst slack, slow and fast corner, 5 % derate | 0.334 ns slow, 0.139 ns fast (hold); setup 3.1 and 4.2 ns | sign-off `flow_slack_slow`, `flow_slack_fast` |
+| Worst slack, slow and fast corner, 5 % derate, 5 ns clock | 0.275 ns slow, 0.116 ns fast (hold); setup 1.33 and 1.59 ns | `flow_slack_slow`, `flow_slack_fast` from `signoff sim signoff/novarail.toml flow` |
 
 ## Margin distributions
 
