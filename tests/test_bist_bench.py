@@ -1,10 +1,11 @@
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from novarail import march, repair
+from novarail import march, modeltiming, repair
 from novarail.errors import MeasureError
 from novarail.march import Tune
 from novarail.modelfiles import CELLS, STATES, DieMargins
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import bist  # noqa: E402
+from test_modeltiming import parameters  # noqa: E402
 
 PRODUCT_TABLE = repair.load_table(ROOT / "benches" / "repair_table.json")
 STUB_MODEL = ROOT / "tests" / "cases" / "bist" / "novarail_stub.sv"
@@ -295,6 +297,33 @@ def test_icarus_failure_stops_the_bench(tmp_path):
     with pytest.raises(bist.BenchError, match="vvp exited"):
         bist.run_cases(tmp_path, cases[:1], tmp_path / "no_timing.txt",
                        sources=(bist.TESTBENCH, bist_source, STUB_MODEL))
+
+
+def slowest_dout_ps(log_path):
+    found = re.search(r"slowest clock to DOUT (\d+) ps in a 5000 ps cycle", log_path.read_text())
+    assert found, log_path.read_text()
+    return int(found.group(1))
+
+
+@pytest.mark.slow
+def test_model_dout_inside_the_5_ns_cycle(tmp_path):
+    # CLK to WLEN 2.4 ns, wordline 0.37 ns and a read of about 0.6 ns
+    cases, _ = bist.build_cases(spread_die(), PRODUCT_TABLE)
+    timing = tmp_path / "timing.txt"
+    modeltiming.write_timing(timing, parameters())
+    logs, failed = bist.run_cases(tmp_path, cases[:1], timing)
+    assert failed == []
+    assert 3200 < slowest_dout_ps(tmp_path / "case0_vvp.log") < 3600
+
+
+@pytest.mark.slow
+def test_model_dout_after_the_next_edge_stops_the_bench(tmp_path):
+    cases, _ = bist.build_cases(spread_die(), PRODUCT_TABLE)
+    timing = tmp_path / "timing.txt"
+    modeltiming.write_timing(timing, parameters() | {"clock_to_wordline_enable": 4.5e-9})
+    with pytest.raises(bist.BenchError, match="vvp exited"):
+        bist.run_cases(tmp_path, cases[:1], timing)
+    assert "after the next edge" in (tmp_path / "case0_vvp.log").read_text()
 
 
 def test_bench_without_its_environment_prints_no_figure(capsys, monkeypatch):
