@@ -54,7 +54,8 @@ its block runs, and the BIST registers it at the next edge. At every falling edg
 checks that the read of the rising edge before lands before the next rising edge, and stops with
 ``$fatal`` if it does not, because a late word would be logged and registered as the previous
 read's data. It prints the slowest clock to DOUT of the run in ``caseN_vvp.log`` (for example
-``bist_tb: slowest clock to DOUT 3503 ps in a 5000 ps cycle``).
+``bist_tb: slowest clock to DOUT 3503 ps in a 5000 ps cycle``). The unit tests run the model with a CLK to WLEN of
+4.5 ns and expect the bench to stop, and with 2.4 ns and expect 3.2 to 3.6 ns.
 
 ==============  ==============================================================================
 Line            Fields
