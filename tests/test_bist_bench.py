@@ -1,10 +1,11 @@
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from novarail import march, repair
+from novarail import march, modeltiming, repair
 from novarail.errors import MeasureError
 from novarail.march import Tune
 from novarail.modelfiles import CELLS, STATES, DieMargins
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import bist  # noqa: E402
+from test_modeltiming import parameters  # noqa: E402
 
 PRODUCT_TABLE = repair.load_table(ROOT / "benches" / "repair_table.json")
 STUB_MODEL = ROOT / "tests" / "cases" / "bist" / "novarail_stub.sv"
@@ -40,8 +42,8 @@ def synthetic_log(case):
 
     # (access or None, read data, TUNE) for every cycle, with the standby cycles of the BIST
     cycles = [(None, None, Tune())] * 2
-    for result, tune, drain in ((run.first, Tune(), (Tune(), Tune(), run.retest_tune)),
-                                (run.second, run.retest_tune, (run.retest_tune, run.retest_tune, run.tune))):
+    for result, tune, drain in ((run.first, Tune(), (Tune(), Tune(), Tune(), run.retest_tune)),
+                                (run.second, run.retest_tune, (run.retest_tune,) * 3 + (run.tune,))):
         cycles += [(access, word, tune) for access, word in zip(march.march_pass(), result.reads)]
         cycles += [(None, None, drain_tune) for drain_tune in drain]
 
@@ -134,14 +136,14 @@ def test_missing_access_fails_the_trace():
 def test_missing_standby_between_passes_fails_the_trace():
     case = die_case()
     lines = synthetic_log(case).splitlines()
-    text = "\n".join(line for line in lines if not line.startswith("standby 162 ")
-                     and not line.startswith("standby 163 ") and not line.startswith("standby 164 "))
+    drain = tuple(f"standby {cycle} " for cycle in range(162, 166))
+    text = "\n".join(line for line in lines if not line.startswith(drain))
     # renumber the second pass to follow the first directly
     renumbered = []
     for line in text.splitlines():
         words = line.split()
-        if words[0] in ("access", "standby") and int(words[1]) >= 165:
-            words[1] = str(int(words[1]) - 3)
+        if words[0] in ("access", "standby") and int(words[1]) >= 166:
+            words[1] = str(int(words[1]) - 4)
         renumbered.append(" ".join(words))
     failed = checked(case, "\n".join(renumbered))
     assert any("no standby cycle" in line for line in failed)
@@ -278,7 +280,7 @@ def test_icarus_bist_loading_tune_on_the_first_drain_cycle_fails(tmp_path):
     assert source.count(condition) == 1
     mutant = tmp_path / "novarail_bist.sv"
     mutant.write_text(source.replace(condition, condition.replace(
-        "(phase == REPAIR)", "(phase == REPAIR || (phase == DRAIN && !drained && !retest))")))
+        "(phase == REPAIR)", "(phase == REPAIR || (phase == DRAIN && drain_cycles == 2'd0 && !retest))")))
     cases, _ = bist.build_cases(spread_die(), PRODUCT_TABLE)
     timing = tmp_path / "timing.txt"
     timing.write_text("# stub model reads no parameter\n")
@@ -295,6 +297,33 @@ def test_icarus_failure_stops_the_bench(tmp_path):
     with pytest.raises(bist.BenchError, match="vvp exited"):
         bist.run_cases(tmp_path, cases[:1], tmp_path / "no_timing.txt",
                        sources=(bist.TESTBENCH, bist_source, STUB_MODEL))
+
+
+def slowest_dout_ps(log_path):
+    found = re.search(r"slowest clock to DOUT (\d+) ps in a 5000 ps cycle", log_path.read_text())
+    assert found, log_path.read_text()
+    return int(found.group(1))
+
+
+@pytest.mark.slow
+def test_model_dout_inside_the_5_ns_cycle(tmp_path):
+    # CLK to WLEN 2.4 ns, wordline 0.37 ns and a read of about 0.6 ns
+    cases, _ = bist.build_cases(spread_die(), PRODUCT_TABLE)
+    timing = tmp_path / "timing.txt"
+    modeltiming.write_timing(timing, parameters())
+    logs, failed = bist.run_cases(tmp_path, cases[:1], timing)
+    assert failed == []
+    assert 3200 < slowest_dout_ps(tmp_path / "case0_vvp.log") < 3600
+
+
+@pytest.mark.slow
+def test_model_dout_after_the_next_edge_stops_the_bench(tmp_path):
+    cases, _ = bist.build_cases(spread_die(), PRODUCT_TABLE)
+    timing = tmp_path / "timing.txt"
+    modeltiming.write_timing(timing, parameters() | {"clock_to_wordline_enable": 4.5e-9})
+    with pytest.raises(bist.BenchError, match="vvp exited"):
+        bist.run_cases(tmp_path, cases[:1], timing)
+    assert "after the next edge" in (tmp_path / "case0_vvp.log").read_text()
 
 
 def test_bench_without_its_environment_prints_no_figure(capsys, monkeypatch):
