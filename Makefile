@@ -46,15 +46,18 @@ check-generated: generate
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider --runslow tests
 
-# the whole sign-off of every configuration; SIGNOFF FAIL or ERROR stops the build,
-# OPEN lists what is pending
+# the whole sign-off of every configuration; SIGNOFF FAIL or ERROR stops the build, OPEN lists
+# what is pending. The core's checks take one core beside the macro's seven, so that its
+# extraction and tuning map overlap the macro's long testbenches instead of preceding them.
 signoff: generate layout
 	mkdir -p build
-	for config in $(CONFIGS); do \
-	  log=build/signoff.$$(basename $$config .toml).log; \
-	  signoff run $$config 2>&1 | tee $$log; test $${PIPESTATUS[0]} -eq 0 || exit 1; \
-	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+	signoff run signoff/core.toml -j 1 > build/signoff.core.log 2>&1 & core=$$!; \
+	signoff run signoff/novarail.toml -j 7 2>&1 | tee build/signoff.novarail.log; \
+	macro=$${PIPESTATUS[0]}; wait $$core; core_status=$$?; cat build/signoff.core.log; \
+	for log in build/signoff.core.log build/signoff.novarail.log; do \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$log: no passing verdict"; exit 1; }; \
+	done; \
+	test $$macro -eq 0 && test $$core_status -eq 0
 
 pending:
 	@echo "Open items (signoff/pending):"

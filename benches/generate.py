@@ -140,6 +140,20 @@ def dut_lines(data=None):
     return lines
 
 
+def standby_start_lines():
+    """Levels of standby for a transient that starts without an operating point (uic): the rails
+    on VDD_LO and GND_HI, the bitlines precharged and the control's internal clock cleared."""
+    lines = ["* The clocked decks start from these levels without an operating point. The operating",
+             "* point of the whole macro needs gmin stepping and took a quarter of a read's run time."]
+    lines += [f".ic v(xcore.VDDL{c})={{vdd-vtune}} v(xcore.VDDR{c})={{vdd-vtune}} v(BL{c})={{vdd}} v(BLB{c})={{vdd}}"
+              for c in range(COLUMNS)]
+    lines += [f".ic v(xcore.GNDL{r})={{vtune}} v(xcore.GNDR{r})={{vtune}}" for r in range(ROWS)]
+    lines.append(".ic v(xcontrol.lq)=0 v(xcontrol.lqb)={vdd}")
+    lines.append("* ngspice's own default tolerance: against 5e-4 it moved read access by 0.5 %, at two thirds of the time")
+    lines.append(".option reltol=1e-3")
+    return lines
+
+
 def header(title):
     return [title, BANNER, ".include spice/novarail.spice", ""]
 
@@ -246,7 +260,7 @@ def state_tune_lines():
 
 
 def control_tran(saves, stop):
-    return ["", ".control", "save " + " ".join(saves), f"tran 50p {seconds(stop)} 0 0.1n"]
+    return standby_start_lines() + ["", ".control", "save " + " ".join(saves), f"tran 50p {seconds(stop)} 0 0.1n uic"]
 
 
 def control_start(saves, stop):
@@ -508,7 +522,8 @@ def clocking_deck():
     lines.append("")
     lines += dut_lines()
     saves = [f"v(DOUT{i})" for i in range(COLUMNS)] + ["v(VDD)", "v(CLK)", "v(period_probe)"]
-    lines += [f".tran 50p {{{len(cycles)}*period}} 0 0.1n", "", ".control", "save " + " ".join(saves), "run",
+    lines += standby_start_lines()
+    lines += [f".tran 50p {{{len(cycles)}*period}} 0 0.1n uic", "", ".control", "save " + " ".join(saves), "run",
               "meas tran supply find v(VDD) at=1n", "let half = supply/2",
               "let period = v(period_probe)[0]",
               "* a failed measure leaves its let undone, so the count of checks shows it",
@@ -598,9 +613,11 @@ def control_deck():
                   f"xload{c} dout_load{c} DOUT{c} VBENCH 0 sg13g2_inv_1"]
     flops = ["cs", "we"] + [f"a{i}" for i in range(4)]
     lines += [f".ic v(xflop_{name}.m1)=0 v(xflop_{name}.s1)=1" for name in flops]
-    lines += [f".ic v(xoutlatch{c}.q)=0 v(xoutlatch{c}.qb)={{vdd}}" for c in range(COLUMNS)]
+    lines += [f".ic v(xoutlatch{c}.q)=0 v(xoutlatch{c}.qb)={{vdd}} v(BL{c})={{vdd}} v(BLB{c})={{vdd}}"
+              for c in range(COLUMNS)]
+    lines += [".ic v(xcontrol.lq)=0 v(xcontrol.lqb)={vdd}", ".option reltol=1e-3"]
     saves = ["v(CLK)", "v(VDD)"] + [f"v({name})" for name in CONTROL_WINDOWS] + ["v(WL15)", "v(WL0)", "v(DOUT0)"]
-    lines += ["", ".control", "save " + " ".join(saves), f"tran 20p {seconds(stop)} 0 50p", "write control.raw",
+    lines += ["", ".control", "save " + " ".join(saves), f"tran 20p {seconds(stop)} 0 50p uic", "write control.raw",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -6,7 +6,9 @@ kind of failure in the specification, the locked limits and the plan. Nothing wa
 the review. A second reading of the plan added the case S1, the review of the first cut added
 F1 to F9, and a reading of the self-timed control, the BIST and its testbench added G1 to G8
 (the control block was simulated alone for G1, and mutated copies of the BIST were run on the
-stub memory for G4 to G6). Every case is kept here with the test or run that now covers it.
+stub memory for G4 to G6). A reading of the model-and-BIST step and of the plan for a
+self-timed access added H1 to H9. Every case is kept here with the test or run that now covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -240,8 +242,9 @@ stub memory for G4 to G6). Every case is kept here with the test or run that now
      - The flow took the DOUT arrival as 4 ns against a measured clock-to-DOUT of 3.79 ns at ss
        and 0 C, and no hold requirement of the macro's input flops is known.
      - minor
-     - The DOUT input delay is 5 ns. The hold time of the input flops is not characterised,
-       which the constraints say.
+     - At the 10 ns clock the DOUT input delay was 5 ns; at 5 ns it is the 3.5 ns clock-to-DOUT
+       budget (see H4). The hold time of the input flops is not characterised, which the
+       constraints say.
      - ``flow_slack_slow`` and ``flow_slack_fast``
    * - G8
      - The asynchronous reset of the BIST clears TUNE and mem_cs in the middle of an access if
@@ -250,4 +253,69 @@ stub memory for G4 to G6). Every case is kept here with the test or run that now
      - None. Reset is meant for power-up, with the macro in standby; the BIST documentation
        says so.
      - not covered by a test
-
+   * - H1
+     - CLK to WLEN cannot be 1.4 ns after standby: the first read after standby at ss and 0 C
+       waits for CLK to ACTIVE (0.65 ns), ACTIVE to ROWACT (0.2 ns) and the footer (1.2 ns).
+     - serious
+     - The wake budget is CLK to ROWACT 0.7 / 0.8 ns and ROWACT to the woken rails 0.7 / 0.8 ns
+       (0 / 70 C). The control's wake stages wait for the footer that is drawn; WLEN is taken
+       only once the rails have settled.
+     - ``rails_at_wlen`` at ss, 0 and 70 C, every state; ``wake_cold`` and ``wake_hot`` on the
+       wake testbench; ``clock_to_dout_cold`` and ``clock_to_dout_hot``
+   * - H2
+     - The footer's wake driver cannot be made stronger by channel length, since a longer
+       channel leaks more in this PDK, and the leakage row stands at 445 of 500 nA.
+     - serious
+     - A stacked, wider select PMOS and a wider NAND pull-down in a wider footer cell; the
+       leakage row is run at all 16 states before the control is timed on it.
+     - ``leakage`` at ff, 16 states and both data values; ``wake_cold``, ``wake_hot``; the
+       core's LVS
+   * - H3
+     - With taps that return in parallel, windows built as an early tap and an inverted late
+       tap pulse again at the reset (SAE on equalised bitlines, WLEN reopened, WREN re-enabled).
+     - serious
+     - Every window is an AND with the internal clock ICLK, and the line's stages reset through
+       LINE, which follows ICLK two inverters later, so the clear ends every window before any
+       tap moves. The only inverted tap left is the read or write end in ENDB.
+     - ``control_second_pulses`` and ``control_missed_windows`` on the control testbench at
+       every corner, CLK high 0.5 and 4 ns; the planted fault ``precharge_on_clk``
+   * - H4
+     - At a 5 ns cycle the BIST's compare after mem_dout has negative setup slack, so a
+       failing bit of word k would be reported at word k + 1.
+     - serious
+     - mem_dout is registered with no logic in front and compared a cycle later; the flow is
+       constrained at 5 ns with the 3.5 ns clock-to-DOUT budget on mem_dout.
+     - ``flow_slack_slow``, ``flow_slack_fast``, ``bist_bench``; a directed test with a wrong
+       bit in one word at a 5 ns clock
+   * - H5
+     - An absolute clock delay puts the edge on the input change at a 5 ns period, and DOUT is
+       sampled after the next read has replaced it.
+     - minor
+     - The generator places the edge half a period after the input change and samples DOUT two
+       edge times before the next edge, both from the period.
+     - tests of the generator; the function row at 5 ns at every corner
+   * - H6
+     - Times written with four significant figures lose a 0.1 ns edge past 1 us.
+     - minor
+     - Times are written exactly, to the femtosecond.
+     - a generator test with an edge at 1030.1 ns
+   * - H7
+     - The repair-yield curve is 0 % at both ends, because the model fails a cell below its own
+       die's 2nd percentile.
+     - serious for the datasheet
+     - The yield run judges every die against one fixed threshold per margin; ``bist_bench``
+       keeps the specification's percentile rule.
+     - ``make repair-yield`` and its recorded table and plot
+   * - H8
+     - The periphery leaks more than the array in standby (493 against 445 nA at ff and 70 C).
+     - minor
+     - None yet; a sleep mode that gates the periphery is planned with the drawn control. The
+       datasheet gives both figures.
+     - the periphery figure of the leakage testbench, printed beside the row
+   * - H9
+     - The sense amplifier pulls the high bitline from 1.12 to 0.79 V while the wordline is
+       still above VDD/2 (ss, 70 C, state 15).
+     - serious
+     - The wordline closes before SAE: SAE is taken from the tap after the read-end tap, about
+       0.25 ns after the wordline has fallen below VDD/2 at ss.
+     - ``bitline_dip_ss`` and ``bitline_dip_ff`` on the access testbench; ``energy``

@@ -1,15 +1,17 @@
 `timescale 1ps/1fs
 
 // Real-number behavioural model of the Novarail macro, 16 words x 16 bits, not synthesised.
-// A read lasts from the wordline edge to the sense amplifier's decision: SAE fires a fixed tap
-// after WLEN, so the split at SAE is the cell current of the access's tuning state times the
-// time the wordline has been on, over the bitline capacitance, and the latch then decides in a
-// time that falls with the log of that split. A split below the sense amplifier's needed split
+// A read lasts from the wordline edge to the sense amplifier's decision. The self-timed control
+// opens the wordline for a fixed width and fires SAE a fixed tap after WLEN, once the wordline
+// has closed, so the split at SAE is the cell current of the access's tuning state times the
+// wordline width, over the bitline capacitance, and the latch then decides in a time that falls
+// with the log of that split. A split below the sense amplifier's needed split
 // resolves wrongly, and cells flip or keep old data where the margin file says so.
 //
 // Timing file (+timing=PATH), one "<name> <value>" a line in SI units, # starts a comment:
 //   clock_to_wordline_enable          CLK edge to WLEN, s
 //   wordline_delay                    WLEN to the far cell's wordline at VDD/2, s
+//   wordline_width                    far cell's wordline above VDD/2, s
 //   wordline_enable_to_sense_enable   WLEN to SAE, the control's fixed tap, s
 //   sense_enable_width                SAE high time, s
 //   bitline_capacitance               BL, discharged by a read of 0, F
@@ -37,7 +39,8 @@ module novarail (
   localparam int SIZE = 16;
 
   // timing parameters
-  real clock_to_wordline_enable, wordline_delay, wordline_enable_to_sense_enable, sense_enable_width;
+  real clock_to_wordline_enable, wordline_delay, wordline_width, wordline_enable_to_sense_enable;
+  real sense_enable_width;
   real bitline_capacitance, complement_bitline_capacitance;
   real sense_reference_split, sense_delay_reference, sense_time_constant, sense_needed_split;
   real cell_current_zero [STATES];
@@ -97,6 +100,7 @@ module novarail (
 
     clock_to_wordline_enable = parameter_value("clock_to_wordline_enable");
     wordline_delay = parameter_value("wordline_delay");
+    wordline_width = parameter_value("wordline_width");
     wordline_enable_to_sense_enable = parameter_value("wordline_enable_to_sense_enable");
     sense_enable_width = parameter_value("sense_enable_width");
     bitline_capacitance = parameter_value("bitline_capacitance");
@@ -209,7 +213,7 @@ module novarail (
     real current, capacitance, wordline_on;
     current = value ? cell_current_one[state] : cell_current_zero[state];
     capacitance = value ? complement_bitline_capacitance : bitline_capacitance;
-    wordline_on = wordline_enable_to_sense_enable - wordline_delay;
+    wordline_on = wordline_width;
     return current * wordline_on / capacitance;
   endfunction
 

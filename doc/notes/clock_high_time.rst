@@ -22,10 +22,10 @@ after the edge and the line takes as long again to return, so the next edge at 1
 latch still held in reset. With CLK on the line, the return starts when CLK falls, which is
 what lets the 10 ns cycle work at ss and 70 C. The control therefore stays driven by CLK.
 
-**What stays.** With the read-window stages at 0.40 um an access needs CLK high for 2.5 ns at ss,
-at 0 and at 70 C (2 ns reads 16 and 32 bits wrong, ``make clocking``,
-``doc/results/clocking.csv``). With CLK high for 2.5 ns the shortest cycle is 5 ns at 0 C and 5.5
-ns at 70 C (4.5 and 5 ns read bits wrong). Every sign-off testbench clocks at 10 ns with a 50 %
-duty cycle. A self-timed start needs a delay line that returns much faster than it rises, so that
-the whole internal cycle fits 10 ns at ss and 70 C. That moves every window of the control and was
-not tried here. The item is listed as open.
+**What it led to.** With the read-window stages at 0.40 um the first control needed CLK high
+for 2.5 ns at ss, at 0 and at 70 C, and a 5.5 ns cycle at 70 C, so every sign-off testbench
+clocked at 10 ns. The control is now self-timed: the rising edge sets an internal clock, the
+last tap of a line whose stages reset through a NAND leg clears it, and every window is gated by
+that clock (see the notes on the line overrun and the read wordline pulse). At ss, 0 and 70 C,
+state 15, a 5 ns cycle reads every bit right with CLK high 0.5 ns and with CLK low 0.5 ns, and
+the testbenches clock at 5 ns.

@@ -25,7 +25,8 @@ PROBE_FREQUENCY = 1e8
 TUNE_BUSES = ("TUNE_VDDL", "TUNE_VDDR", "TUNE_GNDL", "TUNE_GNDR")
 
 TIMING_NAMES = (
-    ["clock_to_wordline_enable", "wordline_delay", "wordline_enable_to_sense_enable", "sense_enable_width",
+    ["clock_to_wordline_enable", "wordline_delay", "wordline_width", "wordline_enable_to_sense_enable",
+     "sense_enable_width",
      "bitline_capacitance", "complement_bitline_capacitance",
      "sense_reference_split", "sense_delay_reference", "sense_time_constant", "sense_needed_split"]
     + [f"cell_current_{value}_state{state}" for state in range(STATES) for value in ("zero", "one")]
@@ -343,6 +344,7 @@ def measure_path(directory, vdd):
     clock = crossing(time, wave("clk"), half, after=CLOCK_RISE / 2)
     enable = crossing(time, wave("wlen"), half, after=clock)
     wordline = crossing(time, wave(f"wl{ACCESS_ROW}"), half, after=clock)
+    wordline_end = crossing(time, wave(f"wl{ACCESS_ROW}"), half, rising=False, after=wordline)
     sense = crossing(time, wave("sae"), half, after=clock)
     sense_end = crossing(time, wave("sae"), half, rising=False, after=sense)
     splits, delays = [], []
@@ -365,6 +367,7 @@ def measure_path(directory, vdd):
     return {
         "clock_to_wordline_enable": enable - clock,
         "wordline_delay": wordline - enable,
+        "wordline_width": wordline_end - wordline,
         "wordline_enable_to_sense_enable": sense - enable,
         "sense_enable_width": sense_end - sense,
         "sense_reference_split": REFERENCE_SPLIT,
