@@ -1,10 +1,10 @@
 * Novarail access control, self-timed from the rising clock edge
 .subckt control CLK CSR WER ACTIVE PCB WLEN WREN SAE VDD GND
 * The rising CLK edge sets the internal clock ICLK, and the last tap of its own delay line
-* clears it. Every window is an AND with ICLK, so the clear ends all of them at once, and the
-* line's stages are NANDs with the line clock LINE, which follows ICLK two inverters later.
-* The windows are therefore off before any tap moves, whatever order the taps return in, and
-* every tap is back at rest within three gates of the clear, whatever CLK does.
+* clears it. Every window is an AND with a qualifier of ICLK, and the line's stages are NANDs
+* with the line clock LINE. The qualifiers and LINE follow ICLK two gates later and the taps two
+* gates after LINE, so the clear ends every window before any tap moves, whatever order the taps
+* return in, and every tap is back at rest within five gates of the clear, whatever CLK does.
 
 * edge pulse: SETB is low for three long-channel inverters after CLK rises
 xp1_p P1 CLK VDD VDD sg13_lv_pmos w=0.15u l=0.50u
@@ -28,7 +28,7 @@ xlb_pb LQB DONEB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xlb_na LQB LQ LB1 GND sg13_lv_nmos w=0.30u l=0.13u
 xlb_nb LB1 DONEB GND GND sg13_lv_nmos w=0.30u l=0.13u
 
-* ICLK drives the four window gates, LINE the five stages of the line
+* ICLK drives the three access qualifiers, LINE the five stages of the line
 xic1_p ICLKB LQ VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xic1_n ICLKB LQ GND GND sg13_lv_nmos w=0.30u l=0.13u
 xic2_p ICLK ICLKB VDD VDD sg13_lv_pmos w=1.20u l=0.13u
@@ -67,18 +67,18 @@ xb2b_n C2 B2 GND GND sg13_lv_nmos w=0.15u l=0.13u
 * C2 to C3, read wordline width, which sets the far column's split at SAE
 xs3a_pl S3A LINE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xs3a_pi S3A C2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-xs3a_na S3A LINE S3AN GND sg13_lv_nmos w=0.15u l=0.25u
-xs3a_nb S3AN C2 GND GND sg13_lv_nmos w=0.15u l=0.25u
-xs3b_p C3 S3A VDD VDD sg13_lv_pmos w=0.15u l=0.25u
+xs3a_na S3A LINE S3AN GND sg13_lv_nmos w=0.15u l=0.20u
+xs3a_nb S3AN C2 GND GND sg13_lv_nmos w=0.15u l=0.20u
+xs3b_p C3 S3A VDD VDD sg13_lv_pmos w=0.15u l=0.20u
 xs3b_n C3 S3A GND GND sg13_lv_nmos w=0.30u l=0.13u
 
 * C3 to C4, the read wordline falls below VDD/2 before SAE, so the amplifier's kick does not
 * reach the cell; C4 also ends the write wordline
 xs4a_pl S4A LINE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xs4a_pi S4A C3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-xs4a_na S4A LINE S4AN GND sg13_lv_nmos w=0.15u l=0.40u
-xs4a_nb S4AN C3 GND GND sg13_lv_nmos w=0.15u l=0.40u
-xs4b_p C4 S4A VDD VDD sg13_lv_pmos w=0.15u l=0.40u
+xs4a_na S4A LINE S4AN GND sg13_lv_nmos w=0.15u l=0.30u
+xs4a_nb S4AN C3 GND GND sg13_lv_nmos w=0.15u l=0.30u
+xs4b_p C4 S4A VDD VDD sg13_lv_pmos w=0.15u l=0.30u
 xs4b_n C4 S4A GND GND sg13_lv_nmos w=0.30u l=0.13u
 
 * C4 to C5, sense decision and output latch in a read, wordline off before WREN in a write
@@ -98,18 +98,41 @@ xiw_p WERB WER VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xiw_n WERB WER GND GND sg13_lv_nmos w=0.15u l=0.13u
 
 * ACTIVE follows the registered CS and drives 32 header gates and 16 row wake gates
-xa1_p ACTB CSR VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xa1_n ACTB CSR GND GND sg13_lv_nmos w=0.30u l=0.13u
+xa1_p ACTB CSR VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+xa1_n ACTB CSR GND GND sg13_lv_nmos w=0.60u l=0.13u
 xa2_p ACTIVE ACTB VDD VDD sg13_lv_pmos w=3.0u l=0.13u
 xa2_n ACTIVE ACTB GND GND sg13_lv_nmos w=1.5u l=0.13u
 
-* PCB = ICLK & CSR & C1, high releases the precharge
-xpn_pa PCBN ICLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xpn_pb PCBN CSR VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+* access qualifiers, two gates behind ICLK like LINE, so at the clear they fall two gates before
+* any tap: ACC = ICLK & CSR, RDEN = ACC & !WER, WREN_EN = ACC & WER
+xqa_pa ACCN ICLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xqa_pb ACCN CSR VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xqa_na ACCN ICLK QA1 GND sg13_lv_nmos w=0.45u l=0.13u
+xqa_nb QA1 CSR GND GND sg13_lv_nmos w=0.45u l=0.13u
+xqa_ip ACC ACCN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xqa_in ACC ACCN GND GND sg13_lv_nmos w=0.30u l=0.13u
+xqr_pa RDENN ICLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xqr_pb RDENN CSR VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xqr_pc RDENN WERB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xqr_na RDENN ICLK QR1 GND sg13_lv_nmos w=0.45u l=0.13u
+xqr_nb QR1 CSR QR2 GND sg13_lv_nmos w=0.45u l=0.13u
+xqr_nc QR2 WERB GND GND sg13_lv_nmos w=0.45u l=0.13u
+xqr_ip RDEN RDENN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xqr_in RDEN RDENN GND GND sg13_lv_nmos w=0.30u l=0.13u
+xqw_pa WRENN ICLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xqw_pb WRENN CSR VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xqw_pc WRENN WER VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+xqw_na WRENN ICLK QW1 GND sg13_lv_nmos w=0.45u l=0.13u
+xqw_nb QW1 CSR QW2 GND sg13_lv_nmos w=0.45u l=0.13u
+xqw_nc QW2 WER GND GND sg13_lv_nmos w=0.45u l=0.13u
+xqw_ip WREN_EN WRENN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+xqw_in WREN_EN WRENN GND GND sg13_lv_nmos w=0.30u l=0.13u
+
+* PCB = ACC & C1, high releases the precharge
+xpn_pa PCBN ACC VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xpn_pc PCBN C1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xpn_na PCBN ICLK PN1 GND sg13_lv_nmos w=0.45u l=0.13u
-xpn_nb PN1 CSR PN2 GND sg13_lv_nmos w=0.45u l=0.13u
-xpn_nc PN2 C1 GND GND sg13_lv_nmos w=0.45u l=0.13u
+xpn_na PCBN ACC PN1 GND sg13_lv_nmos w=0.45u l=0.13u
+xpn_nc PN1 C1 GND GND sg13_lv_nmos w=0.45u l=0.13u
 xpb_p PCB PCBN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 xpb_n PCB PCBN GND GND sg13_lv_nmos w=1.0u l=0.13u
 
@@ -123,39 +146,29 @@ xe_nb EN1 C4 GND GND sg13_lv_nmos w=0.30u l=0.13u
 xe_nc ENDB WERB EN2 GND sg13_lv_nmos w=0.30u l=0.13u
 xe_nd EN2 C3 GND GND sg13_lv_nmos w=0.30u l=0.13u
 
-* WLEN = ICLK & CSR & C2 & ENDB
-xwn_pa WLN ICLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xwn_pb WLN CSR VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+* WLEN = ACC & C2 & ENDB
+xwn_pa WLN ACC VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xwn_pc WLN C2 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xwn_pd WLN ENDB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xwn_na WLN ICLK WN1 GND sg13_lv_nmos w=0.90u l=0.13u
-xwn_nb WN1 CSR WN2 GND sg13_lv_nmos w=0.90u l=0.13u
-xwn_nc WN2 C2 WN3 GND sg13_lv_nmos w=0.90u l=0.13u
-xwn_nd WN3 ENDB GND GND sg13_lv_nmos w=0.90u l=0.13u
+xwn_na WLN ACC WN1 GND sg13_lv_nmos w=0.90u l=0.13u
+xwn_nc WN1 C2 WN2 GND sg13_lv_nmos w=0.90u l=0.13u
+xwn_nd WN2 ENDB GND GND sg13_lv_nmos w=0.90u l=0.13u
 xwb_p WLEN WLN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 xwb_n WLEN WLN GND GND sg13_lv_nmos w=1.0u l=0.13u
 
-* SAE = ICLK & CSR & !WER & C4
-xsn_pa SAN ICLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xsn_pb SAN CSR VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xsn_pc SAN WERB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+* SAE = RDEN & C4; the driver loads 16 tails and 64 reset gates
+xsn_pa SAN RDEN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 xsn_pd SAN C4 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xsn_na SAN ICLK SN1 GND sg13_lv_nmos w=0.90u l=0.13u
-xsn_nb SN1 CSR SN2 GND sg13_lv_nmos w=0.90u l=0.13u
-xsn_nc SN2 WERB SN3 GND sg13_lv_nmos w=0.90u l=0.13u
-xsn_nd SN3 C4 GND GND sg13_lv_nmos w=0.90u l=0.13u
+xsn_na SAN RDEN SN1 GND sg13_lv_nmos w=0.90u l=0.13u
+xsn_nd SN1 C4 GND GND sg13_lv_nmos w=0.90u l=0.13u
 xsb_p SAE SAN VDD VDD sg13_lv_pmos w=4.0u l=0.13u
 xsb_n SAE SAN GND GND sg13_lv_nmos w=2.0u l=0.13u
 
-* WREN = ICLK & CSR & WER & C1
-xrn_pa WRN ICLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xrn_pb WRN CSR VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xrn_pc WRN WER VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+* WREN = WREN_EN & C1
+xrn_pa WRN WREN_EN VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xrn_pd WRN C1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xrn_na WRN ICLK RN1 GND sg13_lv_nmos w=0.60u l=0.13u
-xrn_nb RN1 CSR RN2 GND sg13_lv_nmos w=0.60u l=0.13u
-xrn_nc RN2 WER RN3 GND sg13_lv_nmos w=0.60u l=0.13u
-xrn_nd RN3 C1 GND GND sg13_lv_nmos w=0.60u l=0.13u
+xrn_na WRN WREN_EN RN1 GND sg13_lv_nmos w=0.60u l=0.13u
+xrn_nd RN1 C1 GND GND sg13_lv_nmos w=0.60u l=0.13u
 xrb_p WREN WRN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 xrb_n WREN WRN GND GND sg13_lv_nmos w=1.0u l=0.13u
 .ends control
