@@ -7,7 +7,7 @@ CONFIG := signoff/novarail.toml
 CONFIGS := signoff/core.toml signoff/novarail.toml
 GENERATED := spice/decoder.spice spice/core.spice spice/novarail.spice \
 	benches/function.sp benches/access.sp benches/leakage.sp benches/energy.sp \
-	benches/pattern.sp benches/core_tunemap.sp benches/clocking.sp rtl/repair_table.svh
+	benches/pattern.sp benches/core_tunemap.sp benches/clocking.sp benches/wake.sp rtl/repair_table.svh
 
 .PHONY: all generate layout picture check-generated pytest signoff pending run test clean crossings vtune-curve \
 	clocking repair-yield datasheet-plots lint reset flow
@@ -18,6 +18,7 @@ all: generate
 generate:
 	$(PYTHON) spice/generate.py
 	$(PYTHON) benches/generate.py
+	$(PYTHON) benches/wake_deck.py
 	$(PYTHON) rtl/generate.py
 
 # the core's GDS, drawn by its script every time (it takes a fraction of a second)
