@@ -35,7 +35,9 @@ only 1.05 ns after it, and the rail settles at 1.16 ns. The select inverter wait
 to fall well below VDD/2 before its 0.4 um PMOS turns on, and then charges the 26 um switch
 gate slowly. The two transitions are in series, so both must be about twice as fast.
 
-**Sizing study.** Footer alone, ss and 1.08 V; the standby current of one footer from VDD_HI
+**Sizing study.** Footer alone in a scratch deck that is not kept (the kit's models in plain
+ngspice, ROWACT from a kit buffer and the decoder's inverter, both footers of the row, 60 fF on
+each rail), ss and 1.08 V; the standby current of one footer from VDD_HI
 at ff, 1.32 V and 70 C in an untuned and a tuned state (today 6.82 and 7.07 nA):
 
 =======================================================  ==============  ==============  ===============
