@@ -20,8 +20,8 @@ HEADER = {
 FOOTER = {
     "tinv_p": 0.30, "tinv_n": 0.15,
     "nand_pa": 0.15, "nand_pt": 0.30,
-    "nand_na": 0.45, "nand_nt": 0.45,
-    "sinv_p": 0.40, "sinv_n": 0.30,
+    "nand_na": 1.0, "nand_nt": 1.5,
+    "sinv_p": 2.4, "sinv_n": 0.15,      # sinv_p: each device of the stacked pair
     "sw_lo": 26.0,                       # NMOS switch to GND_LO
     "sw_hi": 24.0,                       # NMOS switch to GND_HI
 }
@@ -121,86 +121,16 @@ def switch_cell(layout, name, kind, sizes, finger, hs, track):
     top = sb + hf
     y_pad = sb - 250 if pmos_switch else top + 250
 
-    # columns: switch, inverter of SELA, inverter of TUNE, NAND, switch; the TUNE and ACTIVE
-    # contacts sit between the islands
+    # select logic between the switches; its outputs reach the switch gate pads at y_pad
     x_lo = 300
     ks = x_lo + nf["sw_lo"] * 520 + 920
-    cs, kv = ks + 360, ks + 720
-    k5, cu, k6 = ks + 1620, ks + 1980, ks + 2340
-    k2, ca, k3, ct, k4 = ks + 3240, ks + 3600, ks + 3960, ks + 4320, ks + 4680
-    x_tune, x_active = kv + 450, k6 + 450
-    x_hi = k4 + 920
+    logic = header_logic if pmos_switch else footer_logic
+    k_end, pins = logic(cell, sizes, ks, nb, pt, hs, y_pad)
+    xp_lo, xp_hi = ks - 400, k_end + 400
+    x_hi = k_end + 920
     length = x_hi + nf["sw_hi"] * 520 + 300
-    wn = {cs: sizes["sinv_n"], cu: sizes["tinv_n"], ca: sizes["nand_na"], ct: sizes["nand_nt"]}
-    wp = {cs: sizes["sinv_p"], cu: sizes["tinv_p"], ca: sizes["nand_pa"], ct: sizes["nand_pt"]}
-    wn = {c: round(w * 1000) for c, w in wn.items()}
-    wp = {c: round(w * 1000) for c, w in wp.items()}
-    islands = [(ks, cs, kv), (k5, cu, k6), (k2, ca, k3, ct, k4)]
-    n_top = nb + max(300, *wn.values())
-    p_bottom = pt - max(300, *wp.values())
-    y_sela = pt - 820
-    y_tuneb = y_sela - 400
-
-    # logic diffusions: N bottom-aligned, P top-aligned
-    for island in islands:
-        for i, x in enumerate(island):
-            if x in wn:
-                cell.box("activ", x - 210, nb, x + 210, nb + wn[x])
-                cell.box("activ", x - 210, pt - wp[x], x + 210, pt)
-            else:
-                near = [island[j] for j in (i - 1, i + 1) if 0 <= j < len(island)]
-                cell.box("activ", x - 150, nb, x + 150, nb + max([300] + [wn[c] for c in near]))
-                cell.box("activ", x - 150, pt - max([300] + [wp[c] for c in near]), x + 150, pt)
-    for x in (ks, kv, k5, k6, k2, k4):
-        cell.cont(x, nb + 150)
-    for x in (ks, kv, k5, k6, k2, k3, k4):
-        cell.cont(x, pt - 150)
-
-    # logic gates; TUNE and ACTIVE reach their contacts under the NMOS diffusion
-    for x in wn:
-        bottom = 450 if x in (cu, ca) else nb - 180
-        cell.box("poly", x - 65, bottom, x + 65, pt + 180)
-    for x_pin, x_gate in ((x_tune, cu), (x_active, ca)):
-        cell.box("poly", x_pin, 450, x_gate + 65, 580)
-        cell.box("poly", x_pin - 150, 280, x_pin + 150, 580)
-        cell.cont(x_pin, 430)
-        cell.box("m1", x_pin - 150, 300, x_pin + 150, 600)
-    for x, y in ((cs, y_sela), (ct, y_tuneb)):
-        cell.box("poly", x - 150, y - 150, x + 150, y + 150)
-        cell.cont(x, y)
-        cell.box("m1", x - 80, y - 130, x + 80, y + 130)
-
-    # supplies of the logic
-    for x in (kv, k6, k4):
-        cell.box("m1", x - 80, 0, x + 80, nb + 280)
-    for x in (kv, k6, k3):
-        cell.box("m1", x - 80, pt - 280, x + 80, hs)
     cell.box("m1", 0, -120, length, 120)
     cell.box("m1", 0, hs - 120, length, hs + 120)
-    cell.box("m2", kv - 100, -145, kv + 100, hs)
-    cell.stack(kv, 0, 2)
-
-    # SELB to the low switch, SELA to the SELB inverter and the high switch
-    xp_lo, xp_hi = ks - 400, k4 + 400
-    cell.box("m1", ks - 80, min(nb + 20, y_pad - 80), ks + 80, max(pt - 20, y_pad + 80))
-    cell.box("m1", xp_lo - 130, y_pad - 80, ks + 80, y_pad + 80)
-    cell.box("m1", k2 - 80, nb + 20, k2 + 80, pt - 20)
-    cell.box("m1", cs - 80, y_sela - 80, k4 + 80, y_sela + 80)
-    cell.box("m1", k4 - 80, min(y_sela, y_pad) - 80, k4 + 80, max(pt - 20, y_pad + 80))
-    cell.box("m1", k4 - 80, y_pad - 80, xp_hi + 130, y_pad + 80)
-
-    # TUNEB on Metal2 from the TUNE inverter to the NAND gate, landing in the free NMID column
-    cell.stack(k5, nb + 150, 2, m1=(210, 430))
-    cell.stack(k5, pt - 150, 2, m1=(210, 430))
-    cell.box("m2", k5 - 100, nb + 150, k5 + 100, pt - 150)
-    cell.stack(k3, y_tuneb, 2, m1=(290, 210))
-    cell.box("m1", k3, y_tuneb - 105, ct + 80, y_tuneb + 105)
-    cell.box("m2", k5 - 100, y_tuneb - 100, k3 + 145, y_tuneb + 100)
-
-    # ACTIVE up to Metal3
-    cell.stack(x_active, 450, 3, m2=(380, 380), m3=(290, 200))
-    if pmos_switch:
-        cell.box("m3", x_active - 100, 0, x_active + 100, hs)     # ACTIVE is shared by every header
 
     # rail switches
     for x0, count, xp, source_to_rail in ((x_lo, nf["sw_lo"], xp_lo, not pmos_switch),
@@ -235,27 +165,219 @@ def switch_cell(layout, name, kind, sizes, finger, hs, track):
         cell.cont(xp, y_pad)
         cell.box("m1", xp - 130, y_pad - 80, xp + 130, y_pad + 80)
 
-    # substrate tie under GND_LO, N-well tie under VDD_HI, wells and implants
+    # substrate tie under GND_LO; the header's N-well holds all of it, the footer's only its logic
     cell.box("activ", 0, -150, length, 150)
     cell.box("psd", -100, -250, length + 100, 250)
     for x in range(200, length - 100, 400):
         cell.cont(x, 0)
     if pmos_switch:
-        well = (0, length)
         cell.box("nwell", -300, sb - 310, length + 300, hs + 450)
         cell.box("psd", -100, sb - 300, length + 100, pt + 300)
-    else:
-        well = (ks - 150, k4 + 150)
-        cell.box("nwell", ks - 460, p_bottom - 310, k4 + 460, hs + 450)
-        cell.box("psd", ks - 350, p_bottom - 300, k4 + 350, pt + 300)
-    cell.box("activ", well[0], hs - 150, well[1], hs + 150)
-    for x in range(well[0] + 200, well[1] - 149, 400):
+        n_well_tie(cell, 0, length, hs)
+
+    pins |= {"lo_sources": [x_lo + 520 * k for k in range(0, nf["sw_lo"] + 1, 2)],
+             "hi_sources": [x_hi + 520 * k for k in range(0, nf["sw_hi"] + 1, 2)], "length": length}
+    return cell.cell, pins
+
+
+def n_well_tie(cell, x1, x2, hs):
+    cell.box("activ", x1, hs - 150, x2, hs + 150)
+    for x in range(x1 + 200, x2 - 149, 400):
         cell.cont(x, hs)
 
-    pins = {"tune": (x_tune, 450), "active": (x_active, 450), "kv": kv,
-            "lo_sources": [x_lo + 520 * k for k in range(0, nf["sw_lo"] + 1, 2)],
-            "hi_sources": [x_hi + 520 * k for k in range(0, nf["sw_hi"] + 1, 2)], "length": length}
-    return cell.cell, pins
+
+def header_logic(cell, sizes, ks, nb, pt, hs, y_pad):
+    """Inverter of SELA, inverter of TUNE and NAND in one row, NMOS at the bottom and PMOS on
+    top; the TUNE and ACTIVE contacts sit between the islands."""
+    cs, kv = ks + 360, ks + 720
+    k5, cu, k6 = ks + 1620, ks + 1980, ks + 2340
+    k2, ca, k3, ct, k4 = ks + 3240, ks + 3600, ks + 3960, ks + 4320, ks + 4680
+    x_tune, x_active = kv + 450, k6 + 450
+    wn = {cs: sizes["sinv_n"], cu: sizes["tinv_n"], ca: sizes["nand_na"], ct: sizes["nand_nt"]}
+    wp = {cs: sizes["sinv_p"], cu: sizes["tinv_p"], ca: sizes["nand_pa"], ct: sizes["nand_pt"]}
+    wn = {c: round(w * 1000) for c, w in wn.items()}
+    wp = {c: round(w * 1000) for c, w in wp.items()}
+    islands = [(ks, cs, kv), (k5, cu, k6), (k2, ca, k3, ct, k4)]
+    y_sela = pt - 820
+    y_tuneb = y_sela - 400
+
+    # logic diffusions: N bottom-aligned, P top-aligned
+    for island in islands:
+        for i, x in enumerate(island):
+            if x in wn:
+                cell.box("activ", x - 210, nb, x + 210, nb + wn[x])
+                cell.box("activ", x - 210, pt - wp[x], x + 210, pt)
+            else:
+                near = [island[j] for j in (i - 1, i + 1) if 0 <= j < len(island)]
+                cell.box("activ", x - 150, nb, x + 150, nb + max([300] + [wn[c] for c in near]))
+                cell.box("activ", x - 150, pt - max([300] + [wp[c] for c in near]), x + 150, pt)
+    for x in (ks, kv, k5, k6, k2, k4):
+        cell.cont(x, nb + 150)
+    for x in (ks, kv, k5, k6, k2, k3, k4):
+        cell.cont(x, pt - 150)
+
+    # logic gates; TUNE and ACTIVE reach their contacts under the NMOS diffusion
+    for x in wn:
+        bottom = 450 if x in (cu, ca) else nb - 180
+        cell.box("poly", x - 65, bottom, x + 65, pt + 180)
+    for x_pin, x_gate in ((x_tune, cu), (x_active, ca)):
+        pin_pad(cell, x_pin, x_gate)
+    for x, y in ((cs, y_sela), (ct, y_tuneb)):
+        cell.box("poly", x - 150, y - 150, x + 150, y + 150)
+        cell.cont(x, y)
+        cell.box("m1", x - 80, y - 130, x + 80, y + 130)
+
+    # supplies of the logic
+    for x in (kv, k6, k4):
+        cell.box("m1", x - 80, 0, x + 80, nb + 280)
+    for x in (kv, k6, k3):
+        cell.box("m1", x - 80, pt - 280, x + 80, hs)
+    cell.box("m2", kv - 100, -145, kv + 100, hs)
+    cell.stack(kv, 0, 2)
+
+    # SELB to the low switch, SELA to the SELB inverter and the high switch
+    xp_lo, xp_hi = ks - 400, k4 + 400
+    cell.box("m1", ks - 80, min(nb + 20, y_pad - 80), ks + 80, max(pt - 20, y_pad + 80))
+    cell.box("m1", xp_lo - 130, y_pad - 80, ks + 80, y_pad + 80)
+    cell.box("m1", k2 - 80, nb + 20, k2 + 80, pt - 20)
+    cell.box("m1", cs - 80, y_sela - 80, k4 + 80, y_sela + 80)
+    cell.box("m1", k4 - 80, min(y_sela, y_pad) - 80, k4 + 80, max(pt - 20, y_pad + 80))
+    cell.box("m1", k4 - 80, y_pad - 80, xp_hi + 130, y_pad + 80)
+
+    # TUNEB on Metal2 from the TUNE inverter to the NAND gate, landing in the free NMID column
+    cell.stack(k5, nb + 150, 2, m1=(210, 430))
+    cell.stack(k5, pt - 150, 2, m1=(210, 430))
+    cell.box("m2", k5 - 100, nb + 150, k5 + 100, pt - 150)
+    cell.stack(k3, y_tuneb, 2, m1=(290, 210))
+    cell.box("m1", k3, y_tuneb - 105, ct + 80, y_tuneb + 105)
+    cell.box("m2", k5 - 100, y_tuneb - 100, k3 + 145, y_tuneb + 100)
+
+    # ACTIVE up to Metal3, shared by every header
+    cell.stack(x_active, 450, 3, m2=(380, 380), m3=(290, 200))
+    cell.box("m3", x_active - 100, 0, x_active + 100, hs)
+    return k4, {"tune": (x_tune, 450), "active": (x_active, 450), "kv": kv}
+
+
+def pin_pad(cell, x_pin, x_gate):
+    """Gate contact below the NMOS row at x_pin, with its poly bar to the gate at x_gate."""
+    cell.box("poly", min(x_pin, x_gate - 65), 450, max(x_pin, x_gate + 65), 580)
+    cell.box("poly", x_pin - 150, 280, x_pin + 150, 580)
+    cell.cont(x_pin, 430)
+    cell.box("m1", x_pin - 150, 300, x_pin + 150, 600)
+
+
+def footer_logic(cell, sizes, ks, nb, pt, hs, y_pad):
+    """Select inverter, TUNE inverter with the NAND pull-ups, and NAND pull-down, each an island
+    with its own N-well where it has PMOS. The select PMOS pair lies across the cell (gates
+    along x) so that both 2.4 um devices fit the row pair with one uncontacted middle node."""
+    size = {k: round(v * 1000) for k, v in sizes.items()}
+    a1 = ks + 300
+    a2 = a1 + size["sinv_p"]
+    kl, cn, kg = a2 + 770, a2 + 1130, a2 + 1490
+    x_tune = kg + 470
+    k5, cu, k6, c_pt, k7, c_pa, k8 = (kg + 920 + 360 * i for i in range(7))
+    x_active = k8 + 460
+    k2, ca, k3, ct, k4 = (k8 + 920 + 360 * i for i in range(5))
+
+    # select PMOS pair: LOSEL contacts, gate next to LOSEL, middle node, gate next to VDD_HI, VDD_HI contacts
+    y_losel, y_vdd = pt - 1020, pt - 150
+    gates = [(y_losel + 190, y_losel + 320), (y_losel + 550, y_losel + 680)]
+    cell.box("activ", a1, y_losel - 150, a2, pt)
+    contacts = range(a1 + 150, a2 - 149, 340)
+    for x in contacts:
+        cell.cont(x, y_losel)
+        cell.cont(x, y_vdd)
+    for g1, g2 in gates:
+        cell.box("poly", a1 - 180, g1, a2 + 180, g2)
+    cell.box("poly", a2 + 180, gates[0][0], a2 + 480, gates[1][1])
+    cell.box("m1", a1 + 20, y_vdd - 130, a2 - 20, hs)
+    cell.box("nwell", a1 - 310, y_losel - 460, a2 + 310, hs + 450)
+    cell.box("psd", a1 - 300, y_losel - 450, a2 + 300, pt + 300)
+
+    # HISEL to both select gates: poly from the pair across to the select NMOS
+    y_hisel = (gates[0][1] + gates[1][0]) // 2
+    cell.cont(a2 + 330, y_hisel)
+    cell.box("poly", a2 + 480, y_hisel - 65, cn + 65, y_hisel + 65)
+
+    # NMOS diffusions at the bottom, PMOS of the TUNE inverter and the NAND on top
+    def strip(columns, width, y_edge, sign):
+        for i, x in enumerate(columns):
+            if x in width:
+                cell.box("activ", x - 210, y_edge, x + 210, y_edge + sign * width[x])
+            else:
+                near = [width[columns[j]] for j in (i - 1, i + 1) if 0 <= j < len(columns) and columns[j] in width]
+                cell.box("activ", x - 150, y_edge, x + 150, y_edge + sign * max([300] + near))
+    strip((kl, cn, kg), {cn: size["sinv_n"]}, nb, 1)
+    strip((k5, cu, k6), {cu: size["tinv_n"]}, nb, 1)
+    strip((k2, ca, k3, ct, k4), {ca: size["nand_na"], ct: size["nand_nt"]}, nb, 1)
+    strip((k5, cu, k6, c_pt, k7, c_pa, k8), {cu: size["tinv_p"], c_pt: size["nand_pt"], c_pa: size["nand_pa"]}, pt, -1)
+    for x in (kl, kg, k5, k6):
+        cell.cont(x, nb + 150)
+    for x in (k5, k6, k7, k8):
+        cell.cont(x, pt - 150)
+    n_top = {k2: nb + size["nand_na"], k4: nb + size["nand_nt"]}
+    for x, y_top in n_top.items():
+        for y in range(nb + 150, y_top - 149, 340):
+            cell.cont(x, y)
+    p_bottom = pt - 300
+    cell.box("nwell", k5 - 460, p_bottom - 310, k8 + 460, hs + 450)
+    cell.box("psd", k5 - 350, p_bottom - 300, k8 + 350, pt + 300)
+
+    # N-well over the NAND pull-down, clear of its top, to carry the VDD_HI tie across the logic
+    cell.box("nwell", a1 - 310, nb + size["nand_nt"] + 350, k4 + 460, hs + 450)
+    n_well_tie(cell, a1 - 60, k4 + 150, hs)
+
+    # gates: TUNE and ROWACT from their pads under the NMOS row
+    cell.box("poly", cn - 65, nb - 180, cn + 65, y_hisel + 65)
+    cell.box("poly", cu - 65, 450, cu + 65, pt + 180)
+    pin_pad(cell, x_tune, cu)
+    cell.box("poly", c_pa - 65, 450, c_pa + 65, pt + 180)
+    cell.box("poly", ca - 65, 450, ca + 65, nb + size["nand_na"] + 180)
+    pin_pad(cell, x_active, c_pa)
+    pin_pad(cell, x_active, ca)
+    y_tuneb_p = nb + 750
+    cell.box("poly", c_pt - 65, y_tuneb_p - 150, c_pt + 65, pt + 180)
+    cell.box("poly", c_pt - 150, y_tuneb_p - 150, c_pt + 150, y_tuneb_p + 150)
+    cell.cont(c_pt, y_tuneb_p)
+    y_tuneb_n = nb + size["nand_nt"] + 260
+    cell.box("poly", ct - 65, nb - 180, ct + 65, y_tuneb_n + 150)
+    cell.box("poly", ct - 150, y_tuneb_n - 150, ct + 150, y_tuneb_n + 150)
+    cell.cont(ct, y_tuneb_n)
+
+    # supplies
+    for x in (kg, k6):
+        cell.box("m1", x - 80, 0, x + 80, nb + 280)
+    cell.box("m1", k4 - 80, 0, k4 + 80, n_top[k4] - 200)
+    for x in (k6, k8):
+        cell.box("m1", x - 80, pt - 280, x + 80, hs)
+    cell.box("m2", kg - 100, -145, kg + 100, hs)
+    cell.stack(kg, 0, 2)
+
+    # LOSEL: pair, select NMOS and the low switch gate
+    xp_lo, xp_hi = ks - 400, k4 + 400
+    cell.box("m1", ks - 80, y_losel - 80, kl + 80, y_losel + 80)
+    cell.box("m1", ks - 80, y_losel - 80, ks + 80, y_pad + 80)
+    cell.box("m1", xp_lo - 130, y_pad - 80, ks + 80, y_pad + 80)
+    cell.box("m1", kl - 80, nb + 20, kl + 80, y_losel + 80)
+
+    # HISEL: NAND outputs, select gates and the high switch gate
+    cell.box("m1", a2 + 180, y_hisel - 80, k2 + 80, y_hisel + 80)
+    cell.box("m1", k7 - 80, y_hisel - 80, k7 + 80, pt - 20)
+    cell.box("m1", k2 - 80, nb + 20, k2 + 80, y_pad + 80)
+    cell.box("m1", k2 - 80, y_pad - 80, xp_hi + 130, y_pad + 80)
+
+    # TUNEB on Metal2 from the TUNE inverter to both NAND gates
+    cell.stack(k5, nb + 150, 2, m1=(210, 430))
+    cell.stack(k5, pt - 150, 2, m1=(320, 290))
+    cell.box("m2", k5 - 100, nb + 150, k5 + 100, pt - 150)
+    cell.stack(c_pt, y_tuneb_p, 2, m1=(300, 300))
+    cell.stack(ct, y_tuneb_n, 2, m1=(300, 300))
+    cell.box("m2", k5 - 100, y_tuneb_p - 100, ct + 100, y_tuneb_p + 100)
+    cell.box("m2", ct - 100, y_tuneb_p - 100, ct + 100, y_tuneb_n + 100)
+
+    # ROWACT up to Metal3
+    cell.stack(x_active, 450, 3, m2=(380, 380), m3=(290, 200))
+    return k4, {"tune": (x_tune, 450), "active": (x_active, 450), "kv": kg}
 
 
 def tap_row(top, y0, sign):

@@ -145,7 +145,7 @@ with both data values.
 
 | Block | Size | Source |
 |---|---|---|
-| Core (bitcells, 32 headers, 32 footers) | 139.4 x 47.6 um (6,636 um2) | `layout/core.py`, DRC and LVS clean in `signoff/core.toml` |
+| Core (bitcells, 32 headers, 32 footers) | 159.2 x 47.6 um (7,578 um2) | `layout/core.py`, DRC and LVS clean in `signoff/core.toml` |
 | Periphery (decoder, control, flops, precharge, write drivers, sense amplifiers, output latches) | not drawn | schematic only |
 | BIST | 1,315 cells, 19,779 um2 of cells on a 256.5 x 256.5 um block | stock OpenROAD flow, `make flow` |
 
