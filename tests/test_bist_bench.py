@@ -307,7 +307,7 @@ def slowest_dout_ps(log_path):
 
 @pytest.mark.slow
 def test_model_dout_inside_the_5_ns_cycle(tmp_path):
-    # CLK to WLEN 2.4 ns, wordline 0.37 ns and a read of about 0.6 ns
+    # CLK to WLEN 2.0 ns, WLEN to SAE 0.98 ns and a decision of about 0.33 ns
     cases, _ = bist.build_cases(spread_die(), PRODUCT_TABLE)
     timing = tmp_path / "timing.txt"
     modeltiming.write_timing(timing, parameters())

@@ -9,7 +9,7 @@ from novarail.errors import MeasureError
 
 def parameters():
     values = {
-        "clock_to_wordline_enable": 2.4e-9, "wordline_delay": 0.37e-9, "wordline_width": 0.45e-9,
+        "clock_to_wordline_enable": 2.0e-9, "wordline_delay": 0.37e-9, "wordline_width": 0.45e-9,
         "wordline_enable_to_sense_enable": 0.98e-9,
         "sense_enable_width": 2.3e-9, "bitline_capacitance": 14e-15, "complement_bitline_capacitance": 14.5e-15,
         "sense_reference_split": 0.1, "sense_delay_reference": 0.43e-9, "sense_time_constant": 54e-12,
