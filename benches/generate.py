@@ -149,8 +149,6 @@ def standby_start_lines():
               for c in range(COLUMNS)]
     lines += [f".ic v(xcore.GNDL{r})={{vtune}} v(xcore.GNDR{r})={{vtune}}" for r in range(ROWS)]
     lines.append(".ic v(xcontrol.lq)=0 v(xcontrol.lqb)={vdd}")
-    lines.append("* ngspice's own default tolerance: against 5e-4 it moved read access by 0.5 %, at two thirds of the time")
-    lines.append(".option reltol=1e-3")
     return lines
 
 
@@ -615,7 +613,7 @@ def control_deck():
     lines += [f".ic v(xflop_{name}.m1)=0 v(xflop_{name}.s1)=1" for name in flops]
     lines += [f".ic v(xoutlatch{c}.q)=0 v(xoutlatch{c}.qb)={{vdd}} v(BL{c})={{vdd}} v(BLB{c})={{vdd}}"
               for c in range(COLUMNS)]
-    lines += [".ic v(xcontrol.lq)=0 v(xcontrol.lqb)={vdd}", ".option reltol=1e-3"]
+    lines.append(".ic v(xcontrol.lq)=0 v(xcontrol.lqb)={vdd}")
     saves = ["v(CLK)", "v(VDD)"] + [f"v({name})" for name in CONTROL_WINDOWS] + ["v(WL15)", "v(WL0)", "v(DOUT0)"]
     lines += ["", ".control", "save " + " ".join(saves), f"tran 20p {seconds(stop)} 0 50p uic", "write control.raw",
               "quit", ".endc", ".end"]
