@@ -4,8 +4,9 @@
 Every cell has D and DB linked to top-level forcing sources, so one ngspice session
 loads the die once and runs all open-loop sweeps as two nested DC analyses. Curve L
 sees only the left rails and curve R only the right ones, so we sweep each distinct
-left and right condition once and compose the 16 states from those sweeps. A small
-deck run first gives the GND rail rise of a reading row through its footer.
+left and right condition once and compose the 16 states from those sweeps. Four small
+decks run first, one for each setting of the two footers, give the GND rail rise of a
+reading row through its footer.
 """
 
 import argparse
@@ -387,8 +388,29 @@ def state_rails(setting, state):
     )
 
 
-def rise_deck(setting):
+def footer_settings():
+    """(GNDL tuned, GNDR tuned) of each rise deck, and the states that it runs."""
+    settings = {}
+    for state in range(STATES):
+        settings.setdefault((bool(state & GNDL_BIT), bool(state & GNDR_BIT)), []).append(state)
+    return settings
+
+
+def footer_nodeset(setting, footer, rail, tuned):
+    """Starting levels of one footer's select logic and rail with its TUNE held high or low."""
     vdd = spice_number(setting.vdd)
+    if tuned:
+        levels = [(rail, spice_number(setting.vtune)), (f"{footer}.tuneb", "0"), (f"{footer}.hisel", vdd),
+                  (f"{footer}.losel", "0")]
+    else:
+        levels = [(rail, "0"), (f"{footer}.tuneb", vdd), (f"{footer}.hisel", "0"), (f"{footer}.nmid", "0"),
+                  (f"{footer}.losel", vdd)]
+    return ".nodeset " + " ".join(f"v({node})={level}" for node, level in levels)
+
+
+def rise_deck(setting, tuned_left, tuned_right):
+    vdd = spice_number(setting.vdd)
+    states = footer_settings()[(tuned_left, tuned_right)]
     lines = [
         "* Novarail GND rail rise of a row of sixteen reading cells",
         f".include {setting.header}",
@@ -403,17 +425,18 @@ def rise_deck(setting):
         f"vblb blb 0 {vdd}",
         f"vvddl vddl 0 {vdd}",
         f"vvddr vddr 0 {vdd}",
+        f"vtune_l tune_l 0 {vdd if tuned_left else 0}",
+        f"vtune_r tune_r 0 {vdd if tuned_right else 0}",
         "vramp ramp 0 0",
         f"ewl wl 0 ramp 0 {vdd}",
-        "etune_l tune_l 0 ramp 0 0",
-        "etune_r tune_r 0 ramp 0 0",
         f".model holding sw vt={spice_number(-(1 - RAMP_STEP / 2))} vh=0 ron=1m roff=1t",
         "",
     ]
 
-    # The footer logic only converges directly from TUNE low, so each state ramps its
-    # TUNE bits and the wordline up from zero while the cells are held, and releases
-    # the cells on the last step.
+    # TUNE sits at its level from the start and every footer and cell node gets its
+    # starting level, because a TUNE ramp through the select gate's switch-over needed
+    # gmin stepping on some dies. The wordline ramps up while the cells are held, and
+    # the cells are released on the last step.
     saved = ["v(gndl_zero)", "v(gndr_zero)", "v(gndl_one)", "v(gndr_one)"]
     nodesets = []
     for data in ("zero", "one"):
@@ -421,28 +444,28 @@ def rise_deck(setting):
             f"xfooter_gndl_{data} gndl_{data} tune_l active gnd_lo gnd_hi vdd_hi footer",
             f"xfooter_gndr_{data} gndr_{data} tune_r active gnd_lo gnd_hi vdd_hi footer",
         ]
+        nodesets += [footer_nodeset(setting, f"xfooter_gndl_{data}", f"gndl_{data}", tuned_left),
+                     footer_nodeset(setting, f"xfooter_gndr_{data}", f"gndr_{data}", tuned_right)]
         for i in range(ROW_CELLS):
             cell = f"x{data}{i}"
             lines.append(f"{cell} bl blb wl vddl vddr gndl_{data} gndr_{data} vdd_hi gnd_lo bitcell")
             if data == "zero":
                 lines += [f"e{data}{i} f{data}{i} 0 vddr 0 1", f"s{data}{i} f{data}{i} {cell}.db 0 ramp holding"]
-                nodesets.append(f"v({cell}.d)=0 v({cell}.db)={vdd}")
+                nodesets.append(f".nodeset v({cell}.d)=0 v({cell}.db)={vdd}")
             else:
                 lines += [f"e{data}{i} f{data}{i} 0 vddl 0 1", f"s{data}{i} f{data}{i} {cell}.d 0 ramp holding"]
-                nodesets.append(f"v({cell}.d)={vdd} v({cell}.db)=0")
+                nodesets.append(f".nodeset v({cell}.d)={vdd} v({cell}.db)=0")
             saved += [f"v({cell}.d)", f"v({cell}.db)"]
-    lines += [".nodeset " + entry for entry in nodesets]
+    lines += nodesets
     for first in range(0, len(saved), SAVE_CHUNK):
         lines.append(".save " + " ".join(saved[first:first + SAVE_CHUNK]))
 
     lines += ["", ".control", "set norefvalue"]
-    for state in range(STATES):
-        vddl, vddr, gndl, gndr = state_rails(setting, state)
+    for state in states:
+        vddl, vddr, _, _ = state_rails(setting, state)
         lines += [
             f"alter vvddl dc={spice_number(vddl)}",
             f"alter vvddr dc={spice_number(vddr)}",
-            f"alter etune_l gain={vdd if state & GNDL_BIT else 0}",
-            f"alter etune_r gain={vdd if state & GNDR_BIT else 0}",
             f"dc vramp 0 1 {spice_number(RAMP_STEP)}",
             f"write rise_{state:02d}.raw",
             "destroy all",
@@ -480,8 +503,10 @@ def read_rises(setting):
 
 
 def simulate_rises(setting):
-    (setting.directory / "rise.sp").write_text(rise_deck(setting))
-    run_ngspice(setting.directory, "rise.sp", "rise.log")
+    for tuned_left, tuned_right in footer_settings():
+        name = f"rise_l{int(tuned_left)}_r{int(tuned_right)}"
+        (setting.directory / f"{name}.sp").write_text(rise_deck(setting, tuned_left, tuned_right))
+        run_ngspice(setting.directory, f"{name}.sp", f"{name}.log")
     return read_rises(setting)
 
 

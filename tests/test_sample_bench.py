@@ -110,24 +110,33 @@ def test_deck_refuses_right_before_left(tmp_path):
         sample.sweep_deck(setting_for(tmp_path), 2, sweeps, "sample", (20, 34))
 
 
-def test_rise_deck_ramps_each_state_on_its_own_footers(tmp_path):
-    lines = sample.rise_deck(setting_for(tmp_path)).splitlines()
-    for data in ("zero", "one"):
-        assert sum(bool(re.fullmatch(rf"x{data}\d+ bl blb wl vddl vddr gndl_{data} gndr_{data} vdd_hi gnd_lo bitcell",
-                                     line)) for line in lines) == 16
-        assert f"xfooter_gndl_{data} gndl_{data} tune_l active gnd_lo gnd_hi vdd_hi footer" in lines
-        assert f"xfooter_gndr_{data} gndr_{data} tune_r active gnd_lo gnd_hi vdd_hi footer" in lines
-    assert sum(line.startswith("szero") and line.endswith(".db 0 ramp holding") for line in lines) == 16
-    assert sum(line.startswith("sone") and line.endswith(".d 0 ramp holding") for line in lines) == 16
+def test_rise_decks_hold_tune_and_ramp_each_state_on_their_own_footers(tmp_path):
+    settings = sample.footer_settings()
+    assert sorted(state for states in settings.values() for state in states) == list(range(16))
+    for (tuned_left, tuned_right), states in settings.items():
+        lines = sample.rise_deck(setting_for(tmp_path), tuned_left, tuned_right).splitlines()
+        for data in ("zero", "one"):
+            assert sum(bool(re.fullmatch(rf"x{data}\d+ bl blb wl vddl vddr gndl_{data} gndr_{data} vdd_hi gnd_lo "
+                                         "bitcell", line)) for line in lines) == 16
+            assert f"xfooter_gndl_{data} gndl_{data} tune_l active gnd_lo gnd_hi vdd_hi footer" in lines
+            assert f"xfooter_gndr_{data} gndr_{data} tune_r active gnd_lo gnd_hi vdd_hi footer" in lines
+        assert sum(line.startswith("szero") and line.endswith(".db 0 ramp holding") for line in lines) == 16
+        assert sum(line.startswith("sone") and line.endswith(".d 0 ramp holding") for line in lines) == 16
+        assert f"vtune_l tune_l 0 {VDD if tuned_left else 0}" in lines
+        assert f"vtune_r tune_r 0 {VDD if tuned_right else 0}" in lines
 
-    ramps = [index for index, line in enumerate(lines) if line.startswith("dc vramp")]
-    assert len(ramps) == 16
-    for state, index in enumerate(ramps):
-        commands = lines[index - 4:index]
-        assert commands[0] == f"alter vvddl dc={VDD - VTUNE if state & 1 else VDD:.9g}"
-        assert commands[1] == f"alter vvddr dc={VDD - VTUNE if state & 2 else VDD:.9g}"
-        assert commands[2] == f"alter etune_l gain={VDD if state & 4 else 0}"
-        assert commands[3] == f"alter etune_r gain={VDD if state & 8 else 0}"
+        # footers start at their tuned or untuned levels
+        rail = f"v(gndl_zero)={VTUNE if tuned_left else 0} v(xfooter_gndl_zero.tuneb)={0 if tuned_left else VDD}"
+        assert any(line.startswith(f".nodeset {rail}") for line in lines)
+        assert ".nodeset v(xone3.d)=1.08 v(xone3.db)=0" in lines
+
+        ramps = [index for index, line in enumerate(lines) if line.startswith("dc vramp")]
+        assert len(ramps) == len(states) == 4
+        for state, index in zip(states, ramps):
+            assert bool(state & 4) == tuned_left and bool(state & 8) == tuned_right
+            assert lines[index - 2] == f"alter vvddl dc={VDD - VTUNE if state & 1 else VDD:.9g}"
+            assert lines[index - 1] == f"alter vvddr dc={VDD - VTUNE if state & 2 else VDD:.9g}"
+            assert lines[index + 1] == f"write rise_{state:02d}.raw"
 
 
 def write_rise_raws(folder, rails, flipped=None):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import nodesets
 from .errors import MeasureError
 from .spiceio import check_log, read_raw, write_spiceinit
 
@@ -185,6 +186,11 @@ def core_deck(setting, netlist_text, value):
         low = "db" if (r == ACCESS_ROW and value) else "d"
         for c in range(COLUMNS):
             lines.append(f"shold{r}_{c} {inner_node(netlist_text, r, c, low)} GND_LO hold 0 hold_switch on")
+
+    # The operating point starts from every node's level in this access, because from the
+    # default start the core needed gmin stepping and hit a singular matrix on some dies.
+    words = [0xFFFF if (r == ACCESS_ROW and value) else 0 for r in range(ROWS)]
+    lines += nodesets.core_nodesets(setting.netlist, setting.vdd, setting.vtune, words, [ACCESS_ROW])
 
     # Both probes of the run for a read of 1 swing together, which leaves out the small
     # capacitance between BLB15 and WL15 (one access device's overlap and a wire crossing).
@@ -390,10 +396,8 @@ def simulate_parameters(setting):
         parameters[f"cell_current_zero_state{state}"] = zero[state]
         parameters[f"cell_current_one_state{state}"] = one[state]
 
-    # The core reaches its operating point only by gmin stepping, also with every cell held,
-    # so the capacitance runs accept a completed stepping; a failed one still fails.
     for value in (0, 1):
-        run_ngspice(directory, f"core_{value}.sp", core_deck(setting, netlist_text, value), allow_completed_gmin=True)
+        run_ngspice(directory, f"core_{value}.sp", core_deck(setting, netlist_text, value))
     parameters["bitline_capacitance"] = probed_capacitance(directory / "core_0.raw", "i(vbl15)")
     parameters["complement_bitline_capacitance"] = probed_capacitance(directory / "core_1.raw", "i(vblb15)")
     wordline_capacitance = probed_capacitance(directory / "core_1.raw", f"i(vwl{ACCESS_ROW})")
