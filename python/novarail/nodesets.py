@@ -1,5 +1,6 @@
 """Starting levels of the core's nodes, so that its operating point needs no gmin stepping."""
 
+import re
 from pathlib import Path
 
 from .errors import MeasureError
@@ -9,13 +10,16 @@ COLUMNS = 16
 PER_LINE = 8
 
 
-def inner_net(netlist_text, instance, block, node):
+def inner_net(extracted, instance, block, node):
     """Net of a block inside the core: xcore.xcell15_3.d on the schematic, xcore.xcell15_3_d once extracted."""
-    flat = f"{block}_{node}"
-    return f"{instance}.{flat}" if flat in netlist_text.lower() else f"{instance}.{block}.{node}"
+    return f"{instance}.{block}_{node}" if extracted else f"{instance}.{block}.{node}"
 
 
-def core_levels(netlist_text, vdd, vtune, words, awake_rows, instance="xcore"):
+def is_extracted(netlist_text):
+    return re.search(r"\bxcell0_0_d\b", netlist_text.lower()) is not None
+
+
+def core_levels(extracted, vdd, vtune, words, awake_rows, instance="xcore"):
     """Levels of every cell, rail, header and footer node of the core in an untuned access.
 
     words[r] is the word that row r stores (bit c is column c, 1 for D high). ACTIVE is high,
@@ -34,7 +38,7 @@ def core_levels(netlist_text, vdd, vtune, words, awake_rows, instance="xcore"):
             block = f"xhead_{side}{column}"
             levels[f"{instance}.vdd{side}{column}"] = vdd
             for node, level in (("tuneb", vdd), ("losel", 0.0), ("nmid", 0.0), ("hisel", vdd)):
-                levels[inner_net(netlist_text, instance, block, node)] = level
+                levels[inner_net(extracted, instance, block, node)] = level
 
     # footers: an awake row's rails on GND_LO, every other row's on GND_HI
     ground = {}
@@ -46,15 +50,15 @@ def core_levels(netlist_text, vdd, vtune, words, awake_rows, instance="xcore"):
             levels[f"{instance}.gnd{side}{row}"] = ground[row]
             for node, level in (("tuneb", vdd), ("hisel", 0.0 if awake else vdd), ("nmid", 0.0),
                                 ("losel", vdd if awake else 0.0)):
-                levels[inner_net(netlist_text, instance, block, node)] = level
+                levels[inner_net(extracted, instance, block, node)] = level
 
     # cells: the high node at VDD, the low node at its row's GND rail
     for row in range(ROWS):
         for column in range(COLUMNS):
             block = f"xcell{row}_{column}"
             high, low = ("d", "db") if words[row] >> column & 1 else ("db", "d")
-            levels[inner_net(netlist_text, instance, block, high)] = vdd
-            levels[inner_net(netlist_text, instance, block, low)] = ground[row]
+            levels[inner_net(extracted, instance, block, high)] = vdd
+            levels[inner_net(extracted, instance, block, low)] = ground[row]
     return levels
 
 
@@ -70,8 +74,12 @@ def core_nodesets(netlist_path, vdd, vtune, words, awake_rows, instance="xcore")
     if not path.is_file():
         raise MeasureError(f"netlist {path} is missing")
     text = path.read_text().lower()
-    levels = core_levels(text, vdd, vtune, words, awake_rows, instance)
-    missing = [name for name in levels if name.split(".")[1] not in text]
+    extracted = is_extracted(text)
+    levels = core_levels(extracted, vdd, vtune, words, awake_rows, instance)
+
+    # an extracted net must be in the netlist, a schematic block's instance must be
+    names = set(re.findall(r"[a-z0-9_]+", text))
+    missing = [name for name in levels if name.split(".")[1] not in names]
     if missing:
         raise MeasureError(f"netlist {path} has no node {missing[0]}")
     return nodeset_lines(levels)
