@@ -114,14 +114,15 @@ clocking: generate layout
 		--output doc/results/clocking.csv
 
 # repair yield of the BIST on the model at ss and 0 C, outside CI: each die is the bist testbench's
-# own 256 cells, about 3 CPU minutes a die. A die whose run fails stays in the table without
-# figures, so the second draw tops the measured dies up past 20.
-REPAIR_YIELD_SIM := signoff sim $(CONFIG) bist --corner ss -j 3
+# own 256 cells at 50 and 100 mV, a few CPU minutes a run. repair_yield.py then judges every die
+# against one fixed threshold per margin, set from the dies' untuned margins, and fails on any
+# die that printed no figure.
+REPAIR_YIELD_SIM := signoff sim $(CONFIG) bist --corner ss -j 2 --samples 20 --at vtune=0.05,0.1
 repair-yield: generate layout
-	-$(REPAIR_YIELD_SIM) --samples 20 --out build/repair_yield
-	-$(REPAIR_YIELD_SIM) --samples 9 --seed 7 --out build/repair_yield_seed7
-	$(PYTHON) doc/plots.py yield build/repair_yield build/repair_yield_seed7 \
-		--command "$(REPAIR_YIELD_SIM) --samples 20; $(REPAIR_YIELD_SIM) --samples 9 --seed 7"
+	-$(REPAIR_YIELD_SIM) --out build/repair_yield
+	$(PYTHON) benches/repair_yield.py build/repair_yield --output doc/results/repair_yield.csv \
+		--command "$(REPAIR_YIELD_SIM) --out build/repair_yield; python3 benches/repair_yield.py build/repair_yield"
+	$(PYTHON) doc/plots.py draw
 
 # datasheet plots from the results in doc/results
 datasheet-plots:

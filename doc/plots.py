@@ -197,25 +197,32 @@ def draw(output_folder):
     save(figure, "plot_margins.png", "sample testbench, one die of 2,000 cells, untuned, bitcell schematic "
                                      "(doc/results/margin_histogram.csv)")
 
-    # repair yield of the BIST on the model
+    # repair yield of the BIST on the model at fixed thresholds
     # a die whose run printed no figure stays in the table and is left out of the plot
-    rows = [r for r in read_csv(RESULTS / "repair_yield.csv") if r["passes_untuned"] and r["passes_after_repair"]]
+    path = RESULTS / "repair_yield.csv"
+    rows = [r for r in read_csv(path) if r["passes_untuned"] and r["passes_after_repair"]]
     if not rows:
         raise ResultError("no die of repair_yield.csv printed its pass figures")
-    dies = np.arange(1, len(rows) + 1)
-    before = np.cumsum([float(r["passes_untuned"]) for r in rows]) / dies
-    after = np.cumsum([float(r["passes_after_repair"]) for r in rows]) / dies
+    thresholds = [line[2:] for line in path.read_text().splitlines() if line.startswith("# thresholds")]
+    vtunes = sorted({r["vtune_mv"] for r in rows}, key=float)
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(7.5, 3))
-    left.plot(dies, 100 * before, "o-", label="untuned")
-    left.plot(dies, 100 * after, "s-", label="after BIST repair")
-    left.set(xlabel="dies", ylabel="dies passing March C- (%)", ylim=(-5, 105))
+    for offset, (key, label) in enumerate((("passes_untuned", "untuned"), ("passes_after_repair", "after BIST repair"))):
+        rates = [100 * np.mean([float(r[key]) for r in rows if r["vtune_mv"] == v]) for v in vtunes]
+        left.bar(np.arange(len(vtunes)) + 0.4 * offset - 0.2, rates, width=0.4, label=label)
+    left.set_xticks(range(len(vtunes)), [f"{float(v):g} mV" for v in vtunes])
+    left.set(xlabel="vtune", ylabel="dies passing March C- (%)", ylim=(0, 105))
     left.legend(fontsize=7)
-    right.plot(dies, [float(r["first_pass_failing_cells"]) for r in rows], "o", label="first pass (untuned)")
-    right.plot(dies, [float(r["second_pass_failing_cells"]) for r in rows], "s", label="retest (repaired)")
-    right.set(xlabel="die", ylabel="cells failing March C-")
-    right.legend(fontsize=7)
-    save(figure, "plot_repair_yield.png", f"bist testbench, ss 0 C, {len(rows)} dies, model with the margins of "
-                                          "each die's own 256 schematic cells (doc/results/repair_yield.csv)")
+    for v, style in zip(vtunes, ("o", "s", "^")):
+        group = [r for r in rows if r["vtune_mv"] == v]
+        right.plot([float(r["first_pass_failing_cells"]) for r in group],
+                   [float(r["second_pass_failing_cells"]) for r in group], style, alpha=0.7,
+                   label=f"{float(v):g} mV")
+    right.set(xlabel="cells failing untuned", ylabel="cells failing the retest")
+    right.legend(fontsize=7, title="vtune", title_fontsize=7)
+    dies = len({r["sample"] for r in rows})
+    save(figure, "plot_repair_yield.png", f"bist testbench dies, ss 0 C, {dies} dies, model with each die's own 256 "
+                                          f"schematic cells, {thresholds[0] if thresholds else 'no thresholds'} "
+                                          "(doc/results/repair_yield.csv)")
     return drawn
 
 
@@ -225,9 +232,6 @@ def main(argv=None):
     collect = commands.add_parser("collect", help="results of a sign-off run folder into doc/results")
     collect.add_argument("run", help="a signoff run folder, such as build/signoff/novarail")
     collect.add_argument("--margins", required=True, help="margins.json of one sample point")
-    yields = commands.add_parser("yield", help="repair yield over the dies of bist testbench runs")
-    yields.add_argument("folders", nargs="+")
-    yields.add_argument("--command", dest="recorded_command", required=True, help="the commands that made the runs")
     access = commands.add_parser("access", help="read access of access testbench runs")
     access.add_argument("folders", nargs="+")
     access.add_argument("--command", dest="recorded_command", required=True, help="the commands that made the runs")
@@ -243,11 +247,6 @@ def main(argv=None):
         elif arguments.action == "access":
             collect_logs(arguments.folders, "access", ["read_access_ns", "bitline_split_mv", "rail_error_mv"],
                          RESULTS / "read_access.csv", arguments.recorded_command)
-        elif arguments.action == "yield":
-            collect_logs(arguments.folders, "bist", ["passes_untuned", "passes_after_repair",
-                                                     "first_pass_failing_cells", "second_pass_failing_cells",
-                                                     "weak_cells", "read_snm_p2_mv", "failures"],
-                         RESULTS / "repair_yield.csv", arguments.recorded_command)
         else:
             for name in draw(HERE):
                 print(f"wrote doc/{name}")
