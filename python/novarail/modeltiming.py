@@ -230,6 +230,11 @@ def row_deck(setting):
     for data in ("zero", "one"):
         lines += [f"xfoot_l_{data} gndl_{data} tune_gndl ACTIVE GND_LO GND_HI VDD_HI footer",
                   f"xfoot_r_{data} gndr_{data} tune_gndr ACTIVE GND_LO GND_HI VDD_HI footer"]
+        # Without a start on its select nodes and rail, the untuned footer at the foot of the
+        # ramp hit a singular matrix on some dies.
+        for footer, rail in ((f"xfoot_l_{data}", f"gndl_{data}"), (f"xfoot_r_{data}", f"gndr_{data}")):
+            lines.append(f".nodeset v({rail})=0 v({footer}.tuneb)={vdd} v({footer}.hisel)=0 "
+                         f"v({footer}.nmid)=0 v({footer}.losel)={vdd}")
         for c in range(COLUMNS):
             cell = f"x{data}{c}"
             lines.append(f"v{data}_bl{c} bl_{data}{c} 0 {vdd}")
