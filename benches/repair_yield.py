@@ -125,7 +125,7 @@ def choose_thresholds(read_minima, write_minima):
 def judge(dies, read_threshold, write_threshold, work, table, sources=bist.SOURCES):
     """One row a die: the BIST in Icarus on the die's margins with the fixed thresholds, checked
     against the reference model step by step."""
-    work = Path(work)
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     program = bist.compile_testbench(work, sources=sources)
     rows = []

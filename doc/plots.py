@@ -203,7 +203,9 @@ def draw(output_folder):
     rows = [r for r in read_csv(path) if r["passes_untuned"] and r["passes_after_repair"]]
     if not rows:
         raise ResultError("no die of repair_yield.csv printed its pass figures")
-    thresholds = [line[2:] for line in path.read_text().splitlines() if line.startswith("# thresholds")]
+    thresholds = re.search(r"read SNM ([0-9.]+) mV, write margin ([0-9.]+) mV", path.read_text())
+    if not thresholds:
+        raise ResultError(f"{path} records no thresholds")
     vtunes = sorted({r["vtune_mv"] for r in rows}, key=float)
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(7.5, 3))
     for offset, (key, label) in enumerate((("passes_untuned", "untuned"), ("passes_after_repair", "after BIST repair"))):
@@ -213,16 +215,15 @@ def draw(output_folder):
     left.set(xlabel="vtune", ylabel="dies passing March C- (%)", ylim=(0, 105))
     left.legend(fontsize=7)
     for v, style in zip(vtunes, ("o", "s", "^")):
-        group = [r for r in rows if r["vtune_mv"] == v]
-        right.plot([float(r["first_pass_failing_cells"]) for r in group],
-                   [float(r["second_pass_failing_cells"]) for r in group], style, alpha=0.7,
-                   label=f"{float(v):g} mV")
-    right.set(xlabel="cells failing untuned", ylabel="cells failing the retest")
+        group = [r for r in rows if r["vtune_mv"] == v and r["passes_untuned"] == "0"]
+        right.plot([int(r["sample"]) for r in group], [float(r["second_pass_failing_cells"]) for r in group], style,
+                   alpha=0.7, label=f"{float(v):g} mV")
+    right.set(xlabel="die failing untuned (sample)", ylabel="cells failing the retest")
     right.legend(fontsize=7, title="vtune", title_fontsize=7)
     dies = len({r["sample"] for r in rows})
-    save(figure, "plot_repair_yield.png", f"bist testbench dies, ss 0 C, {dies} dies, model with each die's own 256 "
-                                          f"schematic cells, {thresholds[0] if thresholds else 'no thresholds'} "
-                                          "(doc/results/repair_yield.csv)")
+    save(figure, "plot_repair_yield.png", f"bist testbench, ss 0 C, {dies} dies of 256 schematic cells on the model, "
+                                          f"read SNM at least {thresholds[1]} mV, write margin at least "
+                                          f"{thresholds[2]} mV (doc/results/repair_yield.csv)")
     return drawn
 
 
