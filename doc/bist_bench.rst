@@ -170,8 +170,8 @@ This is the dropped-neighbour effect of the repair row (``repair_dropped``) seen
 macro under the model's rules. The BIST then clears every row that failed its retest, so both
 dies end with every TUNE bit low and their 12 untuned failures.
 
-The same bench run on 29 dies outside CI (``make repair-yield``,
-``doc/results/repair_yield.csv``) measured 23 of them with no failed check, 12 failing cells
-untuned and 86 to 144 in the retest. On 5 dies the GND rise deck of the die converged only by
-gmin stepping, which the bench refuses, and on 1 the model's AC run of the extracted core hit a
-singular matrix, so those 6 printed no figure.
+The same bench run on 20 dies outside CI at 50 and 100 mV (``make repair-yield``) prints
+figures on every die with no failed check. Under its own percentile rule each die holds 12
+failing cells untuned, and the retest finds 21 to 54 at 50 mV and 90 to 144 at 100 mV. The
+repair yield in ``doc/results/repair_yield.csv`` is judged on the same dies against fixed
+thresholds instead, as described in "Repair yield at fixed thresholds".
