@@ -35,7 +35,12 @@ def hold_margins(setting, cells, supplies, prefix="retention"):
     # below the top supply a cell without gain may not flip; at the top every cell must. The
     # sweep checks and the lobe checks both apply this one rule.
     top = supplies[-1]
-    results, repeat = sample.simulate_sweeps(setting, cells, sweeps, prefix, flat_below=top)
+
+    # At ss and 0 C the right-hand sweeps, which force D, needed gmin stepping at every supply
+    # when their first operating point was sought from 0 V. Every cell now starts from a stored
+    # zero on the lowest supply, where the right-hand sweeps begin.
+    results, repeat = sample.simulate_sweeps(setting, cells, sweeps, prefix, flat_below=top,
+                                             start=(0.0, supplies[0]))
     spread = sample.check_mismatch(*results[len(supplies) - 1])
 
     margins = np.zeros((len(supplies), cells))

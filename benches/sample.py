@@ -207,12 +207,13 @@ def merge_conditions(needed):
     return sweeps, index
 
 
-def sweep_deck(setting, cells, sweeps, prefix, repeat):
+def sweep_deck(setting, cells, sweeps, prefix, repeat, start=None):
     """One nested DC analysis over the left sweeps, one over the right sweeps, and a repeat.
 
     A case source indexes the sweeps and every rail follows it through a table, because
     each new DC command costs ngspice a full device setup, about 10 s for 2,000 cells.
-    The forced level is the normalised sweep times the case's array supply.
+    The forced level is the normalised sweep times the case's array supply. start, when
+    given, is the (D, DB) level from which every cell's first operating point is sought.
     """
     steps = {condition.steps for condition in sweeps}
     sides = [condition.side for condition in sweeps]
@@ -256,6 +257,9 @@ def sweep_deck(setting, cells, sweeps, prefix, repeat):
             f"ed{k} fd{k} 0 level 0 1",
             f"gd{k} x{k}.d fd{k} x{k}.d fd{k} 0",
         ]
+    if start is not None:
+        lines += [f".nodeset v(x{k}.d)={spice_number(start[0])} v(x{k}.db)={spice_number(start[1])}"
+                  for k in range(cells)]
     for first in range(0, cells, SAVE_CHUNK):
         chunk = range(first, min(cells, first + SAVE_CHUNK))
         lines.append(".save " + " ".join(f"v(x{k}.d) v(x{k}.db)" for k in chunk))
@@ -532,11 +536,11 @@ def needed_conditions(setting, rise_left, rise_right, grid):
     return needed
 
 
-def simulate_sweeps(setting, cells, sweeps, prefix, flat_below=0.0):
+def simulate_sweeps(setting, cells, sweeps, prefix, flat_below=0.0, start=None):
     """Forced levels and curves of every sweep, and how closely the repeat matched."""
     window = repeat_window(sweeps[0])
     deck = f"{prefix}.sp"
-    (setting.directory / deck).write_text(sweep_deck(setting, cells, sweeps, prefix, window))
+    (setting.directory / deck).write_text(sweep_deck(setting, cells, sweeps, prefix, window, start))
     run_ngspice(setting.directory, deck, f"{prefix}.log")
 
     results = []

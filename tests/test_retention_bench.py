@@ -46,6 +46,23 @@ def test_hold_deck_scales_the_well_and_the_forced_level(tmp_path):
     assert f"bwl wl 0 v = pwl(v(case), {', '.join(f'{case}, 0' for case in range(9))})" in text
     assert "vcase 0 3 1" in text and "vcase 4 7 1" in text
     assert sum(line.startswith("edb") for line in text.splitlines()) == 3
+    assert ".nodeset" not in text
+
+
+def test_hold_deck_starts_every_cell_from_a_stored_zero(tmp_path, monkeypatch):
+    decks = []
+
+    def run(directory, deck, log):
+        decks.append((Path(directory) / deck).read_text())
+        raise MeasureError("stop after the deck")
+
+    monkeypatch.setattr(sample, "run_ngspice", run)
+    with pytest.raises(MeasureError, match="stop"):
+        retention.hold_margins(setting_for(tmp_path), 3, SUPPLIES)
+    lines = decks[0].splitlines()
+    assert [line for line in lines if line.startswith(".nodeset")] == [
+        f".nodeset v(x{k}.d)=0 v(x{k}.db)=0.05" for k in range(3)]
+    assert lines.index(".nodeset v(x2.d)=0 v(x2.db)=0.05") < lines.index(".control")
 
 
 def test_retention_figures_from_known_margins(tmp_path, monkeypatch, capsys):
