@@ -47,17 +47,18 @@ after that change, which moves WLEN and every later pulse about 0.3 ns later.
    * - sample (bitcell and footer), two dies of 2,000 cells
      - ff, 1.08 V, 70 C
      - die 1: read SNM mean minus 3 sigma 129.7 mV, 86.25 % of 80 weak cells lifted, 795
-       dropped, GND rise 17.7 mV; die 2: no figure
-     - read SNM and lifted met on die 1, dropped missed as at ss; die 2 **not measured**,
-       listed below
+       dropped, GND rise 17.7 mV; die 2: 129.4 mV, 88.61 % of 79 lifted, 783 dropped, GND
+       rise 17.4 mV
+     - read SNM and lifted met, dropped missed as at ss
    * - tuning map (core, extracted)
      - ff, 1.08 V, 70 C
      - 0 wrong rails of 39 operating points
      - met
-   * - retention (bitcell), two dies
+   * - retention (bitcell), two dies of 2,000 cells
      - ss, 1.08 V, 0 C
-     - no figure
-     - **not measured**, listed below
+     - retention voltage, mean plus 3 sigma, 0.1317 to 0.1323 V (mean 84.0 to 84.7 mV,
+       highest cell 142.2 to 146.5 mV)
+     - met (0.7 V)
    * - tuning map (core, extracted)
      - ss, 1.08 V, 0 C
      - 0 wrong rails
@@ -107,12 +108,20 @@ None meets the budget at this crossing, and the one that comes closest spends 0.
 listed in ``signoff/pending`` as ``crossing_senseamp_offset``. The next lever is a wider latch
 PMOS at its short length, which the sensitivities above point to.
 
-**Testbenches that stop on gmin stepping.** Two runs print no figure because ngspice found an
-operating point only by gmin stepping, which the sample and retention testbenches refuse:
+**Testbenches that stopped on gmin stepping.** In the first crossing runs two testbenches printed
+no figure, because ngspice found an operating point only by gmin stepping, which the sample and
+retention testbenches refuse. The retention testbench stepped at ss, 1.08 V, 0 C on both dies, in
+the sweeps that force D. The sample testbench stepped at ff, 1.08 V, 70 C on die 2, in the GND
+rise deck, whose cells are bistable and held by switches, so a point found by stepping could sit
+in the wrong state. Neither was a failure of the circuit. Both decks now start from the levels
+that every node must hold (see the notes "Retention sweeps stepping at the slow and cold
+crossing" and "GND rise deck stepping through the footer's switch-over"), and both crossings were run again with the same commands, which gave
+the figures in the table:
 
-* retention at ss, 1.08 V, 0 C, both dies: the first point of every hold sweep;
-* sample at ff, 1.08 V, 70 C, die 2: the GND rise deck, whose cells are bistable and held by
-  switches, so an operating point found by stepping could sit in the wrong state.
+.. code-block:: text
 
-Neither is a failure of the circuit that these runs show, and neither gives a figure. Both are
-listed in ``signoff/pending`` (``crossing_retention_ss`` and ``crossing_sample_ff``).
+   signoff sim signoff/novarail.toml retention --corner ss -j 2
+   signoff sim signoff/novarail.toml sample --corner ff --at vdd=1.08 --at temp=70 -j 2
+
+The retention run took 6.0 minutes of wall time on two cores (348 and 359 s of CPU a die), the
+sample run 10.7 minutes (604 and 605 s a die).
