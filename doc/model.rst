@@ -107,11 +107,12 @@ none of which depends on the tuning state of the point.
      - the fitted sense law at the SAE width
 
 The row run uses schematic cells and footers because the core is extracted with capacitance
-only, which changes no DC current, and because every operating point of the extracted core
-needs gmin stepping (about 12 s of CPU each). The core runs and the path run therefore accept a
-completed dynamic gmin stepping, as the transistor decks do. Where a footer switches over part
-way up its ramp, the row run can need one too, and it then checks that every cell kept its
-data. The core run for a read of 1 probes BLB15 and WL15 together, which leaves out their
+only, which changes no DC current, and because an operating point of the extracted core costs
+about 12 s of CPU. The core runs give every cell, rail, header and footer node of the core its
+level in the access with ``.nodeset`` and must converge with no gmin stepping. The path run
+accepts a completed dynamic gmin stepping, as the transistor decks do. Where a footer switches
+over part way up its ramp, the row run can need one too, and it then checks that every cell
+kept its data. The core run for a read of 1 probes BLB15 and WL15 together, which leaves out their
 small mutual capacitance.
 
 Model bench
