@@ -20,3 +20,11 @@ footer's TUNEB, HISEL, LOSEL and rail their levels for that setting, beside the 
 every cell. All 20 dies at ss and 0 C, at 50 and 100 mV, and two dies at each of tt, ff (1.08
 and 1.32 V), ss at 70 C, sf and fs converge with no stepping. On dies that converged before, the
 rises agree within 2 uV.
+
+The model's row current deck has the same row of cells on its own footers and the same TUNE
+ramp. With the rise decks fixed, the first repair-yield rerun stopped on samples 3, 8 and 10 at
+50 mV, where that deck hit the same singular matrix at its first point. It now gives its
+footers their untuned levels with ``.nodeset``, which cleared all 20 dies at 50 and 100 mV. It
+keeps its TUNE ramp, and on samples 5 and 15 its switch-over still takes a completed gmin
+stepping, which the model's timing runs accept for this deck alone after checking that every
+cell kept its data.
