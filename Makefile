@@ -79,6 +79,10 @@ SLOW_COLD := --corner ss
 crossings: generate layout
 	status=0; \
 	signoff sim $(CONFIG) access $(FAST_HOT) --at tuning=0,15 -j 2 --out build/crossings/access || status=1; \
+	signoff sim $(CONFIG) control $(FAST_HOT) --at clock_high=0.5n,4n -j 2 --out build/crossings/control || status=1; \
+	signoff sim $(CONFIG) clocking $(FAST_HOT) --at tuning=15 --at period=5n --at clock_high=0.5n --out build/crossings/clocking || status=1; \
+	signoff sim $(CONFIG) control $(SLOW_COLD) --at clock_high=0.5n,4n -j 2 --out build/crossings/control_ss || status=1; \
+	signoff sim $(CONFIG) clocking $(SLOW_COLD) --at tuning=15 --at period=5n --at clock_high=0.5n --out build/crossings/clocking_ss || status=1; \
 	signoff sim $(CONFIG) offset $(FAST_HOT) -j 2 --out build/crossings/offset || status=1; \
 	signoff sim $(CONFIG) retention $(FAST_HOT) -j 2 --out build/crossings/retention || status=1; \
 	signoff sim $(CONFIG) sample $(FAST_HOT) -j 2 --out build/crossings/sample || status=1; \

@@ -19,9 +19,10 @@ All runs are the commands of ``make crossings`` (``signoff sim`` of each testben
 ``--corner ff --at vdd=1.08 --at temp=70``, or ``--corner ss``). The access testbench
 simulates the extracted core with the periphery on its schematic; the offset, sample and
 retention testbenches simulate schematic cells; the tuning map runs on the extracted core
-alone. The access run was made before the C1 to C2 stages of the control went from 1.0 to
-1.2 um long (see the note on the footer of a row woken by its own read), and was not run again
-after that change, which moves WLEN and every later pulse about 0.3 ns later.
+alone. The access run was made with the first control, driven by CLK, and was not run again
+on the self-timed control. The control testbench (control with its real loads, schematic) and
+one clocking point (macro, extracted core, state 15, 5 ns cycle, CLK high 0.5 ns) were run on
+the self-timed control with the redrawn footer.
 
 .. list-table::
    :header-rows: 1
@@ -59,6 +60,22 @@ after that change, which moves WLEN and every later pulse about 0.3 ns later.
      - retention voltage, mean plus 3 sigma, 0.1317 to 0.1323 V (mean 84.0 to 84.7 mV,
        highest cell 142.2 to 146.5 mV)
      - met (0.7 V)
+   * - control (control with its loads), CLK high 0.5 and 4 ns
+     - ff, 1.08 V, 70 C
+     - 0 second pulses, 0 missed windows
+     - met (0, 0)
+   * - clocking (macro, extracted core), state 15, 5 ns cycle, CLK high 0.5 ns
+     - ff, 1.08 V, 70 C
+     - 0 bit errors; clock to DOUT 2.00 ns
+     - met (0 bits; 3.0 and 3.5 ns)
+   * - control (control with its loads), CLK high 0.5 and 4 ns
+     - ss, 1.08 V, 0 C
+     - 0 second pulses, 0 missed windows
+     - met (0, 0)
+   * - clocking (macro, extracted core), state 15, 5 ns cycle, CLK high 0.5 ns
+     - ss, 1.08 V, 0 C
+     - 0 bit errors; clock to DOUT 2.89 ns
+     - met (0 bits; 3.0 ns)
    * - tuning map (core, extracted)
      - ss, 1.08 V, 0 C
      - 0 wrong rails

@@ -283,8 +283,10 @@ def path_deck(setting, wordline_capacitance):
         lines += [f"vsbl{column} sbl{column} 0 {true_level}", f"vsblb{column} sblb{column} 0 {complement_level}",
                   f"xsense{column} sbl{column} sblb{column} SAE so{column} sob{column} VDD GND_LO senseamp",
                   f"xlatch{column} so{column} sob{column} dout{column} VDD GND_LO outlatch"]
-    lines.append("* the output latches start from DOUT low, not from their metastable point")
+    lines.append("* the output latches start from DOUT low and the internal clock cleared, not from their")
+    lines.append("* metastable points, where the operating point met a singular matrix at ff")
     lines += [f".ic v(xlatch{c}.q)=0 v(xlatch{c}.qb)={{vdd}}" for c in range(COLUMNS)]
+    lines.append(".ic v(xcontrol.lq)=0 v(xcontrol.lqb)={vdd}")
     saves = ["v(CLK)", "v(WLEN)", f"v(WL{ACCESS_ROW})", "v(SAE)"]
     saves += [f"v(so{c})" for c in range(COLUMNS)] + [f"v(sob{c})" for c in range(COLUMNS)]
     lines += ["", ".control", "save " + " ".join(saves), f"tran 5p {number(PATH_STOP)} 0 20p",
