@@ -421,6 +421,12 @@ def rise_deck(setting):
             f"xfooter_gndl_{data} gndl_{data} tune_l active gnd_lo gnd_hi vdd_hi footer",
             f"xfooter_gndr_{data} gndr_{data} tune_r active gnd_lo gnd_hi vdd_hi footer",
         ]
+        # Start every footer where TUNE low and ACTIVE high leave it: without this, KLU found
+        # the first point singular on about half of the dies and fell back to gmin stepping.
+        for side in ("gndl", "gndr"):
+            footer = f"xfooter_{side}_{data}"
+            nodesets.append(f"v({footer}.tuneb)={vdd} v({footer}.hisel)=0 v({footer}.nmid)=0 "
+                            f"v({footer}.losel)={vdd} v({footer}.pmid)={vdd} v({side}_{data})=0")
         for i in range(ROW_CELLS):
             cell = f"x{data}{i}"
             lines.append(f"{cell} bl blb wl vddl vddr gndl_{data} gndr_{data} vdd_hi gnd_lo bitcell")

@@ -117,6 +117,10 @@ def test_rise_deck_ramps_each_state_on_its_own_footers(tmp_path):
                                      line)) for line in lines) == 16
         assert f"xfooter_gndl_{data} gndl_{data} tune_l active gnd_lo gnd_hi vdd_hi footer" in lines
         assert f"xfooter_gndr_{data} gndr_{data} tune_r active gnd_lo gnd_hi vdd_hi footer" in lines
+        for side in ("gndl", "gndr"):
+            footer = f"xfooter_{side}_{data}"
+            assert (f".nodeset v({footer}.tuneb)=1.08 v({footer}.hisel)=0 v({footer}.nmid)=0 "
+                    f"v({footer}.losel)=1.08 v({footer}.pmid)=1.08 v({side}_{data})=0") in lines
     assert sum(line.startswith("szero") and line.endswith(".db 0 ramp holding") for line in lines) == 16
     assert sum(line.startswith("sone") and line.endswith(".d 0 ramp holding") for line in lines) == 16
 
