@@ -408,7 +408,7 @@ def footer_nodeset(setting, footer, rail, tuned):
                   (f"{footer}.losel", "0")]
     else:
         levels = [(rail, "0"), (f"{footer}.tuneb", vdd), (f"{footer}.hisel", "0"), (f"{footer}.nmid", "0"),
-                  (f"{footer}.losel", vdd)]
+                  (f"{footer}.pmid", vdd), (f"{footer}.losel", vdd)]
     return ".nodeset " + " ".join(f"v({node})={level}" for node, level in levels)
 
 

@@ -23,6 +23,7 @@ def extracted_text():
     nodes = [f"xcell{r}_{c}_{node}" for r in range(16) for c in range(16) for node in ("d", "db")]
     nodes += [f"x{block}_{side}{i}_{node}" for block in ("head", "foot") for side in "lr" for i in range(16)
               for node in ("tuneb", "losel", "nmid", "hisel")]
+    nodes += [f"xfoot_{side}{i}_pmid" for side in "lr" for i in range(16)]
     nodes += [f"{rail}{side}{i}" for rail in ("vdd", "gnd") for side in "lr" for i in range(16)]
     return "\n".join(f"X{k} {node} 0 0 0 sg13_lv_nmos" for k, node in enumerate(nodes)) + "\n"
 
@@ -30,7 +31,7 @@ def extracted_text():
 def test_a_read_of_ones_in_row_15_sets_every_node():
     words = [0] * 15 + [0xFFFF]
     levels = nodesets.core_levels(False, VDD, VTUNE, words, [15])
-    assert len(levels) == 256 * 2 + 32 * 5 + 32 * 5
+    assert len(levels) == 256 * 2 + 32 * 5 + 32 * 6
 
     # the read row stores 1 on GND_LO, every other row 0 on GND_HI
     assert levels["xcore.xcell15_3.d"] == VDD and levels["xcore.xcell15_3.db"] == 0.0
@@ -61,7 +62,7 @@ def test_extracted_nets_are_named_flat(tmp_path):
     assert "v(xcore.xcell15_0_d)=0 " in text and "v(xcore.xcell15_0_db)=1.08" in text
     assert "v(xcore.xfoot_l0_hisel)=1.08" in text
     assert all(re.fullmatch(r"\.nodeset( v\([a-z0-9_.]+\)=[0-9.e-]+){1,8}", line) for line in lines)
-    assert len(re.findall(r"v\(", text)) == 832
+    assert len(re.findall(r"v\(", text)) == 864
     netlist.write_text(schematic_text())
     assert "v(xcore.xcell15_0.d)=0 " in " ".join(nodesets.core_nodesets(netlist, VDD, VTUNE, [0] * 16, [15]))
 

@@ -49,7 +49,7 @@ def core_levels(extracted, vdd, vtune, words, awake_rows, instance="xcore"):
             block = f"xfoot_{side}{row}"
             levels[f"{instance}.gnd{side}{row}"] = ground[row]
             for node, level in (("tuneb", vdd), ("hisel", 0.0 if awake else vdd), ("nmid", 0.0),
-                                ("losel", vdd if awake else 0.0)):
+                                ("pmid", vdd), ("losel", vdd if awake else 0.0)):
                 levels[inner_net(extracted, instance, block, node)] = level
 
     # cells: the high node at VDD, the low node at its row's GND rail
