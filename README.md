@@ -20,7 +20,8 @@ retuned against its partner at the crossing of its row and column.
               +----------+----------------------------------+ each    |
               |          |  precharge and equaliser         +---------+
    CLK CS WE  | control  |  write drivers      <- DIN[15:0]
-   -> flops   | (pulses) |  sense amplifiers -> output latches -> DOUT[15:0]
+   -> flops   | (self-   |  sense amplifiers -> output latches -> DOUT[15:0]
+              |  timed)  |
               +----------+----------------------------------+
 ```
 
@@ -125,7 +126,7 @@ is signed off. `SIGNOFF OPEN` means that every failed item is on the pending lis
 |---|---|---|
 | bitcell | `spice/bitcell.spice` | PD 0.30/0.13, PG 0.15/0.13, PU 0.15/0.13; D on VDDL and GNDL, DB on VDDR and GNDR |
 | header | `spice/header.spice` | one VDD rail, 1 um PMOS switches from VDD_HI and VDD_LO, NAND(ACTIVE, not TUNE) select |
-| footer | `spice/footer.spice` | one GND rail, 26 um NMOS to GND_LO and 24 um NMOS to GND_HI, NAND(ROWACT, not TUNE) select |
+| footer | `spice/footer.spice` | one GND rail, 26 um NMOS to GND_LO and 24 um NMOS to GND_HI, NAND(ROWACT, not TUNE) select with a 1.0/1.5 um pull-down and a stacked 2 x 2.4 um select PMOS |
 | core | `spice/core.spice` | the 16 x 16 bitcells with their 32 headers and 32 footers, one drawn leaf cell of 133 ports (`layout/core.py`) |
 | precharge | `spice/precharge.spice` | two PMOS to VDD_HI and an equaliser, PCB low active |
 | writedriver | `spice/writedriver.spice` | inverters on BL and BLB, joined to them by transmission gates while WREN is high |
@@ -133,7 +134,7 @@ is signed off. `SIGNOFF OPEN` means that every failed item is on the pending lis
 | outlatch | `spice/outlatch.spice` | NOR set-reset latch on OUT and OUTB that holds DOUT from read to read |
 | decoder | `spice/decoder.spice` | two 2-to-4 NAND predecoders, NAND3 with WLEN and a wordline driver per row, NAND3 with ACTIVE and a ROWACT driver per row |
 | flop | `spice/flop.spice` | static master-slave flop for ADDR, DIN, CS and WE |
-| control | `spice/control.spice` | stateless pulses from the rising CLK edge: ACTIVE, PCB, WLEN, WREN, SAE |
+| control | `spice/control.spice` | self-timed from the rising CLK edge: internal clock latch, five-tap delay line that resets in two gates, ACTIVE, PCB, WLEN, WREN, SAE |
 
 `spice/generate.py` writes the decoder, the core and the top level `novarail`. No port of the
 core is named like a parameter: ngspice 45 replaces such a port at position 100 or later by the
@@ -155,7 +156,19 @@ An access starts at the rising edge of CLK, when the flops capture ADDR, DIN, CS
 registered CS raises ACTIVE, which applies the TUNE bits to the headers. The decoder raises
 ROWACT of the addressed row only, which applies the TUNE bits to the two footers of that row;
 every other GND rail stays on GND_HI. In standby (registered CS low) every VDD rail sits on
-VDD_LO and every GND rail on GND_HI whatever the TUNE bits. A delay line on CLK gives the taps C1 to C6, and each pulse is the AND of an early tap and an inverted late one: PCB releases the bitlines at C1, WLEN rises at C2, a read fires SAE and ends the wordline at C3, a write holds WREN from C1 to C5 and ends the wordline at C4, and the precharge returns at C6. The windows rely on CLK staying high for 2.5 ns at ss, 0 and 70 C, and the shortest cycle there is 5.5 ns, with DOUT valid 4.4 ns after the edge (`make clocking`, `doc/results/clocking.csv`, extracted core). A self-timed start from the rising edge was built and taken out, because at ss and 70 C it needs more than the 10 ns cycle (`doc/notes/clock_high_time.rst`). Every testbench clocks at 10 ns with a 50 % duty cycle.
+VDD_LO and every GND rail on GND_HI whatever the TUNE bits.
+
+The access times itself from the rising edge. A pulse on the edge sets an internal clock ICLK,
+which runs a delay line whose stages are NAND gates with a buffered copy of ICLK, so the line
+rises in nanoseconds and returns in two gates. Its taps C1 to C5 place the windows: PCB releases
+the bitlines and a write turns WREN on at C1, WLEN rises at C2 once the woken footers have
+settled, a read ends the wordline at C3 and fires SAE at C4, after the wordline has closed, and
+a write ends the wordline at C4. C5 clears ICLK, which ends every window at once and returns the
+precharge. Every window is an AND with a qualifier of ICLK, so no window can pulse again while
+the taps return, in any order. CLK may stay high or low for as little as 0.5 ns, and every
+testbench clocks at 5 ns with a 50 % duty cycle, the edge half a period after the inputs change
+and DOUT sampled just before the next edge (`doc/notes/clock_high_time.rst` tells how the first
+control, driven by CLK, needed CLK high for 2.5 ns).
 
 The repair table is kept in `benches/repair_table.json`: a ZERO failure at row r sets
 TUNE_GNDR[r], a ONE failure sets TUNE_GNDL[r], and no column bit is set. This departs from the

@@ -28,7 +28,8 @@ runs named beside it.
               +----------+----------------------------------+ each    |
               |          |  precharge and equaliser         +---------+
    CLK CS WE  | control  |  write drivers      <- DIN[15:0]
-   -> flops   | (pulses) |  sense amplifiers -> output latches -> DOUT[15:0]
+   -> flops   | (self-   |  sense amplifiers -> output latches -> DOUT[15:0]
+              |  timed)  |
               +----------+----------------------------------+
 ```
 
@@ -240,7 +241,6 @@ on the bitline capacitance. Against the extracted transistors its read access is
 |---|---|---|
 | Dropped cells (specification) | 769 to 838 of 2,000 cells drop in the CI run, 724 with the 20 um footer (schematic) | every half-tuning moves the other data value by 35 to 69 mV while the neighbours lie 49 to 84 to a sigma above the percentile; three recorded attempts, out of reach |
 | Sense amplifier offset at ff, 1.08 V, 70 C | -44.5 mV against 40 mV (3 sigma; `make crossings`, schematic) | three attempts recorded, best -40.5 mV; the split there is at least 345 mV |
-| Self-timed access | CLK high of 2.5 ns and a cycle of 5.5 ns at ss, 0 to 70 C (`make clocking`, extracted) | the windows are taps of CLK; a latched start from the rising edge overran the 10 ns cycle at ss and 70 C and was taken out |
 | BIST block density | density rules fail on the block alone (`make flow`, the kit's DRC on the routed block) | the kit fills only inside a seal ring |
 
 These are kept with their reasons in `signoff/pending`.
