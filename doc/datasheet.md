@@ -118,12 +118,12 @@ bits (tt, 1.2 V, 27 C, sign-off `energy`, extracted).
 
 | Cycle | Energy |
 |---|---|
-| Write (inverts all sixteen bits) | 1.71 pJ |
+| Write (inverts all sixteen bits) | 1.73 pJ |
 | Read | 2.03 pJ |
-| Write plus read | 3.73 pJ (limit 4 pJ) |
+| Write plus read | 3.76 pJ (limit 4 pJ) |
 
-These figures come from the energy testbench of the CI run of 7c85289 (3.734 pJ: 1.706 write,
-2.028 read).
+These figures come from `signoff sim signoff/novarail.toml energy --corner tt` on the core with
+the redrawn footer (3.758 pJ: 1.730 write, 2.028 read).
 
 ## Standby leakage
 
@@ -134,9 +134,9 @@ moves the figure very little. The periphery supply VDD is given apart.
 
 | Corner | Array, headers, footers, precharge | Periphery (VDD) | Run |
 |---|---|---|---|
-| ff, 1.32 V, 70 C | 422 to 445 nA (limit 500 nA) | 493 nA | sign-off `leakage`, 16 states, both data values |
-| tt, 1.2 V, 27 C | 19.9 to 20.0 nA | 12.1 nA | `signoff sim signoff/novarail.toml leakage --corner tt --at tuning=0,15 --at data=0,1` |
-| ss, 1.08 V, 0 C | 1.66 to 1.71 nA | 0.66 nA | the same at ss |
+| ff, 1.32 V, 70 C | 440 to 471 nA (limit 500 nA) | 493 nA | `signoff sim signoff/novarail.toml leakage --corner ff`, 16 states, both data values |
+| tt, 1.2 V, 27 C | 20.1 to 21.7 nA | 12.1 nA | `signoff sim signoff/novarail.toml leakage --corner tt --at tuning=0,15 --at data=0,1` |
+| ss, 1.08 V, 0 C | 1.66 to 1.83 nA | 0.66 nA | the same at ss |
 
 The tt and ss rows were run on commit 7c85289, the commit of the CI run, in states 0 and 15
 with both data values.
