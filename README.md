@@ -43,7 +43,7 @@ and sense amplifier testbenches run schematic cells, and the model rows run the 
 model against the extracted transistors. signoff prints "met on the schematic" because the
 periphery cells are not drawn. Every row that stays open is listed with its reason in
 `signoff/pending`, which CI prints. The core alone (`signoff/core.toml`, same run) ended
-`SIGNOFF PASS`: DRC, LVS and extraction of the drawn core (139.4 x 47.6 um), the tuning map with
+`SIGNOFF PASS`: DRC, LVS and extraction of the drawn core (159.2 x 47.6 um), the tuning map with
 0 wrong rails, and both planted faults caught by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated on |
