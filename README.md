@@ -88,7 +88,7 @@ Two commands do all the set-up on a fresh machine, from the root of a clone:
 | Command | What it does |
 |---|---|
 | `make run` | main job: writes the checkerboard and its inverse and reads both back at the typical corner (`signoff sim signoff/novarail.toml function --corner tt`), printing `bit_errors` |
-| `bash .ci/run` | installs the Python packages into `build/venv` (and the klayout module if the EDA Python lacks it) and runs `make test`: regenerates the netlists and decks and checks them against the committed ones, runs the pytest suite, draws the core, runs `signoff run` on `signoff/core.toml` and then on `signoff/novarail.toml`, and prints `signoff/pending` |
+| `bash .ci/run` | installs the Python packages into `build/venv` (and the klayout module if the EDA Python lacks it) and runs `make test`: regenerates the netlists and decks and checks them against the committed ones, runs the pytest suite, draws the core, runs `signoff run` on `signoff/core.toml` (one core) beside `signoff/novarail.toml` (seven cores), and prints `signoff/pending` |
 
 Other targets, outside CI: `make lint`, `make reset` and `make flow` (the BIST, `doc/bist.rst`),
 `make layout` (the core's GDS in `build/gds/`), `make picture` (`doc/core_layout.png`), `make
