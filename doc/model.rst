@@ -10,14 +10,15 @@ from a few block simulations at the corner of the run. It runs in Icarus Verilog
 Read timing
 -----------
 
-The control fires SAE a fixed tap after WLEN, whatever the bitlines are doing, so the model
-follows the circuit as built. The wordline reaches the far cell ``wordline_delay`` after WLEN,
-and SAE rises ``wordline_enable_to_sense_enable`` after WLEN, so the cell of column c in tuning
-state s reads for
+The self-timed control opens the wordline for a fixed width and fires SAE a fixed tap after
+WLEN, once the wordline has closed, whatever the bitlines are doing, so the model follows the
+circuit as built. The wordline reaches the far cell ``wordline_delay`` after WLEN and stays above
+VDD/2 for ``wordline_width``, and SAE rises ``wordline_enable_to_sense_enable`` after WLEN. The
+cell of column c in tuning state s reads for
 
 .. code-block:: text
 
-   t_on  = wordline_enable_to_sense_enable - wordline_delay
+   t_on  = wordline_width
 
 and the bitline that it discharges has split
 
@@ -34,17 +35,18 @@ The latch then decides in
    t_sense = sense_delay_reference - sense_time_constant * ln(split / sense_reference_split)
 
 and read access, from the wordline at VDD/2 to the buffered sense output at VDD/2, is
-``t_on + t_sense``. DOUT takes the word ``clock_to_wordline_enable + wordline_delay`` plus the
+``wordline_enable_to_sense_enable - wordline_delay + t_sense``. DOUT takes the word ``clock_to_wordline_enable + wordline_delay`` plus the
 slowest column's access after the clock edge, and holds until the next read. A split under
 ``sense_needed_split`` reads the wrong value, and the model prints the cell and counts it in
 ``wrong_reads``.
 
-For example, at ss in state 15 the block runs give 13.4 uA, 14.1 fF and a wordline on-time of
-0.20 ns, so the split is 0.19 V, the latch takes 0.40 ns and the model's access is 0.60 ns
-against 0.588 ns on the transistors.
+For example, at ss in state 15 the model bench's block runs give 13.4 uA and 14.1 fF, and its
+model access is 0.839 ns against 0.875 ns on the transistors (4.1 %; ``signoff sim
+signoff/novarail.toml model``, every corner, on the self-timed control before the clean-clone
+run). Over the five corners in states 0 and 15 the error is 3.3 to 7.2 % in that run.
 
-The split from the DC read current is larger than the one the transistors reach (0.39 V against
-0.25 V at ss in state 0), because the current falls as the bitline drops and the wordline is
+The split from the DC read current is larger than the one the transistors reach (0.40 V against
+0.30 V at ss in state 15), because the current falls as the bitline drops and the wordline is
 still rising at VDD/2. The error stays small because the sense delay moves with the log of the
 split. The needed split is where the fitted sense law reaches the SAE width. Without mismatch
 it is far below a millivolt, so in practice the model reads wrongly only when the wordline is
