@@ -59,6 +59,7 @@ signoff: generate layout
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$log: no passing verdict"; exit 1; }; \
 	done; \
 	test $$macro -eq 0 && test $$core_status -eq 0
+	$(PYTHON) benches/rows_standin.py build/signoff/novarail
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -46,15 +46,15 @@ xln2_n LINE LINEB GND GND sg13_lv_nmos w=0.60u l=0.13u
 * footer's own settling, two stages
 xs1a_pl S1A LINE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xs1a_pi S1A LINE VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-xs1a_na S1A LINE S1AN GND sg13_lv_nmos w=0.15u l=0.30u
-xs1a_nb S1AN LINE GND GND sg13_lv_nmos w=0.15u l=0.30u
-xs1b_p T1 S1A VDD VDD sg13_lv_pmos w=0.15u l=0.30u
+xs1a_na S1A LINE S1AN GND sg13_lv_nmos w=0.15u l=0.27u
+xs1a_nb S1AN LINE GND GND sg13_lv_nmos w=0.15u l=0.27u
+xs1b_p T1 S1A VDD VDD sg13_lv_pmos w=0.15u l=0.27u
 xs1b_n T1 S1A GND GND sg13_lv_nmos w=0.30u l=0.13u
 xs2a_pl S2A LINE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xs2a_pi S2A T1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-xs2a_na S2A LINE S2AN GND sg13_lv_nmos w=0.15u l=0.30u
-xs2a_nb S2AN T1 GND GND sg13_lv_nmos w=0.15u l=0.30u
-xs2b_p C1 S2A VDD VDD sg13_lv_pmos w=0.15u l=0.30u
+xs2a_na S2A LINE S2AN GND sg13_lv_nmos w=0.15u l=0.27u
+xs2a_nb S2AN T1 GND GND sg13_lv_nmos w=0.15u l=0.27u
+xs2b_p C1 S2A VDD VDD sg13_lv_pmos w=0.15u l=0.27u
 xs2b_n C1 S2A GND GND sg13_lv_nmos w=0.30u l=0.13u
 
 * C1 to C2, two inverters: bitlines released and write data on them just before the
@@ -76,9 +76,9 @@ xs3b_n C3 S3A GND GND sg13_lv_nmos w=0.30u l=0.13u
 * reach the cell; C4 also ends the write wordline
 xs4a_pl S4A LINE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xs4a_pi S4A C3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-xs4a_na S4A LINE S4AN GND sg13_lv_nmos w=0.15u l=0.30u
-xs4a_nb S4AN C3 GND GND sg13_lv_nmos w=0.15u l=0.30u
-xs4b_p C4 S4A VDD VDD sg13_lv_pmos w=0.15u l=0.30u
+xs4a_na S4A LINE S4AN GND sg13_lv_nmos w=0.15u l=0.26u
+xs4a_nb S4AN C3 GND GND sg13_lv_nmos w=0.15u l=0.26u
+xs4b_p C4 S4A VDD VDD sg13_lv_pmos w=0.15u l=0.26u
 xs4b_n C4 S4A GND GND sg13_lv_nmos w=0.30u l=0.13u
 
 * C4 to C5, sense decision and output latch in a read, wordline off before WREN in a write
