@@ -27,59 +27,51 @@ retuned against its partner at the crossing of its row and column.
 
 ## Results
 
-The table below is the last clean-clone run of `bash .ci/run` (commit 7c85289, `make test`, 80
-minutes on 8 cores: set-up and pytest about 1 minute, `signoff/core.toml` about 8 minutes,
-`signoff/novarail.toml` 68 minutes for its rows and 4 minutes for its planted faults), from
-`build/signoff/novarail/spec/table.md`. That run ended `SIGNOFF OPEN`, so it is not a sign-off:
-every row of the table but one is met, and the missed row, the neighbours that a tuned row or
-column drops (`repair_dropped`), stands open as out of reach in `signoff/pending`. Both planted faults
-of the macro were caught: the BIST whose up elements stop at word 14 by the bist testbench, and
-the control whose read window is cut short (the split falls from 213 to 3.54 mV) by the model
-testbench's split row.
+The figures below come from the clean-clone run of `bash .ci/run` on commit b482f74 (49 minutes
+on 8 cores, `signoff run` of `signoff/core.toml` beside `signoff/novarail.toml`), read from its
+`spec/values.csv`, except where a row names another run. That run did not sign off: signoff's
+spec check stopped at `repair_dropped`, because it reads the locked out-of-reach record of that
+row as file names, and judged none of the later rows or the planted faults (see
+`signoff/pending`). Every value it wrote was held to its row's limits by the stand-in
+`benches/rows_standin.py`, which found one miss, clock to DOUT at 0 C with CLK low for 0.5 ns
+(3.016 ns against 3.0 ns). The commit after it (c4998da) shortens the control's wake and sense
+stages, and the clocking and access rows marked *c4998da* come from `signoff sim` runs of that
+control at ss. The core alone ended `SIGNOFF PASS` (DRC, LVS, extraction, tuning map with 0
+wrong rails, both layout and netlist faults caught).
 
-The *Simulated on* column says what each row simulates: the macro testbenches run the core as
-its extracted layout (capacitance only) with the periphery on its schematic, the bitcell, footer
-and sense amplifier testbenches run schematic cells, and the model rows run the real-number
-model against the extracted transistors. signoff prints "met on the schematic" because the
-periphery cells are not drawn. Every row that stays open is listed with its reason in
-`signoff/pending`, which CI prints. The core alone (`signoff/core.toml`, same run) ended
-`SIGNOFF PASS`: DRC, LVS and extraction of the drawn core (159.2 x 47.6 um), the tuning map with
-0 wrong rails, and both planted faults caught by LVS.
+*Extracted* means the drawn core extracted with its wiring capacitance and the periphery on its
+schematic; *schematic* means schematic cells; *model* the real-number model. Only a last line of
+`SIGNOFF PASS` is signed off.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated on |
-|---|---|---|---|---|---|---|---|---|
-| Checkerboard and its inverse written and read, bit errors, typical corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | macro: extracted core, schematic periphery |
-| Checkerboard and its inverse written and read, bit errors, every corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | macro: extracted core, schematic periphery |
-| BIST through the stock OpenROAD flow, routing and DRC violations | at most 0 | 0 | violations | tt | 0 | 0 | met | BIST through the stock OpenROAD flow |
-| BIST worst setup or hold slack, slow corner, 5% derate | at least 0 | 0.3344 | ns | tt | 0.3344 | 0.3344 | met | BIST through the stock OpenROAD flow |
-| BIST worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.1385 | ns | tt | 0.1385 | 0.1385 | met | BIST through the stock OpenROAD flow |
-| Read SNM, mean minus 3 sigma of 2,000 cells, untuned (transistors, schematic) | at least 60 | 167.69 | mV | ss temp=70 sample 2 | 167.69 | 179.81 | met on the schematic | bitcell and footer schematics |
-| Weak cells lifted above the 2nd percentile of their failing margin by tuning (transistors, schematic) | at least 60 | 77.5 | % | ss temp=0 sample 2 | 77.5 | 83.75 | met on the schematic | bitcell and footer schematics |
-| Cells sharing only the row or only the column of a tuned weak cell that fall below the 2nd percentile (transistors, schematic) | at most 0 | 838 | cells | ss temp=70 sample 2 | 769 | 838 | missed on the schematic | bitcell and footer schematics |
-| Data retention voltage, mean plus 3 sigma of 2,000 cells, untuned (transistors, schematic) | at most 0.7 | 0.1326 | V | tt sample 1 | 0.1322 | 0.1326 | met on the schematic (stretch) | bitcell schematic |
-| Read access, wordline to valid sense output, any tuning state (transistors, extracted core) | at most 5 | 0.76519 | ns | ss temp=70 tuning=11 | 0.68047 | 0.76519 | met on the schematic | macro: extracted core, schematic periphery |
-| Model against extracted transistors on read access time, untuned and fully tuned (model) | at most 15 | 10.93 | % | ff tuning=0 | 1.155 | 10.93 | met on the schematic | model against the macro: extracted core, schematic periphery |
-| Standby leakage of array, headers, footers and precharge (transistors) | at most 500 | 445.09 | nA | ff data=0 tuning=15 | 422.14 | 445.09 | met on the schematic | macro: extracted core, schematic periphery |
-| Read-plus-write energy per word (transistors) | at most 4 | 3.734 | pJ | tt | 3.734 | 3.734 | met on the schematic | macro: extracted core, schematic periphery |
-| Self-checking BIST bench around the model, failed checks (model, margins from the schematic cells) | at most 0 | 0 | failures | ss sample 1 | 0 | 0 | met on the schematic | model; margins from the testbench's own die of schematic cells |
-| BIST outputs unknown after reset (Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met | BIST RTL in Icarus |
-| A word of its own in every row written and read under a repair pattern of TUNE bits, bit errors (transistors, schematic) | at most 0 | 0 | bits | ss | 0 | 0 | met on the schematic | macro: extracted core, schematic periphery |
-| Peak GNDL rise above its level while row 15 reads 0x0000 (transistors, schematic) | at most 30 | 26.464 | mV | ff tuning=0 | 24.54 | 26.464 | met on the schematic | macro: extracted core, schematic periphery |
-| Peak GNDR rise above its level while row 15 reads 0xFFFF (transistors, schematic) | at most 30 | 26.699 | mV | ff tuning=0 | 24.541 | 26.699 | met on the schematic | macro: extracted core, schematic periphery |
-| Largest error of eight VDD and GND rails against their tuned level when WLEN rises after standby (transistors, schematic) | at most 10 | 0.69953 | mV | ss temp=0 tuning=0 | 0.001 | 0.69953 | met on the schematic | macro: extracted core, schematic periphery |
-| Bitline split of column 15 when SAE rises, smaller of the two reads (transistors, schematic) | at least 120 | 212.98 | mV | ss temp=0 tuning=6 | 212.98 | 552.59 | met on the schematic | macro: extracted core, schematic periphery |
-| Read access of row 15, column 15 under mismatch; a wrong read prints no figure (transistors, schematic) | at most 5 | 0.76409 | ns | ss temp=0 tuning=15 sample 1 | 0.6401 | 0.76409 | met on the schematic | macro: extracted core, schematic periphery |
-| Sense amplifier input offset, 3 sigma about the mean of 30 samples (transistors, schematic) | at least -40, at most 40 | -35.225 | mV | ss, 3sigma of 30 samples | -35.225 | 30.173 | met on the schematic | sense amplifier schematic |
-| Sense amplifier decision time from SAE to OUT at a 50 mV split, every one of 30 samples (transistors, schematic) | at most 0.5 | 0.44804 | ns | ss sample 3 | 0.37404 | 0.44804 | met on the schematic | sense amplifier schematic |
-| Bitline split of column 15 at SAE in the model bench's own read of row 15, slowest state (transistors, extracted core) | at least 120 | 213.38 | mV | ss tuning=15 | 213.38 | 213.38 | met on the schematic | model against the macro: extracted core, schematic periphery |
+| Row | Limit | Figure | Simulated on |
+|---|---|---|---|
+| function_tt, function (bit errors, 5 corners, 5 ns cycle) | 0 | 0 at every corner | extracted |
+| read_access (ss, 0 and 70 C, 16 states) | at most 5 ns | 0.861 to 0.966 ns | extracted |
+| read_snm (ss, 0 and 70 C, 2 dies) | at least 60 mV | 167.7 to 179.8 mV | schematic |
+| repair_lifted | at least 60 % | 78.75 to 82.5 % | schematic |
+| repair_dropped (out of reach) | 0 cells | 765 to 838 cells, unmet | schematic |
+| retention (stretch, tt) | at most 0.7 V | 0.1322 to 0.1326 V | schematic |
+| model_access (5 corners, states 0 and 15) | at most 15 % | 3.3 to 7.2 % | model against extracted |
+| leakage (ff, 16 states, both data) | at most 500 nA | 439.7 to 471.4 nA (periphery 500 nA apart) | extracted |
+| energy (tt) | at most 4 pJ | 3.82 pJ | extracted |
+| bist_bench, bist_reset | 0 | 0, 0 | model; Icarus |
+| flow_violations, flow_slack_slow, flow_slack_fast (5 ns clock) | 0; at least 0 | 0; 0.275 ns; 0.116 ns | OpenROAD flow |
+| address_pattern (ss) | 0 | 0 | extracted |
+| gnd_rise_l, gnd_rise_r (ff) | at most 30 mV | 24.5 to 27.0 mV | extracted |
+| rails_at_wlen (ss, 32 points) | at most 10 mV | 2.5 to 4.9 mV; 3.8 to 6.5 mV in states 0 and 9 (*c4998da*) | extracted |
+| bitline_split (ss, 32 points) | at least 120 mV | 281 to 622 mV | extracted |
+| bitline_dip_ss, bitline_dip_ff | at most 50 mV | 1.7 to 11.8 mV, 15.0 to 19.9 mV; up to 27.4 mV at ss (*c4998da*) | extracted |
+| read_mismatch (3 samples) | at most 5 ns | 0.877 to 0.898 ns | extracted |
+| senseamp_offset, senseamp_decision | 40 mV; 0.5 ns | -35.2 / +30.2 mV; at most 0.448 ns | schematic |
+| control_second_pulses, control_missed_windows (5 corners, CLK high 0.5 and 4 ns) | 0 | 0, 0 | schematic |
+| clock_phases (ss, 0 and 70 C, CLK high 0.5 and 4.5 ns) | 0 bits | 0 | extracted |
+| clock_to_dout_cold, clock_to_dout_hot | 3.0 ns; 3.5 ns | 2.76 to 2.90 ns; 2.90 to 3.11 ns (*c4998da*) | extracted |
+| model_read_split | at least 120 mV | 281.6 mV | extracted |
+| wake_cold, wake_hot (states 0 and 3) | 0.7 ns; 0.8 ns | 0.565 ns; 0.553 ns | extracted |
 
-In that run the model agrees with the extracted transistors within 1.2 to 10.9 % at every corner
-in states 0 and 15 (model testbench, `doc/model.rst`). The BIST passes its self-checking testbench
-on both dies (0 failed checks, model with margins of schematic cells), leaves no output unknown after reset, and goes through the stock OpenROAD flow with no
-violation and slacks of 0.334 ns (slow) and 0.139 ns (fast) at a 5 % derate (`doc/bist.rst`).
-Read access at ss is 0.680 to 0.687 ns at 0 C and 0.758 to 0.765 ns at 70 C over the 16 tuning
-states, against the 5 ns limit (access testbench of that run, extracted core).
-The datasheet is `doc/datasheet.md`.
+The access is self-timed: at ss a 5 ns cycle reads every bit right with CLK high for 0.5 ns and
+with CLK low for 0.5 ns, at 0 and 70 C. The datasheet is `doc/datasheet.md`; its figures that
+predate the self-timed control say so.
 
 ## Set-up and use
 

@@ -64,30 +64,27 @@ VDD_LO and every GND rail on GND_HI whatever the TUNE bits.
 
 ## Timing
 
-An access starts at the rising edge of CLK, when the input flops capture ADDR, DIN, CS and WE.
-A delay line on CLK times the internal windows, so CLK must stay high until the windows have
-ended. DOUT changes after a read only, a clock-to-DOUT time after the edge, and holds until the
-next read. Every testbench of the sign-off drives the inputs 5 ns ahead of the edge through kit
-buffers (sg13g2_buf_2), clocks at 10 ns with a 50 % duty cycle and 100 ps edges, and loads each
-DOUT with a kit inverter.
+An access starts at the rising edge of CLK, when the input flops capture ADDR, DIN, CS and WE,
+and times itself from there: the edge sets an internal clock, and the control's own delay line
+clears it at the end of the access, so CLK may stay high or low for as little as 0.5 ns. DOUT
+changes after a read only, a clock-to-DOUT time after the edge, and holds until the next read.
+Every testbench drives the inputs through kit buffers (sg13g2_buf_2) with 100 ps edges, clocks
+at 5 ns with a 50 % duty cycle and the rising edge half a period after the inputs change (the
+energy testbench keeps the 10 ns cycle of its definition), and loads each DOUT with a kit
+inverter.
 
 | Parameter | ss, 1.08 V, 0 C | ss, 1.08 V, 70 C | Run |
 |---|---|---|---|
-| Clock to DOUT | 3.55 to 3.74 ns | 4.14 to 4.38 ns | clocking testbench, tuning 15, extracted (`doc/results/clocking.csv`) |
-| Minimum CLK high time | 2.5 ns (2 ns reads 16 bits wrong, 1.5 ns 32) | 2.5 ns (2 ns and 1.5 ns read 32 bits wrong) | clocking testbench, 10 ns period, tuning 15, extracted |
-| Minimum cycle | 5 ns (4.5 ns reads 16 bits wrong) | 5.5 ns (5 ns reads 32 bits wrong, 4.5 ns 34) | clocking testbench, CLK high 2.5 ns, tuning 15, extracted |
-| Read access, wordline to sense output | 0.68 to 0.69 ns | 0.76 to 0.77 ns | access testbench of the CI run, extracted |
+| Clock to DOUT, CLK high 0.5 ns | 2.76 ns | 2.90 ns | clocking testbench, 5 ns cycle, tuning 15, extracted, commit c4998da |
+| Clock to DOUT, CLK low 0.5 ns | 2.90 ns | 3.11 ns | same |
+| Bit errors at a 5 ns cycle, CLK high 0.5 ns or low 0.5 ns | 0 | 0 | same |
+| Read access, wordline to sense output | 0.86 to 0.88 ns | 0.95 to 0.97 ns | access testbench of the CI run of b482f74, extracted |
 
-Over 0 to 70 C at ss the macro therefore needs CLK high for at least 2.5 ns and a cycle of at
-least 5.5 ns, and DOUT is valid 4.4 ns after the edge. The cycle runs hold CLK high for the
-shortest 2.5 ns and shorten the low phase, with each period tried at both temperatures: 4.5,
-5, 5.5, 6, 7, 8 and 9 ns. The sign-off testbenches clock at 10 ns with a 50 % duty cycle. The
-clocking runs (`make clocking`) write row 15 and row 0 and read them back to back, so every read
-follows two writes and flips DOUT, and a point passes when every DOUT bit is right at the next
-rising edge; they change the inputs half a period before each edge. A self-timed start from the
-rising edge was built and read right with CLK high for 0.3 to 8 ns at ss and 0 C, but it overran
-the 10 ns cycle at ss and 70 C and was taken out (`doc/notes/clock_high_time.rst`). Setup and
-hold times of the inputs against CLK are not characterised.
+At ff, 1.08 V and 70 C the same clocking point gives 2.00 ns and no bit error (record of the
+crossings). The sweep of `make clocking` (CLK high and low times down to 0.5 ns, the cycle down
+to its first failure) was not run on the self-timed control; `doc/results/clocking.csv` still
+holds the sweep of the first control, which needed CLK high for 2.5 ns and a 5.5 ns cycle at ss
+and 70 C. Setup and hold times of the inputs against CLK are not characterised.
 
 ## Read access by corner and tuning state
 
