@@ -5,6 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from draw import Cell
+
 ROOT = Path(__file__).resolve().parent.parent
 ROWS = COLUMNS = 16
 
@@ -28,11 +30,6 @@ FOOTER = {
 HEADER_FINGER = 1.0   # switch width per finger, um
 FOOTER_FINGER = 2.0
 
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0),
-          "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0),
-          "nwell": (31, 0)}
-TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
-
 W, H = 3420, 1620          # bitcell pitch
 A, P = 420, 1340           # x of the NMOS and PMOS strips of the left half
 BL = A + 200               # BL on Metal2, off its contact to leave room for the pads on the cell edge
@@ -40,35 +37,6 @@ YG, YD = 570, H - 570      # left gate row and left drain row
 AW, AH = COLUMNS * W, ROWS * H
 FOOTER_TRACKS = [860, 1270, 1680, 2090]   # M4 rail track of each footer slot, cell y
 HEADER_TRACKS = [2100, 2520]
-
-
-class Cell:
-    def __init__(self, layout, name):
-        self.layout, self.cell = layout, layout.create_cell(name)
-        self.index = {k: layout.layer(*v) for k, v in LAYERS.items()}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.cell.shapes(self.index[layer]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-    def cont(self, x, y):
-        self.square("cont", x, y, 160)
-
-    def stack(self, x, y, top, bottom=1, **pads):
-        """Vias from metal `bottom` up to metal `top` at (x, y), with a landing pad on each metal;
-        pads={"m2": (width, height)} overrides a pad that would be too small or too wide."""
-        sizes = {"m1": (210, 290), "m2": (290, 200), "m3": (290, 200), "m4": (290, 200)} | pads
-        for level in range(bottom, top + 1):
-            width, height = sizes[f"m{level}"]
-            self.box(f"m{level}", x - width // 2, y - height // 2, x + width // 2, y + height // 2)
-            if level > bottom:
-                self.square(f"v{level - 1}", x, y, 190)
-
-    def label(self, layer, name, x, y):
-        self.square(layer, x, y, 100)
-        self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.Text(name, db.Trans(x, y)))
 
 
 def bitcell(layout):
