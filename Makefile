@@ -21,9 +21,10 @@ generate:
 	$(PYTHON) benches/wake_deck.py
 	$(PYTHON) rtl/generate.py
 
-# the core's GDS, drawn by its script every time (it takes a fraction of a second)
+# the drawn leaves' GDS, each by its own script every time (a fraction of a second each)
+LEAVES = core
 layout:
-	$(KLAYOUT_PYTHON) layout/core.py
+	for leaf in $(LEAVES); do $(KLAYOUT_PYTHON) layout/$$leaf.py || exit 1; done
 
 # BIST logic: Verilator lint, the reset test in Icarus, and the OpenROAD flow with STA and the
 # kit's DRC (work in build/flow, a few minutes on two cores)
@@ -36,9 +37,9 @@ reset: generate
 flow: generate
 	$(PYTHON) benches/flow.py
 
-# picture of the core layout for the documents
+# pictures of the drawn leaves for the documents
 picture: layout
-	$(KLAYOUT_PYTHON) layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $(LEAVES)
 
 # the committed netlists and decks must be what the generators write now
 check-generated: generate
