@@ -122,17 +122,21 @@ def main():
     via1(cell, OUTER_R, y_tail_drain)
     y_input_top = stack.top
 
-    # cross-coupled NMOS: single-finger islands A B B A, source below and drain above in every
-    # island, with a dummy island at each end
+    # cross-coupled NMOS: single-finger islands A B A B between a dummy island on XL and one on
+    # XR. The upper A and B are turned over (source on top), so the block is its own image under
+    # a half turn with XL, OUTN swapped for XR, OUTP, and the two latch nodes see the same
+    # neighbours and wires; each device has one finger of each orientation.
     w, l = LATCH_N
     finger = w // 2
-    islands = ["XL", "A", "B", "B", "A", "XR"]
+    islands = [("XL", False), ("A", False), ("B", False), ("A", True), ("B", True), ("XR", False)]
     y = y_input_top + 210 + 150
     latch_n = []
-    for kind in islands:
+    for kind, turned in islands:
         device = Mos(cell, "n", MID - finger // 2, y, finger, l)
         latch_n.append(device)
         y_source, y_drain, g = device.rows[0], device.rows[1], device.gates[0]
+        if turned:
+            y_source, y_drain = y_drain, y_source
         if kind == "A":
             nets, gate_side, gate_line = (INNER_L, OUTER_L), "right", OUTER_R
         elif kind == "B":
@@ -151,9 +155,10 @@ def main():
             cell.box("m1", min(x_contact, gate_line), g - 80, max(x_contact, gate_line), g + 80)
             via1(cell, gate_line, g)
         else:
-            # a dummy's gate joins its own source row on Metal1 at the cell side
-            cell.box("m1", x_contact - 155, y_source - 100, x_contact + 155, g)
-            row_m1(cell, min(x_contact - 155, device.x1), max(x_contact + 155, device.x2), y_source)
+            # a dummy's gate joins its own outer row on Metal1 at the cell side
+            y_outer = device.rows[0] if kind == "XL" else device.rows[1]
+            cell.box("m1", x_contact - 155, min(y_outer, g) - 100, x_contact + 155, max(y_outer, g) + 100)
+            row_m1(cell, min(x_contact - 155, device.x1), max(x_contact + 155, device.x2), y_outer)
         y = device.top + 210 + 150
     y_latch_n_top = latch_n[-1].top
 
@@ -177,7 +182,8 @@ def main():
         cell.stack(x_line, y_via, 2, m1=(210, 290), m2=(200, 290))
         cell.box("m1", x_line - 105, y_via, x_line + 105, y_drain)
     m2_line(cell, INNER_L, stack.rows[2], y_reset)
-    m2_line(cell, INNER_R, stack.rows[4], y_xr_via)
+    m2_line(cell, INNER_L, y_reset - 460, y_reset)
+    m2_line(cell, INNER_R, stack.rows[2], y_xr_via)
     row_m1(cell, inner[0].x1 - 80, inner[1].x2 + 80, y_vdd_row)
     cell.stack(MID, y_vdd_row, 2, m1=(210, 290), m2=(200, 290))
     w, l = RESET_OUT
@@ -191,13 +197,13 @@ def main():
     via1(cell, OUTER_R, y_outer_drain)
     y_outer_top = outer[0].top
 
-    # cross-coupled PMOS: AABBBBAA between two dummies on VDD. The B gates (OUTN) join on a poly
-    # bar to the left and the A gates (OUTP) on one to the right, each with two contacts, mirror
-    # images of each other.
+    # cross-coupled PMOS: AABBAABB between two dummies on VDD, again its own image under a half
+    # turn with the nets swapped. The B gates (OUTN) join on a poly bar to the left and the A
+    # gates (OUTP) on one to the right, each with two contacts.
     w, l = LATCH_P
     finger = w // 4
-    gates = ["V", "A", "A", "B", "B", "B", "B", "A", "A", "V"]
-    rows = ["V", "V", "N", "V", "P", "V", "P", "V", "N", "V", "V"]
+    gates = ["V", "A", "A", "B", "B", "A", "A", "B", "B", "V"]
+    rows = ["V", "V", "N", "V", "P", "V", "N", "V", "P", "V", "V"]
     y0 = y_outer_top + 340 + 150
     latch_p = Mos(cell, "p", MID - finger // 2, y0, finger, l, fingers=len(gates))
     for y, net in zip(latch_p.rows, rows):
@@ -209,7 +215,7 @@ def main():
             via1(cell, OUTER_R, y)
         else:
             via1(cell, MID, y)
-    for side, members, contact_rows in (("left", (3, 6), (4, 6)), ("right", (1, 8), (2, 8))):
+    for side, members, contact_rows in (("left", (3, 8), (4, 8)), ("right", (1, 6), (2, 6))):
         x_bar = P_BAR if side == "left" else mirror(P_BAR)
         x_line = OUTER_L if side == "left" else OUTER_R
         end = latch_p.x1 - 180 if side == "left" else latch_p.x2 + 180
@@ -268,8 +274,8 @@ def main():
         x_out = (p.x1 + p.x2) // 2
         cell.box("m1", x_out - 80, p.rows[1], x_out + 80, n.rows[0])
         cell.label("m1", name, x_out, y_gate_contact)
-    m2_line(cell, OUTER_L, latch_n[1].gates[0], y_gate_contact)
-    m2_line(cell, OUTER_R, latch_n[1].gates[0], y_gate_contact)
+    m2_line(cell, OUTER_L, latch_n[1].rows[0], y_gate_contact)
+    m2_line(cell, OUTER_R, latch_n[1].rows[0], y_gate_contact)
 
     # top GND rail with its substrate tie between the buffers
     tie_row(cell, "p", 1450, mirror(1450), y_gnd)
