@@ -58,6 +58,27 @@ def split_pair(cell, kind, y0, w, l, gap, clearance=None):
     return left, right
 
 
+def dummy_row(cell, x1, y, w, l, outer):
+    """An end row of the latch NMOS as two dummies, XR on the left and XL on the right. Each has
+    its gate and both rows on its own net, joined at the cell side, and one via to its inner
+    track. The vias sit 20 nm off the tracks, towards the cell sides, so that the two cuts are
+    0.26 um apart and Magic keeps them apart."""
+    half = (w - 540) // 20 * 10
+    for x_start, x_contact, x_line in ((x1, 350, INNER_L), (x1 + w - half, mirror(350), INNER_R)):
+        device = Mos(cell, "n", x_start, y, half, l)
+        g, y_inner = device.gates[0], device.rows[1 - outer]
+        x_via = x_line - 20 if x_line < MID else x_line + 20
+        gate_contact(cell, x_contact, g)
+        end = device.x1 if x_contact < MID else device.x2
+        cell.box("poly", min(x_contact, end), g - l // 2, max(x_contact, end), g + l - l // 2)
+        cell.box("m1", x_contact - 155, device.rows[0] - 100, x_contact + 155, device.rows[1] + 100)
+        for row in device.rows:
+            row_m1(cell, min(x_contact - 155, device.x1), max(x_contact + 155, device.x2), row)
+        row_m1(cell, min(x_via, device.x1), max(x_via, device.x2), y_inner)
+        cell.stack(x_via, y_inner, 2, m1=(210, 290), m2=(200, 290))
+    return device
+
+
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
@@ -79,10 +100,14 @@ def main():
     gate_contact(cell, MID, y_tail_gate)
     cell.stack(MID, y_tail_gate, 4, m2=(480, 300), m3=(480, 300), m4=(200, 290))
     row_m1(cell, tail[0].x1 + 145, tail[1].x2 - 145, y_tail_drain)
+    y_strap = (y_tie + y_tail) // 2
     for x in GND_STRAPS:
-        cell.stack(x, (y_tie + y_tail) // 2, 4, m2=(380, 380), m3=(380, 380), m4=(200, 290))
+        cell.stack(x, y_strap, 4, m2=(380, 380), m3=(380, 380), m4=(200, 290))
 
-    # input pair: AABBBBAA between two dummies, all on TAIL at both ends
+    # input pair: AABBBBAA between two dummies, all on TAIL at both ends. The BL fingers drain
+    # to the right-hand inner track, so the whole latch above is wired with XL, OUTN on the
+    # right and XR, OUTP on the left. The latch node beside each bitline is then the one that
+    # stays high when that bitline is the high one, and its fall kicks only the low bitline.
     w, l = INPUT
     finger = w // 4
     gates = ["T", "A", "A", "B", "B", "B", "B", "A", "A", "T"]
@@ -92,10 +117,8 @@ def main():
     for y, net in zip(stack.rows, rows):
         if net == "T":
             row_m1(cell, OUTER_L - 145, OUTER_R + 145, y)
-            via1(cell, OUTER_L, y)
-            via1(cell, OUTER_R, y)
         else:
-            via1(cell, INNER_L if net == "XL" else INNER_R, y)
+            via1(cell, INNER_R if net == "XL" else INNER_L, y)
     # Each bitline reaches its gates through two poly contacts and two vias, drawn as mirror
     # images, so BL and BLB see the same wire and the same gate.
     for first, x_line in ((1, BL), (3, BLB), (5, BLB), (7, BL)):
@@ -116,22 +139,29 @@ def main():
             gate_contact(cell, x, g)
             cell.box("m1", x - 155, min(g, y_row) - 100, x + 155, max(g, y_row) + 100)
             row_m1(cell, min(x - 155, OUTER_L), max(x + 155, OUTER_R), y_row)
-    m2_line(cell, OUTER_L, y_tail_drain, stack.rows[-1])
-    m2_line(cell, OUTER_R, y_tail_drain, stack.rows[-1])
-    via1(cell, OUTER_L, y_tail_drain)
-    via1(cell, OUTER_R, y_tail_drain)
+    # TAIL climbs on Metal1 under a grounded Metal2 line on each outer track, which screens
+    # the bitlines from the tail's fall when SAE rises
+    for x in (OUTER_L, OUTER_R):
+        cell.box("m1", x - 105, y_tail_drain, x + 105, stack.rows[-1])
+        m2_line(cell, x, y_strap, stack.rows[-1])
     y_input_top = stack.top
 
-    # cross-coupled NMOS: single-finger islands A B A B between a dummy island on XL and one on
-    # XR. The upper A and B are turned over (source on top), so the block is its own image under
-    # a half turn with XL, OUTN swapped for XR, OUTP, and the two latch nodes see the same
-    # neighbours and wires; each device has one finger of each orientation.
+    # cross-coupled NMOS: single-finger islands A B A B, turned over in the upper two (source on
+    # top), so the block is its own image under a half turn with XR, OUTP swapped for XL, OUTN.
+    # Each device has one finger of each orientation. The dummy rows at both ends are split into
+    # an XR half on the left and an XL half on the right, so that XL and XR meet the same tail
+    # row below and the same reset block above.
     w, l = LATCH_N
     finger = w // 2
-    islands = [("XL", False), ("A", False), ("B", False), ("A", True), ("B", True), ("XR", False)]
+    islands = ["dummy", ("A", False), ("B", False), ("A", True), ("B", True), "dummy"]
     y = y_input_top + 210 + 150
     latch_n = []
-    for kind, turned in islands:
+    for island in islands:
+        if island == "dummy":
+            latch_n.append(dummy_row(cell, MID - finger // 2, y, finger, l, outer=0 if not latch_n else 1))
+            y = latch_n[-1].top + 210 + 150
+            continue
+        kind, turned = island
         device = Mos(cell, "n", MID - finger // 2, y, finger, l)
         latch_n.append(device)
         y_source, y_drain, g = device.rows[0], device.rows[1], device.gates[0]
@@ -139,26 +169,16 @@ def main():
             y_source, y_drain = y_drain, y_source
         if kind == "A":
             nets, gate_side, gate_line = (INNER_L, OUTER_L), "right", OUTER_R
-        elif kind == "B":
-            nets, gate_side, gate_line = (INNER_R, OUTER_R), "left", OUTER_L
-        elif kind == "XL":
-            nets, gate_side, gate_line = (INNER_L, INNER_L), "left", INNER_L
         else:
-            nets, gate_side, gate_line = (INNER_R, INNER_R), "right", INNER_R
+            nets, gate_side, gate_line = (INNER_R, OUTER_R), "left", OUTER_L
         via1(cell, nets[0], y_source)
         via1(cell, nets[1], y_drain)
         x_contact = 350 if gate_side == "left" else mirror(350)
         end = device.x1 if gate_side == "left" else device.x2
         gate_contact(cell, x_contact, g)
         cell.box("poly", min(x_contact - 150, end), g - l // 2, max(x_contact + 150, end), g + l - l // 2)
-        if kind in ("A", "B"):
-            cell.box("m1", min(x_contact, gate_line), g - 80, max(x_contact, gate_line), g + 80)
-            via1(cell, gate_line, g)
-        else:
-            # a dummy's gate joins its own outer row on Metal1 at the cell side
-            y_outer = device.rows[0] if kind == "XL" else device.rows[1]
-            cell.box("m1", x_contact - 155, min(y_outer, g) - 100, x_contact + 155, max(y_outer, g) + 100)
-            row_m1(cell, min(x_contact - 155, device.x1), max(x_contact + 155, device.x2), y_outer)
+        cell.box("m1", min(x_contact, gate_line), g - 80, max(x_contact, gate_line), g + 80)
+        via1(cell, gate_line, g)
         y = device.top + 210 + 150
     y_latch_n_top = latch_n[-1].top
 
@@ -174,16 +194,13 @@ def main():
     cell.stack(MID, y_reset_gate, 4, m2=(480, 300), m3=(W, 200), m4=(200, 290))
     cell.box("m3", 0, y_reset_gate - 100, W, y_reset_gate + 100)
     # Magic merges Via1 cuts 0.22 um apart into one contact, which would short XL to XR, so the
-    # XR via drops below the reset row and a Metal1 stub climbs to the drain.
-    y_xr_via = inner[1].rows[0] - 460
-    for device, x_line, y_via in zip(inner, (INNER_L, INNER_R), (inner[0].rows[0], y_xr_via)):
+    # two vias sit 20 nm off their tracks towards the cell sides, 0.26 um apart.
+    for device, x_line in zip(inner, (INNER_L, INNER_R)):
         y_drain = device.rows[0]
+        x_via = x_line - 20 if x_line < MID else x_line + 20
         row_m1(cell, min(device.x1, x_line), max(device.x2, x_line), y_drain)
-        cell.stack(x_line, y_via, 2, m1=(210, 290), m2=(200, 290))
-        cell.box("m1", x_line - 105, y_via, x_line + 105, y_drain)
-    m2_line(cell, INNER_L, stack.rows[2], y_reset)
-    m2_line(cell, INNER_L, y_reset - 460, y_reset)
-    m2_line(cell, INNER_R, stack.rows[2], y_xr_via)
+        cell.stack(x_via, y_drain, 2, m1=(210, 290), m2=(200, 290))
+        m2_line(cell, x_line, stack.rows[2], y_drain)
     row_m1(cell, inner[0].x1 - 80, inner[1].x2 + 80, y_vdd_row)
     cell.stack(MID, y_vdd_row, 2, m1=(210, 290), m2=(200, 290))
     w, l = RESET_OUT
@@ -198,19 +215,19 @@ def main():
     y_outer_top = outer[0].top
 
     # cross-coupled PMOS: AABBAABB between two dummies on VDD, again its own image under a half
-    # turn with the nets swapped. The B gates (OUTN) join on a poly bar to the left and the A
-    # gates (OUTP) on one to the right, each with two contacts.
+    # turn with the nets swapped. The B gates (OUTP) join on a poly bar to the left and the A
+    # gates (OUTN) on one to the right, each with two contacts.
     w, l = LATCH_P
     finger = w // 4
     gates = ["V", "A", "A", "B", "B", "A", "A", "B", "B", "V"]
-    rows = ["V", "V", "N", "V", "P", "V", "N", "V", "P", "V", "V"]
+    rows = ["V", "V", "P", "V", "N", "V", "P", "V", "N", "V", "V"]
     y0 = y_outer_top + 340 + 150
     latch_p = Mos(cell, "p", MID - finger // 2, y0, finger, l, fingers=len(gates))
     for y, net in zip(latch_p.rows, rows):
-        if net == "N":
+        if net == "P":
             row_m1(cell, OUTER_L - 145, latch_p.x2, y)
             via1(cell, OUTER_L, y)
-        elif net == "P":
+        elif net == "N":
             row_m1(cell, latch_p.x1, OUTER_R + 145, y)
             via1(cell, OUTER_R, y)
         else:
@@ -247,7 +264,7 @@ def main():
     # implant joining the latch PMOS and the buffer PMOS either side of the tie
     cell.box("psd", 0, latch_p.top - 100, W, latch_p.top + 300)
 
-    # output buffers, OUTN to OUT on the left and OUTP to OUTB on the right
+    # output buffers, OUTP to OUTB on the left and OUTN to OUT on the right
     w, l = BUFFER_P
     buffer_p = [Mos(cell, "p", x - w // 2, y_vdd, w, l) for x in (700, mirror(700))]
     y_well_top = buffer_p[0].top + 310
@@ -260,7 +277,7 @@ def main():
     buffer_n = [Mos(cell, "n", x - w // 2, y_n, w, l) for x in (700, mirror(700))]
     y_gnd = buffer_n[0].rows[1]
     y_gate_contact = (buffer_p[0].rows[1] + buffer_n[0].rows[0]) // 2
-    for p, n, x_line, name in ((buffer_p[0], buffer_n[0], OUTER_L, "OUT"), (buffer_p[1], buffer_n[1], OUTER_R, "OUTB")):
+    for p, n, x_line, name in ((buffer_p[0], buffer_n[0], OUTER_L, "OUTB"), (buffer_p[1], buffer_n[1], OUTER_R, "OUT")):
         left = p.x1 < MID
         x_contact = 1220 if left else mirror(1220)
         for device in (p, n):
