@@ -13,6 +13,7 @@ BL, BLB = 620, W - 620
 OUTER_L, INNER_L = 1075, 1505
 OUTER_R, INNER_R = W - OUTER_L, W - INNER_L
 GND_STRAPS = (1300, W - 1300)
+GND_M4 = 900          # Metal4 of the GND straps, 0.61 um clear of SAE
 P_BAR = 1000          # gate bars of the PMOS latch, 180 nm clear of the other side's gates
 
 # device widths and lengths, as in spice/senseamp.spice
@@ -297,9 +298,13 @@ def main():
     # top GND rail with its substrate tie between the buffers
     tie_row(cell, "p", 1450, mirror(1450), y_gnd)
     cell.box("m1", 0, y_gnd - 150, W, y_gnd + 150)
-    for x in GND_STRAPS:
+    # The GND straps leave their vias for lines well clear of the SAE line on Metal4. Beside it
+    # at 0.21 um they put 7.8 fF on SAE in every column, which slowed SAE and cost 0.18 pJ a read.
+    for x, x_m4 in zip(GND_STRAPS, (GND_M4, mirror(GND_M4))):
         cell.stack(x, y_gnd, 4, m2=(380, 380), m3=(380, 380), m4=(200, 290))
-        cell.box("m4", x - 100, (y_tie + y_tail) // 2, x + 100, y_gnd)
+        cell.box("m4", x_m4 - 100, y_strap, x_m4 + 100, y_gnd)
+        for y in (y_strap, y_gnd):
+            cell.box("m4", min(x, x_m4) - 100, y - 145, max(x, x_m4) + 100, y + 145)
     cell.box("m4", MID - 100, y_tail_gate, MID + 100, y_reset_gate)
     height = y_gnd + 600
 
