@@ -125,6 +125,17 @@ None meets the budget at this crossing, and the one that comes closest spends 0.
 listed in ``signoff/pending`` as ``crossing_senseamp_offset``. The next lever is a wider latch
 PMOS at its short length, which the sensitivities above point to.
 
+The drawn sense amplifier, extracted with its wiring and with the sizes above, was run at the
+same crossing over 30 samples and gives -33.1 to +24.2 mV (decision 0.297 to 0.325 ns), inside
+the budget. Its extracted netlist splits every device into fingers, so the same seed draws other
+dies than the schematic run, and part of the gain is the draw. The crossing closes for the
+macro once the drawn cell is simulated there, which waits on the energy row (see the note
+"Drawn sense amplifier in the macro: SAE load, bitline load and energy").
+
+.. code-block:: text
+
+   signoff sim signoff/senseamp.toml offset --corner ff --at vdd=1.08 --at temp=70 --samples 30 -j 1
+
 **Testbenches that stopped on gmin stepping.** In the first crossing runs two testbenches printed
 no figure, because ngspice found an operating point only by gmin stepping, which the sample and
 retention testbenches refuse. The retention testbench stepped at ss, 1.08 V, 0 C on both dies, in
