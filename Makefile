@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/novarail.toml
 CONFIGS := signoff/core.toml signoff/novarail.toml
-GENERATED := spice/decoder.spice spice/core.spice spice/novarail.spice \
+GENERATED := spice/core.spice spice/novarail.spice \
 	benches/function.sp benches/access.sp benches/leakage.sp benches/energy.sp \
 	benches/pattern.sp benches/core_tunemap.sp benches/clocking.sp benches/control.sp benches/wake.sp rtl/repair_table.svh
 

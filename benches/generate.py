@@ -561,13 +561,13 @@ WORDLINE_LOAD = "6f"
 
 
 def control_deck():
-    """The control with its own loads: input flops, decoder, the headers and footers that ACTIVE and
+    """The control with its own loads: input flops, row decoder, the headers and footers that ACTIVE and
     ROWACT wake, and the sixteen column slices on their bitlines, with one cell of row 15 on each."""
     cycles = control_cycles()
     stop = stop_time(cycles)
     lines = ["Novarail control testbench: every window opens once an access and never after the clear",
              BANNER] + [f".include spice/{name}.spice" for name in
-                        ("bitcell", "header", "footer", "flop", "control", "decoder", "precharge", "writedriver",
+                        ("bitcell", "header", "footer", "flop", "control", "predecoder", "rowdriver", "precharge", "writedriver",
                          "senseamp", "outlatch")] + [""]
     lines += ["* supplies; the bench buffers have their own", "vbench VBENCH 0 {vdd}", "vvdd VDD 0 {vdd}",
               "vvdd_hi VDD_HI 0 {vdd}", "vvdd_lo VDD_LO 0 {vdd-vtune}", "vgnd_lo GND_LO 0 0",
@@ -585,12 +585,11 @@ def control_deck():
         lines.append(f"v{name.lower()} {name.lower()}_src 0 {wave}")
     lines += ["vdin din_src 0 0", "", "* kit buffers drive every input", "xbuf_clk CLK clk_src VBENCH 0 sg13g2_buf_2"]
     lines += [f"xbuf_{name.lower()} {name} {name.lower()}_src VBENCH 0 sg13g2_buf_2" for name in signals]
-    lines += ["xbuf_din DIN din_src VBENCH 0 sg13g2_buf_2", "", "* input flops, control and decoder",
+    lines += ["xbuf_din DIN din_src VBENCH 0 sg13g2_buf_2", "", "* input flops, control and row decoder",
               "xflop_cs CS CLK CSR VDD GND_LO flop", "xflop_we WE CLK WER VDD GND_LO flop"]
     lines += [f"xflop_a{i} ADDR{i} CLK AR{i} VDD GND_LO flop" for i in range(4)]
     lines.append("xcontrol CLK CSR WER ACTIVE PCB WLEN WREN SAE VDD GND_LO control")
-    lines.append(wrap(["xdecoder"] + bus("AR", 4) + ["WLEN", "ACTIVE"] + bus("WL", ROWS) + bus("ROWACT", ROWS)
-                      + ["VDD", "GND_LO", "decoder"]))
+    lines += netlists.row_decoder(bus("AR", 4))
     lines.append("* ACTIVE wakes the 32 headers and ROWACT the two footers of each row")
     for c in range(COLUMNS):
         lines.append(f"xhead_l{c} VDDL{c} GND_LO ACTIVE VDD_HI VDD_LO GND_LO header")

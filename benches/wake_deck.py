@@ -74,8 +74,7 @@ def wake_deck(tuning=None):
     lines += [f"vbl{c} BL{c} 0 {{vdd}}" for c in range(COLUMNS)]
     lines += [f"vblb{c} BLB{c} 0 {{vdd}}" for c in range(COLUMNS)]
     lines += ["", "* the macro's row decoder drives the wordlines and ROWACT",
-              wrap(["xdecoder", "A0", "A1", "A2", "A3", "WLEN", "ACTIVE"] + [f"WL{r}" for r in range(ROWS)]
-                   + [f"ROWACT{r}" for r in range(ROWS)] + ["VDD", "GND_LO", "decoder"]),
+              *spice_generate.row_decoder(["A0", "A1", "A2", "A3"]),
               wrap(["xcore"] + core_ports() + ["core"]), "",
               "* Every cell starts from a held state, so that the operating point does not leave all",
               "* 256 cells on their metastable point."]

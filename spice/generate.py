@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the repetitive netlists: decoder, core and the novarail top level."""
+"""Writes the repetitive netlists: the core and the novarail top level."""
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -24,46 +24,17 @@ def wrap(words, indent="+ ", width=100):
     return "\n".join(lines)
 
 
-def nand(prefix, output, inputs, wp, wn, vdd="VDD", gnd="GND"):
-    lines = [f"x{prefix}_p{k} {output} {a} {vdd} {vdd} sg13_lv_pmos w={wp}u l=0.13u"
-             for k, a in enumerate(inputs)]
-    chain = [output] + [f"{prefix.upper()}_S{k}" for k in range(len(inputs) - 1)] + [gnd]
-    lines += [f"x{prefix}_n{k} {chain[k]} {a} {chain[k + 1]} {gnd} sg13_lv_nmos w={wn}u l=0.13u"
-              for k, a in enumerate(inputs)]
+def predecode(row):
+    """The two predecode lines that select a row."""
+    return f"P0_{row % 4}", f"P1_{row // 4}"
+
+
+def row_decoder(address, wlen="WLEN", active="ACTIVE", vdd="VDD", gnd="GND_LO"):
+    """Predecoder and the sixteen row drivers on the four address nets given."""
+    lines = [wrap(["xpredecoder"] + list(address) + bus("P0_", 4) + bus("P1_", 4) + [vdd, gnd, "predecoder"])]
+    for row in range(ROWS):
+        lines.append(f"xrowdriver{row} {' '.join(predecode(row))} {wlen} {active} WL{row} ROWACT{row} {vdd} {gnd} rowdriver")
     return lines
-
-
-def inverter(prefix, output, a, wp, wn, vdd="VDD", gnd="GND"):
-    return [f"x{prefix}_p {output} {a} {vdd} {vdd} sg13_lv_pmos w={wp}u l=0.13u",
-            f"x{prefix}_n {output} {a} {gnd} {gnd} sg13_lv_nmos w={wn}u l=0.13u"]
-
-
-def decoder():
-    ports = bus("A", 4) + ["WLEN", "ACTIVE"] + bus("WL", ROWS) + bus("ROWACT", ROWS) + ["VDD", "GND"]
-    out = [BANNER, "* Novarail static NAND row decoder with wordline drivers and row wake outputs",
-           wrap([".subckt decoder"] + ports)]
-    out.append("* address complements")
-    for i in range(4):
-        out += inverter(f"ai{i}", f"AB{i}", f"A{i}", 0.60, 0.30)
-    out.append("* 2-to-4 predecoders, active high")
-    for group, (lo, hi) in enumerate([(0, 1), (2, 3)]):
-        for k in range(4):
-            a = f"A{lo}" if k & 1 else f"AB{lo}"
-            b = f"A{hi}" if k & 2 else f"AB{hi}"
-            name = f"P{group}_{k}"
-            out += nand(f"pn{group}{k}", f"{name}B", [a, b], 0.30, 0.30)
-            out += inverter(f"pi{group}{k}", name, f"{name}B", 0.60, 0.30)
-    out.append("* row gates; the 2 um driver charges 16 PG gates and the wordline wire in about 50 ps")
-    for row in range(ROWS):
-        out += nand(f"rn{row}", f"WLB{row}", [f"P0_{row % 4}", f"P1_{row // 4}", "WLEN"], 0.30, 0.45)
-        out += inverter(f"rd{row}", f"WL{row}", f"WLB{row}", 2.0, 1.0)
-    out.append("* row wake: only the addressed row leaves GND_HI. The predecodes settle at the clock")
-    out.append("* edge, so the footers have the whole of C1 to C2 before WLEN rises.")
-    for row in range(ROWS):
-        out += nand(f"an{row}", f"ROWACTB{row}", [f"P0_{row % 4}", f"P1_{row // 4}", "ACTIVE"], 0.30, 0.45)
-        out += inverter(f"ad{row}", f"ROWACT{row}", f"ROWACTB{row}", 0.60, 0.30)
-    out.append(".ends decoder")
-    return "\n".join(out) + "\n"
 
 
 def core_ports():
@@ -102,10 +73,9 @@ def top():
         out.append(f"xflop_a{i} ADDR{i} CLK AR{i} VDD GND_LO flop")
     for c in range(COLUMNS):
         out.append(f"xflop_d{c} DIN{c} CLK DR{c} VDD GND_LO flop")
-    out.append("* control and decoder")
+    out.append("* control, predecoder and row drivers")
     out.append("xcontrol CLK CSR WER ACTIVE PCB WLEN WREN SAE VDD GND_LO control")
-    out.append(wrap(["xdecoder"] + bus("AR", 4) + ["WLEN", "ACTIVE"] + bus("WL", ROWS) + bus("ROWACT", ROWS)
-                    + ["VDD", "GND_LO", "decoder"]))
+    out += row_decoder(bus("AR", 4))
     out.append("* core")
     out.append(wrap(["xcore"] + core_ports() + ["core"]))
     out.append("* column periphery")
@@ -118,7 +88,7 @@ def top():
 
 
 def main():
-    for name, text in [("decoder", decoder()), ("core", core()), ("novarail", top())]:
+    for name, text in [("core", core()), ("novarail", top())]:
         (HERE / f"{name}.spice").write_text(text)
 
 

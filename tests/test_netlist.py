@@ -9,20 +9,38 @@ netlist = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(netlist)
 
 
+ROWDRIVER = (Path(__file__).resolve().parent.parent / "spice" / "rowdriver.spice").read_text()
+PREDECODER = (Path(__file__).resolve().parent.parent / "spice" / "predecoder.spice").read_text()
+
+
 def gate_inputs(text, prefix):
     """Gate inputs of the NMOS stack whose instance names start with prefix."""
     return [line.split()[2] for line in text.splitlines() if re.match(rf"x{prefix}_n\d ", line)]
 
 
-def test_each_row_wakes_on_its_own_predecodes_and_active():
-    text = netlist.decoder()
-    assert gate_inputs(text, "an0") == ["P0_0", "P1_0", "ACTIVE"]
-    assert gate_inputs(text, "an6") == ["P0_2", "P1_1", "ACTIVE"]
-    assert gate_inputs(text, "an13") == ["P0_1", "P1_3", "ACTIVE"]
-    # the wake output drives the same row as the wordline of the same gate pair
-    for row in (0, 6, 13):
-        assert gate_inputs(text, f"an{row}")[:2] == gate_inputs(text, f"rn{row}")[:2]
-        assert f"xad{row}_n ROWACT{row} ROWACTB{row} GND GND" in text
+def instance(text, name):
+    return next(line for line in text.replace("\n+ ", " ").splitlines() if line.startswith(f"{name} ")).split()
+
+
+def test_row_wakes_on_the_predecodes_of_its_wordline_and_active():
+    assert gate_inputs(ROWDRIVER, "an") == ["P0", "P1", "ACTIVE"]
+    assert gate_inputs(ROWDRIVER, "rn") == ["P0", "P1", "WLEN"]
+    assert "xad_n ROWACT ROWACTB GND GND" in ROWDRIVER
+
+
+def test_each_row_driver_takes_its_own_predecodes():
+    top = netlist.top()
+    assert instance(top, "xrowdriver0")[1:3] == ["P0_0", "P1_0"]
+    assert instance(top, "xrowdriver6")[1:3] == ["P0_2", "P1_1"]
+    assert instance(top, "xrowdriver13")[1:3] == ["P0_1", "P1_3"]
+    assert instance(top, "xrowdriver13")[5:7] == ["WL13", "ROWACT13"]
+
+
+def test_predecoder_lines_decode_their_address_pair():
+    # P0_k is high for A1 A0 = k, P1_k for A3 A2 = k
+    assert gate_inputs(PREDECODER, "pn01") == ["A0", "AB1"]
+    assert gate_inputs(PREDECODER, "pn12") == ["AB2", "A3"]
+    assert "xpi12_p P1_2 P1_2B VDD VDD" in PREDECODER
 
 
 def test_top_level_wires_each_row_wake_to_the_core():
@@ -33,8 +51,7 @@ def test_top_level_wires_each_row_wake_to_the_core():
     assert len(nets) == len(ports) == 133
     assert nets == ports
     assert nets[ports.index("ROWACT7")] == "ROWACT7"
-    decoder_line = next(line for line in top.splitlines() if line.startswith("xdecoder "))
-    assert "ROWACT0" in decoder_line.split() and "ACTIVE" in decoder_line.split()
+    assert "ROWACT0" in instance(top, "xrowdriver0") and "ACTIVE" in instance(top, "xrowdriver0")
 
 
 def test_footers_take_the_wake_of_their_own_row():
@@ -43,12 +60,14 @@ def test_footers_take_the_wake_of_their_own_row():
     assert "xfoot_r12 GNDR12 TUNE_GNDR12 ROWACT12 " in core
 
 
-def test_decoder_instance_matches_its_ports():
-    text = netlist.decoder().replace("\n+ ", " ")
-    ports = next(line for line in text.splitlines() if line.startswith(".subckt decoder")).split()[2:]
-    top = netlist.top().replace("\n+ ", " ")
-    nets = next(line for line in top.splitlines() if line.startswith("xdecoder ")).split()[1:-1]
-    assert len(nets) == len(ports)
-    wiring = dict(zip(ports, nets))
-    assert wiring["ACTIVE"] == "ACTIVE" and wiring["WLEN"] == "WLEN" and wiring["A2"] == "AR2"
-    assert wiring["ROWACT9"] == "ROWACT9" and wiring["WL9"] == "WL9" and wiring["GND"] == "GND_LO"
+def test_row_decoder_instances_match_their_ports():
+    for text, name in ((PREDECODER, "predecoder"), (ROWDRIVER, "rowdriver")):
+        ports = next(line for line in text.splitlines() if line.startswith(f".subckt {name}")).split()[2:]
+        nets = next(line for line in netlist.top().replace("\n+ ", " ").splitlines()
+                    if line.endswith(f" {name}")).split()[1:-1]
+        assert len(nets) == len(ports)
+    wiring = dict(zip(ports, instance(netlist.top(), "xrowdriver9")[1:-1]))
+    assert wiring["ACTIVE"] == "ACTIVE" and wiring["WLEN"] == "WLEN" and wiring["GND"] == "GND_LO"
+    assert wiring["ROWACT"] == "ROWACT9" and wiring["WL"] == "WL9"
+    wiring = dict(zip(PREDECODER.splitlines()[1].split()[2:], instance(netlist.top(), "xpredecoder")[1:-1]))
+    assert wiring["A2"] == "AR2" and wiring["P1_3"] == "P1_3"

@@ -28,10 +28,12 @@ def test_core_instance_has_every_port_in_order():
     assert len(words[1:-1]) == 133
 
 
-def test_decoder_drives_row_15_from_buffered_inputs():
+def test_row_decoder_drives_row_15_from_buffered_inputs():
     deck = wake_deck.wake_deck()
-    words = instance(deck, "xdecoder")
-    assert words[1:7] == ["A0", "A1", "A2", "A3", "WLEN", "ACTIVE"] and words[-1] == "decoder"
+    words = instance(deck, "xpredecoder")
+    assert words[1:5] == ["A0", "A1", "A2", "A3"] and words[-1] == "predecoder"
+    words = instance(deck, "xrowdriver15")
+    assert words[1:] == ["P0_3", "P1_3", "WLEN", "ACTIVE", "WL15", "ROWACT15", "VDD", "GND_LO", "rowdriver"]
     for i in range(4):
         assert f"xbuf_a{i} A{i} addr_src VBENCH 0 sg13g2_buf_2" in deck
     assert "xbuf_active ACTIVE active_src VBENCH 0 sg13g2_buf_2" in deck

@@ -263,7 +263,7 @@ PATH_STOP = 8e-9
 
 
 def path_deck(setting, wordline_capacitance):
-    """Control and decoder on one clock edge of a read of row 15, with sixteen sense amplifiers
+    """Control and row decoder on one clock edge of a read of row 15, with sixteen sense amplifiers
     and output latches on static splits fired by the real SAE. The core's wordline is its
     capacitance from the array run."""
     lines = ["* Novarail model timing: clock to wordline, wordline to sense enable, sense decisions",
@@ -272,9 +272,11 @@ def path_deck(setting, wordline_capacitance):
     lines += [f"vclk CLK 0 pulse(0 {{vdd}} {number(CLOCK_RISE)} 100p 100p 20n 40n)",
               "vcsr CSR 0 {vdd}", "vwer WER 0 0", "vaddr ADDR 0 {vdd}",
               "xcontrol CLK CSR WER ACTIVE PCB WLEN WREN SAE VDD GND_LO control",
-              "xdecoder ADDR ADDR ADDR ADDR WLEN ACTIVE " + " ".join(f"WL{r}" for r in range(ROWS)) + " "
-              + " ".join(f"ROWACT{r}" for r in range(ROWS)) + " VDD GND_LO decoder",
-              f"cwordline WL{ACCESS_ROW} 0 {number(wordline_capacitance)}"]
+              "xpredecoder ADDR ADDR ADDR ADDR " + " ".join(f"P{g}_{k}" for g in range(2) for k in range(4))
+              + " VDD GND_LO predecoder"]
+    lines += [f"xrowdriver{r} P0_{r % 4} P1_{r // 4} WLEN ACTIVE WL{r} ROWACT{r} VDD GND_LO rowdriver"
+              for r in range(ROWS)]
+    lines.append(f"cwordline WL{ACCESS_ROW} 0 {number(wordline_capacitance)}")
     for column in range(COLUMNS):
         split = SENSE_SPLITS[column % len(SENSE_SPLITS)]
         low_true = column < len(SENSE_SPLITS)
