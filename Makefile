@@ -49,17 +49,20 @@ pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider --runslow tests
 
 # the whole sign-off of every configuration; SIGNOFF FAIL or ERROR stops the build, OPEN lists
-# what is pending. The core's checks take one core beside the macro's seven, so that its
-# extraction and tuning map overlap the macro's long testbenches instead of preceding them.
+# what is pending. The drawn leaves' configurations run one after another on one core beside the
+# macro's seven, so that their checks and extractions overlap the macro's long testbenches.
 signoff: generate layout
 	mkdir -p build
-	signoff run signoff/core.toml -j 1 > build/signoff.core.log 2>&1 & core=$$!; \
+	( status=0; for leaf in $(LEAVES); do \
+	    signoff run signoff/$$leaf.toml -j 1 > build/signoff.$$leaf.log 2>&1 || status=1; \
+	  done; exit $$status ) & leaves=$$!; \
 	signoff run signoff/novarail.toml -j 7 2>&1 | tee build/signoff.novarail.log; \
-	macro=$${PIPESTATUS[0]}; wait $$core; core_status=$$?; cat build/signoff.core.log; \
-	for log in build/signoff.core.log build/signoff.novarail.log; do \
+	macro=$${PIPESTATUS[0]}; wait $$leaves; leaves_status=$$?; \
+	for leaf in $(LEAVES); do cat build/signoff.$$leaf.log; done; \
+	for log in $(foreach leaf,$(LEAVES),build/signoff.$(leaf).log) build/signoff.novarail.log; do \
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$log: no passing verdict"; exit 1; }; \
 	done; \
-	test $$macro -eq 0 && test $$core_status -eq 0
+	test $$macro -eq 0 && test $$leaves_status -eq 0
 	$(PYTHON) benches/rows_standin.py build/signoff/novarail
 
 pending:
