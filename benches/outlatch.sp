@@ -11,9 +11,10 @@ xbuf_reset RESET reset_source VBENCH 0 sg13g2_buf_2
 
 xoutlatch SET RESET DOUT VDD 0 outlatch
 
-* DOUT drives one kit inverter and the port wire, taken as 25 um of Metal2 at 0.2 fF/um
+* DOUT drives one kit inverter and its port wire, about 10 um of Metal2 down to the pin on the
+* macro's lower edge at 0.2 fF/um (the core's bitlines come to 0.27 fF/um inside the array)
 xload dout_load DOUT VBENCH 0 sg13g2_inv_1
-cwire DOUT 0 5f
+cwire DOUT 0 2f
 
 * The latch holds 0 from the previous read; a bistable operating point needs the start given.
 .ic v(xoutlatch.q)=0 v(xoutlatch.qb)={vdd}

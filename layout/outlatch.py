@@ -87,13 +87,15 @@ def main():
     # DOUT inverter output
     vbar(cell, INVERTER[1], Y_OUT_N, Y_P)
 
-    # RESET on the lower NOR, QB on the lower NOR and the inverter, joined in poly
-    gate_contact(cell, gates_nor[0], Y_GATE)
+    # RESET on the lower NOR, its contact left of the column so that its track up to the top
+    # edge keeps away from Q; QB on the lower NOR and the inverter, joined in poly
+    x_reset = 250
+    gate_contact(cell, x_reset, Y_GATE, poly_to=(gates_nor[0], Y_GATE))
     cell.box("poly", gates_nor[1] - 65, Y_GATE - 65, gate_out + 65, Y_GATE + 65)
     gate_contact(cell, x_qb, Y_GATE)
 
-    # SET and Q on the upper NOR; SET's contact sits left of the column, clear of RESET's track
-    x_set, x_q = 250, 1200
+    # SET and Q on the upper NOR
+    x_set, x_q = gates_nor[0] - 55, 1210
     gate_contact(cell, x_set, mirror(Y_GATE), poly_to=(gates_nor[0], mirror(Y_GATE)))
     gate_contact(cell, x_q, mirror(Y_GATE), poly_to=(gates_nor[1], mirror(Y_GATE)))
 
@@ -105,8 +107,8 @@ def main():
     cell.stack(x_qb, Y_GATE, 2, **pad)
     cell.stack(x_qb, mirror(Y_JOIN), 2, m1=(290, 210), m2=(200, 290))
     cell.box("m2", x_qb - 100, Y_GATE, x_qb + 100, mirror(Y_JOIN))
-    cell.stack(gates_nor[0], Y_GATE, 2, **pad)
-    cell.box("m2", gates_nor[0] - 100, Y_GATE, gates_nor[0] + 100, H)
+    cell.stack(x_reset, Y_GATE, 2, **pad)
+    cell.box("m2", x_reset - 100, Y_GATE, x_reset + 100, H)
     cell.stack(x_set, mirror(Y_GATE), 2, **pad)
     cell.box("m2", x_set - 100, mirror(Y_GATE), x_set + 100, H)
 
@@ -121,7 +123,7 @@ def main():
         cell.stack(x_strap, y, 2, m1=(210, 290), m2=(200, 290))
 
     cell.label("m2", "SET", x_set, H - 300)
-    cell.label("m2", "RESET", gates_nor[0], H - 300)
+    cell.label("m2", "RESET", x_reset, H - 300)
     cell.label("m2", "DOUT", INVERTER[1], y_dout)
     cell.label("m1", "VDD", 300, Y_VDD)
     cell.label("m1", "GND", 300, Y_GND)
