@@ -106,14 +106,15 @@ def main():
     for y in (y_dinb, y_wrenb):
         cell.box("m1", 1300, y - 100, 2450, y + 100)
 
-    # small inverter sources: GND on a Metal2 strap at the left edge, VDD down to its rail
+    # Small inverter sources: GND on a Metal3 strap at the left edge, VDD down to its rail. A Metal2
+    # strap there put 1.6 fF on BL and none on BLB.
     x_gnd = 210
     cell.box("m1", x_gnd - 105, y_source - 100, 1300, y_source + 100)
     cell.box("m1", 2200, y_source - 100, 3080, y_source + 100)
     vbar(cell, 3000, Y_VDD, y_source)
-    cell.box("m2", x_gnd - 100, Y_GND, x_gnd + 100, y_source)
+    cell.box("m3", x_gnd - 100, Y_GND - 145, x_gnd + 100, y_source + 145)
     for y in (Y_GND, y_source):
-        cell.stack(x_gnd, y, 2, m1=(210, 290), m2=(200, 290))
+        cell.stack(x_gnd, y, 3, m1=(210, 290), m2=(200, 720), m3=(200, 290))
 
     # DINB down to its gate contact on Metal2
     cell.stack(x_mid, y_dinb, 2, m1=(210, 290), m2=(380, 380))
