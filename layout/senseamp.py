@@ -186,12 +186,12 @@ def main():
     m1_row(cell, tail[0].x1, tail[1].x2, y_tail_drain)
     via1(cell, MID, y_tail_drain)
 
-    # GND rails joined on Metal4, which steps right to clear XR and SAE at the tail
-    x_low = 2000
-    cell.stack(x_low, y_gnd, 4, m2=(380, 380), m3=(380, 380), m4=(200, 290))
-    cell.stack(GND_STRAP, y_tail, 4, m2=(200, 720), m3=(200, 720), m4=(200, 290))
-    cell.box("m4", x_low - 100, y_gnd, x_low + 100, y_tail + 100)
-    cell.box("m4", x_low - 100, y_tail - 100, GND_STRAP + 100, y_tail + 100)
+    # GND rails joined on Metal4 at both sides, stepping out to clear XL, XR and SAE at the tail
+    for x_low, x_high in ((mirror(2050), mirror(GND_STRAP)), (2050, GND_STRAP)):
+        cell.stack(x_low, y_gnd, 4, m2=(380, 380), m3=(380, 380), m4=(200, 290))
+        cell.stack(x_high, y_tail, 4, m2=(200, 720), m3=(200, 720), m4=(200, 290))
+        cell.box("m4", x_low - 100, y_gnd, x_low + 100, y_tail + 100)
+        cell.box("m4", x_low - 100, y_tail - 100, x_high + 100, y_tail + 100)
 
     # NMOS: in each column one diffusion under eight gates, input, latch, latch, input twice
     # over, on rows TAIL, X, OUT, X, TAIL, X, OUT, X, TAIL. Each input finger meets its latch
