@@ -125,13 +125,13 @@ None meets the budget at this crossing, and the one that comes closest spends 0.
 listed in ``signoff/pending`` as ``crossing_senseamp_offset``. The next lever is a wider latch
 PMOS at its short length, which the sensitivities above point to.
 
-The first drawn sense amplifier, extracted with its wiring and with the sizes above, gave -33.1
+The drawn sense amplifier, extracted with its wiring and with the sizes above, gave -33.1
 to +24.2 mV at the same crossing over 30 samples (decision 0.297 to 0.325 ns). Its extracted
 netlist splits every device into fingers, so the same seed draws other dies than the schematic
 run, and part of the gain was the draw. The rest came from its wiring, about 9 fF on each of the
-latch and inner nodes, which the energy row cannot afford. The compact cell that replaced it
-carries 3.4 to 6.8 fF there and gives -46.4 to +49.4 mV (decision 0.233 to 0.262 ns), so the
-crossing is open for the drawn cell too (see the note "Drawn sense amplifier in the macro: SAE
+latch and inner nodes, which the energy row cannot afford. A compact redraw that carries 3.4 to
+6.8 fF there gave -46.4 to +49.4 mV (decision 0.233 to 0.262 ns) and was not kept, so the
+crossing stays open for the macro (see the note "Drawn sense amplifier in the macro: SAE
 load, bitline load and energy").
 
 .. code-block:: text

@@ -4,10 +4,17 @@ import sys
 
 import klayout.db as db
 
-from draw import Cell, Mos, contacts_across, gate_contact
+from draw import Cell, Mos, gate_contact, contacts_across
 
 W = 3420
 MID = W // 2
+BL, BLB = 620, W - 620
+# Metal2 tracks between the bitlines, mirrored about the middle
+OUTER_L, INNER_L = 1075, 1505
+OUTER_R, INNER_R = W - OUTER_L, W - INNER_L
+GND_STRAPS = (1300, W - 1300)
+GND_M4 = 900          # Metal4 of the GND straps, 0.61 um clear of SAE
+P_BAR = 1000          # gate bars of the PMOS latch, 180 nm clear of the other side's gates
 
 # device widths and lengths, as in spice/senseamp.spice
 TAIL = (1500, 130)
@@ -17,58 +24,60 @@ LATCH_P = (1600, 260)
 RESET_OUT, RESET_INNER = (400, 130), (300, 130)
 BUFFER_P, BUFFER_N = (600, 130), (300, 130)
 
-# Each half of the amplifier is drawn in a column of its own, the left one (BL, XL, OUTN)
-# the mirror image of the right one (BLB, XR, OUTP).
-COLUMN = 760
-BL_PIN, BLB_PIN = 620, W - 620
-BL = 290              # Metal3 down the outer edge of the left column
-XL, OUTN = 700, 1110  # Metal2 tracks
-BLB, XR, OUTP = W - BL, W - XL, W - OUTN
-GND_STRAP = 3215
-
 
 def mirror(x):
     return W - x
 
 
 def via1(cell, x, y):
-    cell.stack(x, y, 2, m1=(210, 290), m2=(200, 290))
+    """Metal1 to a vertical Metal2 line."""
+    cell.stack(x, y, 2, m1=(290, 210), m2=(200, 290))
 
 
 def m2_line(cell, x, y1, y2):
     cell.box("m2", x - 100, min(y1, y2) - 145, x + 100, max(y1, y2) + 145)
 
 
-def m1_row(cell, x1, x2, y, half=100):
-    cell.box("m1", min(x1, x2), y - half, max(x1, x2), y + half)
-
-
-def contact_row(cell, xs, y, reach=()):
-    """Contacts at xs on one diffusion row, with Metal1 over them stretched to the x in reach."""
-    for x in xs:
-        cell.cont(x, y)
-    m1_row(cell, min([xs[0] - 130, *reach]), max([xs[-1] + 130, *reach]), y, half=105)
+def row_m1(cell, x1, x2, y):
+    cell.box("m1", x1, y - 105, x2, y + 105)
 
 
 def tie_row(cell, kind, x1, x2, y):
+    """A tie along x with contacts and Metal1; its select and well are drawn by the caller."""
     cell.box("activ", x1, y - 150, x2, y + 150)
     for x in contacts_across(x1, x2):
         cell.cont(x, y)
     if kind == "p":
-        cell.box("psd", x1 - 300, max(0, y - 450), x2 + 300, y + 450)
+        cell.box("psd", max(0, x1 - 300), y - 450, min(W, x2 + 300), y + 450)
 
 
-def small_pmos(cell, x1, y_source, w, l, x_contact, clearance=440):
-    """A single-finger PMOS with its source row at y_source and drain row above; one contact a
-    row at x_contact, under Metal1 no wider than the contact needs."""
-    pitch = l + 2 * clearance
-    y_gate, y_drain = y_source + pitch // 2, y_source + pitch
-    cell.box("activ", x1, y_source - 150, x1 + w, y_drain + 150)
-    cell.box("psd", x1 - 300, y_source - 450, x1 + w + 300, y_drain + 450)
-    for y in (y_source, y_drain):
-        cell.cont(x_contact, y)
-        cell.box("m1", x_contact - 130, y - 180, x_contact + 130, y + 180)
-    return y_gate, y_drain
+def split_pair(cell, kind, y0, w, l, gap, clearance=None):
+    """One device split into two islands of w/2 either side of the middle, gap apart."""
+    half = w // 2
+    left = Mos(cell, kind, MID - gap // 2 - half, y0, half, l, clearance=clearance)
+    right = Mos(cell, kind, MID + gap // 2, y0, half, l, clearance=clearance)
+    return left, right
+
+
+def dummy_row(cell, x1, y, w, l, outer):
+    """An end row of the latch NMOS as two dummies, XR on the left and XL on the right. Each has
+    its gate and both rows on its own net, joined at the cell side, and one via to its inner
+    track. The vias sit 20 nm off the tracks, towards the cell sides, so that the two cuts are
+    0.26 um apart and Magic keeps them apart."""
+    half = (w - 540) // 20 * 10
+    for x_start, x_contact, x_line in ((x1, 350, INNER_L), (x1 + w - half, mirror(350), INNER_R)):
+        device = Mos(cell, "n", x_start, y, half, l)
+        g, y_inner = device.gates[0], device.rows[1 - outer]
+        x_via = x_line - 20 if x_line < MID else x_line + 20
+        gate_contact(cell, x_contact, g)
+        end = device.x1 if x_contact < MID else device.x2
+        cell.box("poly", min(x_contact, end), g - l // 2, max(x_contact, end), g + l - l // 2)
+        cell.box("m1", x_contact - 155, device.rows[0] - 100, x_contact + 155, device.rows[1] + 100)
+        for row in device.rows:
+            row_m1(cell, min(x_contact - 155, device.x1), max(x_contact + 155, device.x2), row)
+        row_m1(cell, min(x_via, device.x1), max(x_via, device.x2), y_inner)
+        cell.stack(x_via, y_inner, 2, m1=(210, 290), m2=(200, 290))
+    return device
 
 
 def main():
@@ -76,235 +85,246 @@ def main():
     layout.dbu = 0.001
     cell = Cell(layout, "senseamp")
 
-    # The output buffers sit at the bottom beside the output latch, the PMOS latch and the resets
-    # above them in one N-well, and the NMOS stack with the input pair at the top, where the
-    # bitlines arrive from the write driver.
+    # The cell is drawn with the tail at the bottom and flipped at the end, so that the input
+    # pair faces the bitlines coming from the array and the outputs face the output latch.
 
-    # bottom GND rail with its substrate tie between the buffer NMOS
-    y_gnd = 450
-    tie_row(cell, "p", 1500, mirror(1500), y_gnd)
-    cell.box("m1", 0, y_gnd - 150, W, y_gnd + 150)
+    # bottom GND rail: substrate tie, then the tail sources on the same Metal1
+    y_tie = 450
+    tie_row(cell, "p", 110, W - 110, y_tie)
+    y_tail = 1230
+    cell.box("m1", 0, y_tie - 200, W, y_tail + 100)
 
-    # output buffers: OUTN to OUT on the left, OUTP to OUTB on the right
-    y_vdd = 2390
-    y_well = 1420
-    y_gate_contact = 1420
-    buffers = []
-    for x_centre, x_contact, track in ((620, OUTN, OUTN), (mirror(620), OUTP, OUTP)):
-        n = Mos(cell, "n", x_centre - BUFFER_N[0] // 2, y_gnd, *BUFFER_N)
-        p = Mos(cell, "p", x_centre - BUFFER_P[0] // 2, 1880, *BUFFER_P)
-        for device in (n, p):
-            g = device.gates[0]
-            cell.box("poly", min(device.x1 - 180, x_contact - 65), g - 65, max(device.x2 + 180, x_contact + 65), g + 65)
-        cell.box("poly", x_contact - 65, n.gates[0], x_contact + 65, p.gates[0])
-        gate_contact(cell, x_contact, y_gate_contact)
-        cell.stack(x_contact, y_gate_contact, 2, m1=(210, 290), m2=(200, 290))
-        cell.box("m1", x_centre - 80, n.rows[1], x_centre + 80, p.rows[0])
-        buffers.append((n, p))
-    assert buffers[0][1].rows[1] == y_vdd
-
-    # OUT down to the output latch's SET pin at 0.70 um, OUTB across on Metal3 to its RESET pin at 0.25 um
-    y_out = buffers[0][0].rows[1]
-    via1(cell, 700, y_out)
-    m1_row(cell, 620, 700, y_out)
-    cell.box("m2", 600, 0, 800, y_out + 145)
-    x_outb = mirror(620)
-    cell.stack(x_outb, y_out, 3, m2=(480, 300), m3=(290, 200))
-    cell.box("m3", 250 - 145, y_out - 100, x_outb + 145, y_out + 100)
-    cell.stack(250, y_out, 3, bottom=2, m2=(200, 290), m3=(290, 200))
-    cell.box("m2", 150, 0, 350, y_out + 145)
-
-    # VDD rail with its N-well tie between the buffer PMOS
-    tie_row(cell, "n", 1450, mirror(1450), y_vdd)
-    cell.box("m1", 0, y_vdd - 150, W, y_vdd + 150)
-    via1(cell, MID, y_vdd)
-    # one implant over both PMOS rows, clear of the N-well tie
-    cell.box("psd", 0, y_vdd + 150 + 180, W, y_vdd + 150 + 180 + 380)
-
-    # cross-coupled PMOS: OUTN, VDD, OUTN rows in the left column and OUTP, VDD, OUTP in the
-    # right. Each pair of gates joins on a poly bar on the inner side, and its wire crosses to
-    # the other column at one gate's height, the left one at the lower gate and the right one
-    # at the upper. Floating poly lines at both ends give the gates even neighbours.
-    w, l = LATCH_P
-    finger = w // 2
-    y0 = y_vdd + 780
-    latch_p = [Mos(cell, "p", x - finger // 2, y0, finger, l, fingers=2, clearance=310)
-               for x in (COLUMN, mirror(COLUMN))]
-    rows, gates = latch_p[0].rows, latch_p[0].gates
-    for device, track in zip(latch_p, (OUTN, OUTP)):
-        for y in (rows[0], rows[2]):
-            m1_row(cell, COLUMN if track == OUTN else mirror(COLUMN), track, y)
-            cell.stack(track, y, 2, m1=(290, 210), m2=(200, 290))
-    m1_row(cell, COLUMN, mirror(COLUMN), rows[1])
-    cell.stack(MID, rows[1], 2, m1=(290, 210), m2=(200, 290))
-    m2_line(cell, MID, y_vdd, rows[1])
-    for side, g, other in ((1, gates[0], OUTP), (-1, gates[1], OUTN)):
-        def x(value):
-            return value if side == 1 else mirror(value)
-        edge = latch_p[0].x2
-        cell.box("poly", x(edge + 70), gates[0] - l // 2, x(edge + 200), gates[1] + l - l // 2)
-        cell.box("poly", x(edge + 70), g - 150, x(edge + 370), g + 150)
-        gate_contact(cell, x(edge + 220), g)
-        m1_row(cell, x(edge + 220), other, g)
-        cell.stack(other, g, 2, m1=(290, 210), m2=(200, 290))
-    for y in (latch_p[0].bottom - 70 - l, latch_p[0].top + 70):
-        for device in latch_p:
-            cell.box("poly", device.x1 - 180, y, device.x2 + 180, y + l)
-
-    # resets on SAE: XL, OUTN, OUTP, XR side by side under one gate, VDD below, drains above.
-    # The OUTN and OUTP vias sit 20 nm off their tracks, away from XL and XR, because Magic
-    # merges Via1 cuts 0.22 um apart into one contact and would short XL to OUTN.
-    y_reset = latch_p[0].top + 70 + l + 70 + 150
-    islands = [(520, RESET_INNER[0], 670, XL, XL - 20), (1040, RESET_OUT[0], 1190, OUTN, OUTN + 20)]
-    islands += [(mirror(x1 + w), w, mirror(xc), mirror(track), mirror(x_via)) for x1, w, xc, track, x_via in islands]
-    for x1, w, x_contact, track, x_via in islands:
-        y_reset_gate, y_reset_drain = small_pmos(cell, x1, y_reset, w, 130, x_contact)
-        m1_row(cell, x_contact, x_via, y_reset_drain)
-        via1(cell, x_via, y_reset_drain)
-        cell.box("m2", min(x_via, track) - 100, y_reset_drain - 145, max(x_via, track) + 100, y_reset_drain + 145)
-    cell.box("poly", 520 - 180, y_reset_gate - 65, mirror(520) + 180, y_reset_gate + 65)
-    cell.box("m1", 670 - 130, y_reset - 150, mirror(670) + 130, y_reset + 150)
-    via1(cell, MID, y_reset)
-    m2_line(cell, MID, rows[1], y_reset)
-    gate_contact(cell, MID, y_reset_gate)
-    cell.stack(MID, y_reset_gate, 3, m2=(200, 290), m3=(290, 200))
-    cell.box("m3", 0, y_reset_gate - 100, W, y_reset_gate + 100)
-    y_well_top = y_reset_drain + 150 + 310
-    cell.box("nwell", 0, y_well, W, y_well_top)
-
-    # tail: two halves with the SAE contact between them, GND below and TAIL above
-    y_tail = y_well_top + 310 + 150
-    w, l = TAIL
-    half = w // 2
-    tail = [Mos(cell, "n", x1, y_tail, half, l, clearance=440) for x1 in (MID - 220 - half, MID + 220)]
+    # tail: two halves with the SAE contact between them
+    tail = split_pair(cell, "n", y_tail, TAIL[0], TAIL[1], gap=440, clearance=400)
     y_tail_gate, y_tail_drain = tail[0].gates[0], tail[0].rows[1]
     cell.box("poly", tail[0].x2, y_tail_gate - 65, tail[1].x1, y_tail_gate + 65)
     gate_contact(cell, MID, y_tail_gate)
-    via1(cell, MID, y_tail_gate)
-    m2_line(cell, MID, y_reset_gate, y_tail_gate)
-    cell.box("m1", 0, y_tail - 150, W, y_tail + 150)
-    m1_row(cell, tail[0].x1, tail[1].x2, y_tail_drain)
-    via1(cell, MID, y_tail_drain)
+    cell.stack(MID, y_tail_gate, 4, m2=(480, 300), m3=(480, 300), m4=(200, 290))
+    row_m1(cell, tail[0].x1 + 145, tail[1].x2 - 145, y_tail_drain)
+    y_strap = (y_tie + y_tail) // 2
+    for x in GND_STRAPS:
+        cell.stack(x, y_strap, 4, m2=(380, 380), m3=(380, 380), m4=(200, 290))
 
-    # GND rails joined on Metal4 at both sides, stepping out to clear XL, XR and SAE at the tail
-    for x_low, x_high in ((mirror(2050), mirror(GND_STRAP)), (2050, GND_STRAP)):
-        cell.stack(x_low, y_gnd, 4, m2=(380, 380), m3=(380, 380), m4=(200, 290))
-        cell.stack(x_high, y_tail, 4, m2=(200, 720), m3=(200, 720), m4=(200, 290))
-        cell.box("m4", x_low - 100, y_gnd, x_low + 100, y_tail + 100)
-        cell.box("m4", x_low - 100, y_tail - 100, x_high + 100, y_tail + 100)
+    # input pair: AABBBBAA between two dummies, all on TAIL at both ends. The BL fingers drain
+    # to the right-hand inner track, so the whole latch above is wired with XL, OUTN on the
+    # right and XR, OUTP on the left. The latch node beside each bitline is then the one that
+    # stays high when that bitline is the high one, and its fall kicks only the low bitline.
+    w, l = INPUT
+    finger = w // 4
+    gates = ["T", "A", "A", "B", "B", "B", "B", "A", "A", "T"]
+    rows = ["T", "T", "XL", "T", "XR", "T", "XR", "T", "XL", "T", "T"]
+    y0 = y_tail_drain + 150 + 210 + 150
+    stack = Mos(cell, "n", MID - finger // 2, y0, finger, l, fingers=len(gates))
+    for y, net in zip(stack.rows, rows):
+        if net == "T":
+            row_m1(cell, OUTER_L - 145, OUTER_R + 145, y)
+        else:
+            via1(cell, INNER_R if net == "XL" else INNER_L, y)
+    # Each bitline reaches its gates through two poly contacts and two vias, drawn as mirror
+    # images, so BL and BLB see the same wire and the same gate.
+    for first, x_line in ((1, BL), (3, BLB), (5, BLB), (7, BL)):
+        g1, g2 = stack.gates[first], stack.gates[first + 1]
+        end = stack.x1 - 180 if x_line == BL else stack.x2 + 180
+        for g in (g1, g2):
+            cell.box("poly", min(x_line, end), g - 65, max(x_line, end), g + 65)
+        cell.box("poly", x_line - 150, g1 - 65, x_line + 150, g2 + 65)
+        y_contact = stack.rows[first + 1]
+        gate_contact(cell, x_line, y_contact)
+        via1(cell, x_line, y_contact)
+    # dummies: gate to the TAIL row outside them, on both sides
+    for k, outer in ((0, 0), (len(gates) - 1, len(rows) - 1)):
+        g, y_row = stack.gates[k], stack.rows[outer]
+        for x in (BL, BLB):
+            end = stack.x1 - 180 if x == BL else stack.x2 + 180
+            cell.box("poly", min(x, end), g - 65, max(x, end), g + 65)
+            gate_contact(cell, x, g)
+            cell.box("m1", x - 155, min(g, y_row) - 100, x + 155, max(g, y_row) + 100)
+            row_m1(cell, min(x - 155, OUTER_L), max(x + 155, OUTER_R), y_row)
+    # TAIL climbs on Metal1 under a grounded Metal2 line on each outer track, which screens
+    # the bitlines from the tail's fall when SAE rises
+    for x in (OUTER_L, OUTER_R):
+        cell.box("m1", x - 105, y_tail_drain, x + 105, stack.rows[-1])
+        m2_line(cell, x, y_strap, stack.rows[-1])
+    y_input_top = stack.top
 
-    # NMOS: in each column one diffusion under eight gates, input, latch, latch, input twice
-    # over, on rows TAIL, X, OUT, X, TAIL, X, OUT, X, TAIL. Each input finger meets its latch
-    # finger on an X row with no wire between them. The wider latch diffusion stops 120 nm into
-    # the X row, so that the input gate's end stays 70 nm clear of it.
-    w_in, w_latch = INPUT[0] // 4, LATCH_N[0] // 4
-    l = LATCH_N[1]
-    assert INPUT[1] == l
-    # 210 nm from contact to gate, so that vias on a row and on the next gate's wire keep 0.22 um
-    clearance = 210
-    pitch = l + 2 * clearance
-    kinds = ["in", "latch", "latch", "in", "in", "latch", "latch", "in"]
-    widths = [w_latch if k == "latch" else w_in for k in kinds]
-    y_dummy = tail[0].top + 210
-    y0 = y_dummy + l + 70 + 150
-    rows = [y0 + k * pitch for k in range(len(kinds) + 1)]
-    gates = [y + pitch // 2 for y in rows[:-1]]
-    x_in_pad = BL
-    for side in (1, -1):
-        def x(value):
-            return value if side == 1 else mirror(value)
+    # cross-coupled NMOS: single-finger islands A B A B, turned over in the upper two (source on
+    # top), so the block is its own image under a half turn with XR, OUTP swapped for XL, OUTN.
+    # Each device has one finger of each orientation. The dummy rows at both ends are split into
+    # an XR half on the left and an XL half on the right, so that XL and XR meet the same tail
+    # row below and the same reset block above.
+    w, l = LATCH_N
+    finger = w // 2
+    islands = ["dummy", ("A", False), ("B", False), ("A", True), ("B", True), "dummy"]
+    y = y_input_top + 210 + 150
+    latch_n = []
+    for island in islands:
+        if island == "dummy":
+            latch_n.append(dummy_row(cell, MID - finger // 2, y, finger, l, outer=0 if not latch_n else 1))
+            y = latch_n[-1].top + 210 + 150
+            continue
+        kind, turned = island
+        device = Mos(cell, "n", MID - finger // 2, y, finger, l)
+        latch_n.append(device)
+        y_source, y_drain, g = device.rows[0], device.rows[1], device.gates[0]
+        if turned:
+            y_source, y_drain = y_drain, y_source
+        if kind == "A":
+            nets, gate_side, gate_line = (INNER_L, OUTER_L), "right", OUTER_R
+        else:
+            nets, gate_side, gate_line = (INNER_R, OUTER_R), "left", OUTER_L
+        via1(cell, nets[0], y_source)
+        via1(cell, nets[1], y_drain)
+        x_contact = 350 if gate_side == "left" else mirror(350)
+        end = device.x1 if gate_side == "left" else device.x2
+        gate_contact(cell, x_contact, g)
+        cell.box("poly", min(x_contact - 150, end), g - l // 2, max(x_contact + 150, end), g + l - l // 2)
+        cell.box("m1", min(x_contact, gate_line), g - 80, max(x_contact, gate_line), g + 80)
+        via1(cell, gate_line, g)
+        y = device.top + 210 + 150
+    y_latch_n_top = latch_n[-1].top
 
-        def box(layer, x1, y1, x2, y2):
-            cell.box(layer, x(x1), y1, x(x2), y2)
+    # resets: XL and XR below a shared VDD row, OUTN and OUTP above it; SAE comes up the middle
+    # on Metal4 and reaches the upper gate through a poly link
+    y_well = y_latch_n_top + 310 + 250
+    y_reset = y_well + 310 + 150
+    w, l = RESET_INNER
+    inner = [Mos(cell, "p", x - w // 2, y_reset, w, l, clearance=450) for x in (1300, mirror(1300))]
+    y_reset_gate, y_vdd_row = inner[0].gates[0], inner[0].rows[1]
+    gate_contact(cell, MID, y_reset_gate)
+    cell.box("poly", inner[0].x2 + 180, y_reset_gate - 65, inner[1].x1 - 180, y_reset_gate + 65)
+    cell.stack(MID, y_reset_gate, 4, m2=(480, 300), m3=(W, 200), m4=(200, 290))
+    cell.box("m3", 0, y_reset_gate - 100, W, y_reset_gate + 100)
+    # Magic merges Via1 cuts 0.22 um apart into one contact, which would short XL to XR, so the
+    # two vias sit 20 nm off their tracks towards the cell sides, 0.26 um apart.
+    for device, x_line in zip(inner, (INNER_L, INNER_R)):
+        y_drain = device.rows[0]
+        x_via = x_line - 20 if x_line < MID else x_line + 20
+        row_m1(cell, min(device.x1, x_line), max(device.x2, x_line), y_drain)
+        cell.stack(x_via, y_drain, 2, m1=(210, 290), m2=(200, 290))
+        m2_line(cell, x_line, stack.rows[2], y_drain)
+    row_m1(cell, inner[0].x1 - 80, inner[1].x2 + 80, y_vdd_row)
+    cell.stack(MID, y_vdd_row, 2, m1=(210, 290), m2=(200, 290))
+    w, l = RESET_OUT
+    outer = [Mos(cell, "p", x - w // 2, y_vdd_row, w, l, bare=(0,)) for x in (1300, mirror(1300))]
+    y_outer_gate, y_outer_drain = outer[0].gates[0], outer[0].rows[1]
+    cell.box("poly", outer[0].x2 + 180, y_outer_gate - 65, outer[1].x1 - 180, y_outer_gate + 65)
+    cell.box("poly", MID - 65, y_reset_gate, MID + 65, y_outer_gate)
+    row_m1(cell, OUTER_L - 145, outer[0].x2 + 30, y_outer_drain)
+    row_m1(cell, outer[1].x1 - 30, OUTER_R + 145, y_outer_drain)
+    via1(cell, OUTER_L, y_outer_drain)
+    via1(cell, OUTER_R, y_outer_drain)
+    y_outer_top = outer[0].top
 
-        xl_track, out_track, other_track = (XL, OUTN, OUTP) if side == 1 else (XR, OUTP, OUTN)
-        for k, w in enumerate(widths):
-            below = widths[k - 1] if k > 0 else w
-            above = widths[k + 1] if k + 1 < len(widths) else w
-            x1 = COLUMN - w // 10 * 5
-            jog = clearance - 70
-            box("activ", x1, rows[k] - (jog if below < w else 150), x1 + w, rows[k + 1] + (jog if above < w else 150))
-            outer = x_in_pad - 150 if kinds[k] == "in" else x1 - 180
-            inner = x1 + w + 180 if kinds[k] == "in" else x1 + w + 70 + 130
-            box("poly", outer, gates[k] - l // 2, inner, gates[k] + l - l // 2)
-        x_narrow, x_wide = COLUMN - w_in // 10 * 5, COLUMN - w_latch // 10 * 5
+    # cross-coupled PMOS: AABBAABB between two dummies on VDD, again its own image under a half
+    # turn with the nets swapped. The B gates (OUTP) join on a poly bar to the left and the A
+    # gates (OUTN) on one to the right, each with two contacts.
+    w, l = LATCH_P
+    finger = w // 4
+    gates = ["V", "A", "A", "B", "B", "A", "A", "B", "B", "V"]
+    rows = ["V", "V", "P", "V", "N", "V", "P", "V", "N", "V", "V"]
+    y0 = y_outer_top + 340 + 150
+    latch_p = Mos(cell, "p", MID - finger // 2, y0, finger, l, fingers=len(gates))
+    for y, net in zip(latch_p.rows, rows):
+        if net == "P":
+            row_m1(cell, OUTER_L - 145, latch_p.x2, y)
+            via1(cell, OUTER_L, y)
+        elif net == "N":
+            row_m1(cell, latch_p.x1, OUTER_R + 145, y)
+            via1(cell, OUTER_R, y)
+        else:
+            via1(cell, MID, y)
+    for side, members, contact_rows in (("left", (3, 8), (4, 8)), ("right", (1, 6), (2, 6))):
+        x_bar = P_BAR if side == "left" else mirror(P_BAR)
+        x_line = OUTER_L if side == "left" else OUTER_R
+        end = latch_p.x1 - 180 if side == "left" else latch_p.x2 + 180
+        picked = [k for k, g in enumerate(gates) if g == ("B" if side == "left" else "A")]
+        for k in picked:
+            g = latch_p.gates[k]
+            cell.box("poly", min(x_bar, end), g - 65, max(x_bar, end), g + 65)
+        cell.box("poly", x_bar - 150, latch_p.gates[members[0]] - 65, x_bar + 150, latch_p.gates[members[1]] + 65)
+        for k in contact_rows:
+            gate_contact(cell, x_bar, latch_p.rows[k])
+            via1(cell, x_line, latch_p.rows[k])
+    for k, outer_row in ((0, 0), (len(gates) - 1, len(rows) - 1)):
+        g, y_row = latch_p.gates[k], latch_p.rows[outer_row]
+        for x in (P_BAR, mirror(P_BAR)):
+            end = latch_p.x1 - 180 if x < MID else latch_p.x2 + 180
+            cell.box("poly", min(x, end), g - 65, max(x, end), g + 65)
+            gate_contact(cell, x, g)
+            cell.box("m1", x - 155, min(g, y_row) - 100, x + 155, max(g, y_row) + 100)
+            row_m1(cell, min(x - 155, latch_p.x1), max(x + 155, latch_p.x2), y_row)
 
-        # input gates: contacts on the outer side, the middle two on one poly bar
-        box("poly", x_in_pad - 150, gates[3], x_narrow - 70, gates[4])
-        for y in (gates[0], rows[4], gates[7]):
-            gate_contact(cell, x(x_in_pad), y)
-            cell.stack(x(x_in_pad), y, 3, m1=(290, 210), m2=(200, 720), m3=(200, 290))
+    # top VDD rail: N-well tie in the middle, buffer PMOS sources either side
+    # the tie sits clear of the latch PMOS implant, which ends 0.3 um above its diffusion
+    y_vdd = latch_p.top + 330 + 150
+    tie_row(cell, "n", 1450, mirror(1450), y_vdd)
+    cell.box("m1", 0, y_vdd - 150, W, y_vdd + 150)
+    m2_line(cell, MID, y_vdd_row, y_vdd)
+    via1(cell, MID, y_vdd)
 
-        # latch gates: a poly bar on the inner side of each pair, and a wire across to the
-        # other column's output at the lower gate on the left and the upper gate on the right
-        x_bar = x_wide + w_latch + 70
-        x_pad = x_wide + w_latch + 330
-        for first, contact_gate in ((1, 1 if side == 1 else 2), (5, 6 if side == 1 else 5)):
-            box("poly", x_bar, gates[first] - l // 2, x_bar + 130, gates[first + 1] + l - l // 2)
-            g = gates[contact_gate]
-            box("poly", x_bar, g - 150, x_pad + 150, g + 150)
-            gate_contact(cell, x(x_pad), g)
-            m1_row(cell, x(x_pad), other_track, g)
-            cell.stack(other_track, g, 2, m1=(290, 210), m2=(200, 290))
+    # implant joining the latch PMOS and the buffer PMOS either side of the tie
+    cell.box("psd", 0, latch_p.top - 100, W, latch_p.top + 300)
 
-        # rows
-        for y, net in zip(rows, ["T", "X", "O", "X", "T", "X", "O", "X", "T"]):
-            if net == "T":
-                cell.cont(x(COLUMN), y)
-                continue
-            w = w_in if net == "X" else w_latch
-            count = len(contacts_across(COLUMN - w // 10 * 5, COLUMN - w // 10 * 5 + w))
-            xs = [x(COLUMN + (2 * k - count + 1) * 170) for k in range(count)]
-            track = xl_track if net == "X" else out_track
-            reach = (x(XL - 145), x(COLUMN + 250)) if net == "X" else (x(OUTN + 145),)
-            contact_row(cell, sorted(xs), y, reach=reach)
-            cell.stack(track, y, 2, m1=(290, 210), m2=(200, 290))
-        for y in (y_dummy, rows[-1] + 150 + 70):
-            box("poly", x_narrow - 180, y, x_narrow + w_in + 180, y + l)
-    for y in rows[::4]:
-        m1_row(cell, COLUMN - 130, mirror(COLUMN) + 130, y)
-        via1(cell, MID, y)
-    y_top = rows[-1] + 150 + 70 + l
+    # output buffers, OUTP to OUTB on the left and OUTN to OUT on the right
+    w, l = BUFFER_P
+    buffer_p = [Mos(cell, "p", x - w // 2, y_vdd, w, l) for x in (700, mirror(700))]
+    y_well_top = buffer_p[0].top + 310
+    # the implant runs to the cell sides, where it merges with the mirrored neighbour's
+    for device in buffer_p:
+        edge = 0 if device.x1 < MID else W
+        cell.box("psd", edge, y_vdd - 450, device.x2 + 300 if edge == 0 else device.x1 - 300, device.top + 300)
+    w, l = BUFFER_N
+    y_n = y_well_top + 310 + 150
+    buffer_n = [Mos(cell, "n", x - w // 2, y_n, w, l) for x in (700, mirror(700))]
+    y_gnd = buffer_n[0].rows[1]
+    y_gate_contact = (buffer_p[0].rows[1] + buffer_n[0].rows[0]) // 2
+    for p, n, x_line, name in ((buffer_p[0], buffer_n[0], OUTER_L, "OUTB"), (buffer_p[1], buffer_n[1], OUTER_R, "OUT")):
+        left = p.x1 < MID
+        x_contact = 1220 if left else mirror(1220)
+        for device in (p, n):
+            g = device.gates[0]
+            end = device.x2 + 180 if left else device.x1 - 180
+            cell.box("poly", min(end, x_contact - 65), g - 65, max(end, x_contact + 65), g + 65)
+        cell.box("poly", x_contact - 65, p.gates[0], x_contact + 65, n.gates[0])
+        gate_contact(cell, x_contact, y_gate_contact)
+        cell.box("m2", min(x_contact, x_line) - 100, y_gate_contact - 100, max(x_contact, x_line) + 100, y_gate_contact + 100)
+        via1(cell, x_contact, y_gate_contact)
+        x_out = (p.x1 + p.x2) // 2
+        cell.box("m1", x_out - 80, p.rows[1], x_out + 80, n.rows[0])
+        cell.label("m1", name, x_out, y_gate_contact)
+    m2_line(cell, OUTER_L, latch_n[1].rows[0], y_gate_contact)
+    m2_line(cell, OUTER_R, latch_n[1].rows[0], y_gate_contact)
 
-    # vertical wiring
-    cell.box("m2", OUTN - 100, y_gate_contact - 145, OUTN + 100, gates[6] + 145)
-    cell.box("m2", OUTP - 100, y_gate_contact - 145, OUTP + 100, gates[6] + 145)
-    m2_line(cell, XL, y_reset_drain, rows[7])
-    m2_line(cell, XR, y_reset_drain, rows[7])
-    m2_line(cell, MID, y_tail_drain, rows[8])
+    # top GND rail with its substrate tie between the buffers
+    tie_row(cell, "p", 1450, mirror(1450), y_gnd)
+    cell.box("m1", 0, y_gnd - 150, W, y_gnd + 150)
+    # The GND straps leave their vias for lines well clear of the SAE line on Metal4. Beside it
+    # at 0.21 um they put 7.8 fF on SAE in every column, which slowed SAE and cost 0.18 pJ a read.
+    for x, x_m4 in zip(GND_STRAPS, (GND_M4, mirror(GND_M4))):
+        cell.stack(x, y_gnd, 4, m2=(380, 380), m3=(380, 380), m4=(200, 290))
+        cell.box("m4", x_m4 - 100, y_strap, x_m4 + 100, y_gnd)
+        for y in (y_strap, y_gnd):
+            cell.box("m4", min(x, x_m4) - 100, y - 145, max(x, x_m4) + 100, y + 145)
+    cell.box("m4", MID - 100, y_tail_gate, MID + 100, y_reset_gate)
+    height = y_gnd + 600
 
-    # bitlines: Metal2 pins over the write driver's strips, then Metal3 down the outer edges
-    height = y_top + 870
-    y_step = y_top + 150
-    for x_pin, x_line in ((BL_PIN, BL), (BLB_PIN, BLB)):
-        cell.box("m3", x_line - 100, gates[0] - 145, x_line + 100, y_step + 100)
-        cell.box("m3", min(x_pin, x_line) - 100, y_step - 100, max(x_pin, x_line) + 100, y_step + 100)
-        cell.stack(x_pin, y_step, 3, bottom=2, m2=(200, 290), m3=(290, 200))
-        cell.box("m2", x_pin - 100, y_step - 100, x_pin + 100, height)
+    # wells and implants of the PMOS block and the buffer PMOS
+    cell.box("nwell", 0, y_well, W, y_well_top)
 
     # ports
-    cell.label("m2", "BL", BL_PIN, height - 200)
-    cell.label("m2", "BLB", BLB_PIN, height - 200)
+    cell.box("m2", BL - 100, 0, BL + 100, height)
+    cell.box("m2", BLB - 100, 0, BLB + 100, height)
+    cell.label("m2", "BL", BL, height // 2)
+    cell.label("m2", "BLB", BLB, height // 2)
     cell.label("m3", "SAE", MID, y_reset_gate)
-    cell.label("m2", "OUT", 700, 200)
-    cell.label("m2", "OUTB", 250, 200)
     cell.label("m1", "VDD", MID, y_vdd)
-    cell.label("m1", "GND", MID, y_gnd)
+    cell.label("m1", "GND", MID, y_tie)
 
-    # implants end at the cell sides, where they merge with the mirrored neighbour's
-    psd = cell.index["psd"]
-    clipped = db.Region(cell.cell.shapes(psd)) & db.Region(db.Box(0, 0, W, height))
-    cell.cell.shapes(psd).clear()
-    cell.cell.shapes(psd).insert(clipped.merged())
-
+    cell.cell.transform(db.Trans(db.Trans.M0, db.Vector(0, height)))
     out = cell.write()
     box = cell.cell.bbox()
     print(f"wrote {out.name}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
 
-
-# gate contacts of the latch NMOS, 220 nm clear of the widest diffusion
-OUTN_PAD = MID - LATCH_N[0] // 4 - 220
-OUTP_PAD = mirror(OUTN_PAD)
 
 if __name__ == "__main__":
     sys.exit(main())

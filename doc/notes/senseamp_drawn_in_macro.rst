@@ -82,6 +82,8 @@ schematic were kept.
      - -69.1 to +59.3 mV
      - not run
 
-The macro therefore keeps the schematic amplifier, and the compact cell's offset row is listed
-in ``signoff/pending``. Meeting both rows needs savings outside the amplifier (the other three
-column leaves added 0.30 pJ) or an amplifier with less gate charge for the same offset.
+The compact cell was therefore not kept. The drawn amplifier is the first cell (3.42 x 31.13
+um), which meets its own offset row at tt, ss and ff, and the macro keeps simulating the
+schematic amplifier, since the drawn one costs the energy row. Meeting both rows needs savings
+outside the amplifier (the other three column leaves added 0.30 pJ) or an amplifier with less
+gate charge for the same offset.

@@ -1,0 +1,96 @@
+Periphery layout
+================
+
+The core (``doc/core_layout.rst``) is surrounded by drawn leaf cells: a column of four leaves under
+every bitline pair and a row driver beside every wordline. Each leaf is one klayout.db script in
+``layout/`` that draws the cell from its devices and places them by arithmetic at the pitch of
+the core, with the shapes, transistors and ties of ``layout/draw.py``. ``make layout`` writes
+every leaf to ``build/gds/`` and ``make picture`` renders ``doc/LEAF_layout.png``. Each leaf is
+checked alone by its own configuration (``signoff/LEAF.toml``, kind analog): DRC in the PDK's
+KLayout deck on one thread, LVS against its subcircuit in ``spice/``, capacitance extraction,
+and one row simulated on the extracted cell.
+
+Floorplan
+---------
+
+The macro is assembled in a later phase. The leaves are drawn for this floorplan::
+
+                 headers (drawn in the core)
+    row       +------------------------------+ footers
+    drivers   |  16 x 16 bitcells            | (core)
+    16 x 1.62 |  3.42 x 1.62 um each         |
+              +------------------------------+
+              | precharge      3.41 um       |
+              | write driver   9.68 um       |  one slice under each column,
+              | sense amp      SENSE_HEIGHT  |  3.42 um wide, odd columns mirrored
+              | output latch   7.69 um       |
+              +------------------------------+
+
+The column leaves are exactly 3.42 um wide, the bitcell pitch. BL runs on a Metal2 strip at
+x = 0.62 um and BLB at x = 2.80 um (an even column), where the core's bitline pins are, through
+the precharge and the write driver down to the sense amplifier's input pair. Odd columns are
+mirror images, as in the array, so neighbouring slices share their N-well bands and supply rails.
+Signals common to all 16 columns (PCB, WREN, SAE) and the supplies cross each slice from edge to
+edge, so sixteen slices abut into one horizontal line each. Nothing else reaches the side edges.
+
+| Leaf | Size | Area | Extracted wiring | Own row | Figure (worst corner) | Limit |
+|---|---|---|---|---|---|---|
+LEAF_TABLE
+
+The row driver is one row of the decoder (two NAND3 gates and their drivers) at the row pitch of
+1.62 um. It is placed beside the left edge of the core, odd rows mirrored in y as in the array,
+so that neighbouring rows share the supply rails, N-wells and ties on their common edge. WL leaves
+on Metal3 at the height of the core's WL pin (y = 0.81 um in its row). ROWACT leaves on Metal4,
+which the array leaves free, because the footers that ROWACT wakes are on the far (right) side of
+the core; the last two micrometres into the footer's ROWACT link need Metal5 or a gap in the
+footers' Metal4 rail jogs, and are drawn with the assembly. WLEN, ACTIVE and the supplies run
+vertically through the stacked row drivers; P0 and P1 are pins inside each row, reached by the
+predecoder's vertical tracks in the assembly.
+
+Devices
+-------
+
+Every device has the size of its subcircuit. A wide device is split into equal parallel fingers
+whose widths add up exactly, which LVS merges. Every gate in a leaf runs horizontally, so every
+transistor of a column slice has the same orientation as the bitcell's. The extracted netlists
+carry ``pre_layout=0`` on every device, so the wiring is counted once, by the extraction.
+
+Sense amplifier matching
+------------------------
+
+SENSE_MATCHING
+
+Budgets
+-------
+
+The plan gives the access as a whole (CLK to WLEN 1.5 / 1.7 ns, WLEN to DOUT 1.2 / 1.4 ns, clock
+to DOUT 3.0 / 3.5 ns at 0 / 70 C, internal cycle 4.5 ns). Each leaf's own row takes its share of
+that budget, measured on the control's windows at ss (``signoff sim signoff/novarail.toml control``
+with measures added by hand to a copy of its run deck) and on the access testbench:
+
+- Precharge. The bitlines must be restored within the 4.5 ns internal cycle. The latest release
+  is at ss and 70 C in a write, where WREN falls at 3.89 ns after the edge, which leaves about
+  0.6 ns.
+- Write driver. The slowest cell must flip with half of the wordline window to spare, so the
+  driven bitline must be low by the time the wordline opens. At sf and 0 C WREN rises 0.28 ns
+  before WL15 crosses VDD/2, so the bitline must fall below 10 % of VDD within 0.28 ns.
+- Output latch. Clock to DOUT is 3.0 ns at 0 C. CLK to SAE is 2.32 ns at ss and the sense
+  decision 0.31 ns, which leaves 0.37 ns for the latch (0.74 ns at 70 C, so 0 C binds).
+- Row driver. The far cell needs 0.21 ns from its wordline at VDD/2 to a 120 mV split, and the
+  sense amplifier and the latch 0.52 ns after SAE, so of the 1.2 ns from WLEN to DOUT at 0 C the
+  wordline may take 0.46 ns to reach the far end.
+
+=============================  ========  ========  ==========
+Quantity at ss                 0 C       70 C      sf, 0 C
+=============================  ========  ========  ==========
+PCB falls / WREN falls         3.54 /    3.82 /    2.81 /
+(write, from the edge)         3.62 ns   3.89 ns   2.87 ns
+WREN rise to WL15 at VDD/2     0.35 ns   0.34 ns   0.28 ns
+CLK to SAE                     2.32 ns   2.46 ns   1.84 ns
+SAE to sense output            0.344 ns  0.349 ns
+Sense output to DOUT15         0.184 ns  0.178 ns
+WL15 at VDD/2 to 120 mV split  0.209 ns  0.200 ns
+=============================  ========  ========  ==========
+
+The output latch's budget adds figures of two testbenches, so it is approximate and errs on the
+tight side: the clocking testbench measures clock to DOUT below the sum.

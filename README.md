@@ -14,9 +14,9 @@ retuned against its partner at the crossing of its row and column.
               |   headers: 2 per column (VDDL, VDDR), 2 PMOS each     |<- ACTIVE
    ADDR[3:0]  +----------+----------------------------------+---------+
    -> flops   |  row     |                                  | footers |<- TUNE_GNDL[15:0]
-   -> row     |  decoder |      16 x 16 bitcells             | 2 per   |<- TUNE_GNDR[15:0]
-   decoder    |  and WL  |      row r: WL, GNDL, GNDR        | row     |<- GND_HI, ROWACT
-              |  drivers |      col c: BL, BLB, VDDL, VDDR   | 2 NMOS  |
+   -> pre-    |  drivers |      16 x 16 bitcells             | 2 per   |<- TUNE_GNDR[15:0]
+   decoder    |  (WL,    |      row r: WL, GNDL, GNDR        | row     |<- GND_HI, ROWACT
+              |  ROWACT) |      col c: BL, BLB, VDDL, VDDR   | 2 NMOS  |
               +----------+----------------------------------+ each    |
               |          |  precharge and equaliser         +---------+
    CLK CS WE  | control  |  write drivers      <- DIN[15:0]
