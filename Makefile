@@ -22,7 +22,7 @@ generate:
 	$(PYTHON) rtl/generate.py
 
 # the drawn leaves' GDS, each by its own script every time (a fraction of a second each)
-LEAVES = core
+LEAVES = core rowdriver
 layout:
 	for leaf in $(LEAVES); do $(KLAYOUT_PYTHON) layout/$$leaf.py || exit 1; done
 
