@@ -82,13 +82,14 @@ def main():
     x_active = p_a2.x2 + NP_GAP // 2
     n_a2 = device(cell, "n", p_a2.x2 + NP_GAP, 450)
 
-    # P0 and P1 gate lines run through the two-finger units of both NAND3s
+    # P0 and P1 gate lines run through the two-finger units of both NAND3s; their pads and an
+    # N-well tie sit between the two PMOS units, so each NAND output joins its NMOS on Metal1
     n_a = device(cell, "n", n_a2.x2 + GATE_GAP, 450, 2, bare=(1,))
-    x_p0 = n_a.x2 + NP_GAP // 2
-    p_a = device(cell, "p", n_a.x2 + NP_GAP, 300, 2)
+    p_a = device(cell, "p", n_a.x2 + 2 * WELL, 300, 2)
+    x_p0 = p_a.x2 + 415
     p_w = device(cell, "p", p_a.x2 + 1800, 300, 2)
-    x_p1 = p_w.x2 + NP_GAP // 2
-    n_w = device(cell, "n", p_w.x2 + NP_GAP, 450, 2, bare=(1,))
+    x_p1 = p_w.x1 - 415
+    n_w = device(cell, "n", p_w.x2 + 2 * WELL, 450, 2, bare=(1,))
 
     # WLEN pull-down and pull-up
     n_w2 = device(cell, "n", n_w.x2 + GATE_GAP, 450)
@@ -141,16 +142,19 @@ def main():
     cell.box("m1", p_ad.x1, R0 - 100, p_a2.x2, R0 + 100)
     cell.box("m1", p_w2.x1, R0 - 100, p_d.x2, R0 + 100)
 
-    # ROWACTB and WLB: the NAND outputs to the driver gate pads on Metal3
-    x_ta, x_tw = p_a.x2 + 300, p_w.x1 - 300
-    cell.box("m1", p_a.x2 - 100, R1 - 100, x_ta, R1 + 100)
-    cell.box("m1", x_tw, R1 - 100, p_w.x1 + 100, R1 + 100)
-    for x, y in ((x_rowactb, R2), (centre(p_a2), R1), (centre(n_a), R0), (x_ta, R1)):
+    # ROWACTB and WLB: NMOS and PMOS of each NAND joined across their gap, then Metal3 to the
+    # third pull-up and the driver gate pad
+    for nmos, pmos in ((n_a, p_a), (n_w, p_w)):
+        x = (nmos.x2 + 260) if nmos is n_a else (nmos.x1 - 260)
+        cell.box("m1", x - 100, R0 - 100, x + 100, R1 + 100)
+        cell.box("m1", min(x, centre(nmos)), R0 - 100, max(x, centre(nmos)), R0 + 100)
+        cell.box("m1", min(x, centre(pmos)), R1 - 100, max(x, centre(pmos)), R1 + 100)
+    for x, y in ((x_rowactb, R2), (centre(p_a2), R1), (centre(n_a), R0)):
         tap(cell, x, y, Y_ROWACTB)
-    for x, y in ((x_tw, R1), (centre(n_w), R0), (centre(p_w2), R1), (x_wlb, R2)):
+    for x, y in ((centre(n_w), R0), (centre(p_w2), R1), (x_wlb, R2)):
         tap(cell, x, y, Y_WLB)
-    cell.box("m3", x_rowactb - 145, Y_ROWACTB - 100, x_ta + 145, Y_ROWACTB + 100)
-    cell.box("m3", x_tw - 145, Y_WLB - 100, x_wlb + 145, Y_WLB + 100)
+    cell.box("m3", x_rowactb - 145, Y_ROWACTB - 100, centre(n_a) + 145, Y_ROWACTB + 100)
+    cell.box("m3", centre(n_w) - 145, Y_WLB - 100, x_wlb + 145, Y_WLB + 100)
 
     # supplies: straps to the edge rails, VDD and GND straps through the whole pitch at the driver
     strap(cell, centre(n_ad), [R0], 0)
@@ -166,9 +170,9 @@ def main():
 
     # N-well ties on the top edge
     edge_tie(cell, "n", centre(p_ad), H)
-    edge_tie(cell, "n", (p_a.x2 + p_w.x1) // 2, H)
+    edge_tie(cell, "n", p_a.x2 + 800, H)
     edge_tie(cell, "n", centre(p_w2), H)
-    for x in ((p_a.x2 + p_w.x1) // 2, centre(p_w2)):
+    for x in (p_a.x2 + 800, centre(p_w2)):
         cell.box("m2", x - 145, H - 100, x + 145, H + 400)
         cell.square("v2", x, H, 190)
 
