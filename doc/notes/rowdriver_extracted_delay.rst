@@ -3,11 +3,12 @@ Drawn row driver too slow for the wake and sense windows of the control
 
 **Seen.** With the row driver simulated from its extracted layout, the access testbench at ss
 and 0 C on the extracted core reads a rail error at WLEN of 36.8 mV in state 9 (schematic row
-driver: 6.5 mV, limit 10 mV) and a dip of the high bitline of 118 mV (4.0 mV, limit 50 mV). At
-70 C in state 15 the dip rises from 4.6 to 45.5 mV and WL15 falls through VDD/2 54 to 60 ps
-after SAE rises. The runs were ``signoff sim signoff/novarail.toml access --corner ss --at
-temp=0 --at tuning=0,9 --samples 0`` and the same at 70 C in state 15, with and without the row
-driver's layout key.
+driver: 6.5 mV, limit 10 mV) and a dip of the high bitline of 118 mV (4.0 mV, limit 50 mV);
+state 0 reads 41.0 mV of rail error and a 21.9 mV dip. At 70 C in state 15 the rail error is
+7.4 mV (5.9 mV) and the dip 25.8 mV (4.6 mV). The runs were ``signoff sim
+signoff/novarail.toml access --corner ss --at temp=0 --at tuning=0,9 --samples 0`` and the same
+at 70 C in state 15, with and without the row driver's layout key. In the first drawing WL15
+fell through VDD/2 54 to 60 ps after SAE rose at 70 C.
 
 **Cause.** At one row pitch the two NAND3 outputs and ROWACT run along a 17 um strip. The
 extraction puts 2.6 fF of wiring on ROWACTB, 2.9 fF on WLB and 2.0 fF on ROWACT, against gate
