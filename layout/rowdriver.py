@@ -190,7 +190,10 @@ def main():
     x_ra = centre(n_ad)
     cell.stack(x_ra, R1, 4, m1=(210, 290), m2=(500, 290), m3=(290, 200), m4=(290, 200))
     cell.box("m3", x_ra - 575, R1 - 100, x_ra + 145, R1 + 100)
-    cell.box("m4", x_ra, R1 - 100, x_end, R1 + 100)
+    # ROWACT runs at the height of the row's GNDL rail, so that it never lies over the wordline
+    # and leaves Metal4 at the wordline's height free for its hop over the core's supply spines
+    cell.box("m4", x_ra - 100, R0 - 100, x_ra + 100, R1 + 145)
+    cell.box("m4", x_ra - 100, R0 - 100, x_end, R0 + 100)
 
     # ports
     cell.label("m2", "P0", x_p0, G0)
@@ -198,7 +201,7 @@ def main():
     cell.label("m2", "WLEN", x_wlen, R1)
     cell.label("m2", "ACTIVE", x_active, R1)
     cell.label("m3", "WL", x_end - 100, R1)
-    cell.label("m4", "ROWACT", x_end - 100, R1)
+    cell.label("m4", "ROWACT", x_end - 100, R0)
     cell.label("m3", "VDD", x_end // 2, H)
     cell.label("m3", "GND", x_end // 2, 0)
 
