@@ -6,8 +6,8 @@ and 0 C on the extracted core reads a rail error at WLEN of 36.5 mV in state 9 (
 driver: 6.5 mV, limit 10 mV) and a dip of the high bitline of 118 mV (4.0 mV, limit 50 mV);
 state 0 reads 41.3 mV of rail error (5.2 mV) and a 145 mV dip (27.4 mV). The dip swings with a
 few picoseconds of wiring, since it counts the amplifier's kick only while the wordline is
-still above VDD/2: the leaf before its last change gave 22 mV in state 0. At 70 C in state 15 the rail error is
-7.4 mV (5.9 mV) and the dip 25.8 mV (4.6 mV). The runs were ``signoff sim
+still above VDD/2: the leaf before its last change gave 22 mV in state 0. At 70 C in state 15
+the rail error is 7.4 mV (5.9 mV) and the dip 25.8 mV (4.6 mV). The runs were ``signoff sim
 signoff/novarail.toml access --corner ss --at temp=0 --at tuning=0,9 --samples 0`` and the same
 at 70 C in state 15, with and without the row driver's layout key. In the first drawing WL15
 fell through VDD/2 54 to 60 ps after SAE rose at 70 C.
