@@ -75,26 +75,26 @@ def main():
     # ROWACT driver; its gate is strapped up to a pad at R2 between the two devices
     n_ad = device(cell, "n", 1400, 300)
     x_rowactb = n_ad.x2 + NP_GAP // 2
-    p_ad = device(cell, "p", n_ad.x2 + NP_GAP, 600)
+    p_ad = device(cell, "p", n_ad.x2 + NP_GAP, 1200)
 
     # ACTIVE pull-up and pull-down
     p_a2 = device(cell, "p", p_ad.x2 + GATE_GAP, 300)
     x_active = p_a2.x2 + NP_GAP // 2
-    n_a2 = device(cell, "n", p_a2.x2 + NP_GAP, 450)
+    n_a2 = device(cell, "n", p_a2.x2 + NP_GAP, 600)
 
     # P0 and P1 gate lines run through the two-finger units of both NAND3s; their pads and an
     # N-well tie sit between the two PMOS units, so each NAND output joins its NMOS on Metal1
-    n_a = device(cell, "n", n_a2.x2 + GATE_GAP, 450, 2, bare=(1,))
+    n_a = device(cell, "n", n_a2.x2 + GATE_GAP, 1350, 2, bare=(1,))
     p_a = device(cell, "p", n_a.x2 + 2 * WELL, 300, 2)
     x_p0 = p_a.x2 + 415
     p_w = device(cell, "p", p_a.x2 + 1800, 300, 2)
     x_p1 = p_w.x1 - 415
-    n_w = device(cell, "n", p_w.x2 + 2 * WELL, 450, 2, bare=(1,))
+    n_w = device(cell, "n", p_w.x2 + 2 * WELL, 600, 2, bare=(1,))
 
     # WLEN pull-down and pull-up
     n_w2 = device(cell, "n", n_w.x2 + GATE_GAP, 450)
     x_wlen = n_w2.x2 + NP_GAP // 2
-    p_w2 = device(cell, "p", n_w2.x2 + NP_GAP, 300)
+    p_w2 = device(cell, "p", n_w2.x2 + NP_GAP, 600)
 
     # wordline driver, 2.0 / 1.0 um as two fingers each
     p_d = device(cell, "p", p_w2.x2 + GATE_GAP, 1000, 2)
@@ -136,30 +136,28 @@ def main():
         x = left.x2 + 110 if left is n_a2 else right.x1 - 110
         cell.box("m1", x - 100, R1 - 100, x + 100, R2 + 100)
     cell.box("m1", n_a2.x2 - 100, R1 - 100, n_a2.x2 + 210, R1 + 100)
-    cell.box("m1", n_a2.x2 + 10, R2 - 100, n_a.x1 + 100, R2 + 100)
+    cell.box("m1", n_a2.x2 + 10, R2 - 100, centre(n_a), R2 + 100)
     cell.box("m1", n_w.x2 - 100, R2 - 100, n_w2.x1 - 10, R2 + 100)
     cell.box("m1", n_w2.x1 - 210, R1 - 100, n_w2.x1 + 100, R1 + 100)
     cell.box("m1", p_ad.x1, R0 - 100, p_a2.x2, R0 + 100)
     cell.box("m1", p_w2.x1, R0 - 100, p_d.x2, R0 + 100)
 
-    # ROWACTB and WLB: NMOS and PMOS of each NAND joined across their gap, then Metal3 to the
-    # third pull-up and the driver gate pad
-    for nmos, pmos in ((n_a, p_a), (n_w, p_w)):
-        x = (nmos.x2 + 260) if nmos is n_a else (nmos.x1 - 260)
-        cell.box("m1", x - 100, R0 - 100, x + 100, R1 + 100)
-        cell.box("m1", min(x, centre(nmos)), R0 - 100, max(x, centre(nmos)), R0 + 100)
+    # ROWACTB and WLB: the output of each two-finger PMOS unit, the top NMOS of its stack
+    # (ACTIVE or WLEN, beside the unit) and the third pull-up on Metal3 to the driver gate pad
+    x_join_a, x_join_w = n_a.x2 + 260, n_w.x1 - 260
+    for x, pmos in ((x_join_a, p_a), (x_join_w, p_w)):
         cell.box("m1", min(x, centre(pmos)), R1 - 100, max(x, centre(pmos)), R1 + 100)
-    for x, y in ((x_rowactb, R2), (centre(p_a2), R1), (centre(n_a), R0)):
+    for x, y in ((x_rowactb, R2), (centre(p_a2), R1), (centre(n_a2), R0), (x_join_a, R1)):
         tap(cell, x, y, Y_ROWACTB)
-    for x, y in ((centre(n_w), R0), (centre(p_w2), R1), (x_wlb, R2)):
+    for x, y in ((x_join_w, R1), (centre(n_w2), R0), (centre(p_w2), R1), (x_wlb, R2)):
         tap(cell, x, y, Y_WLB)
-    cell.box("m3", x_rowactb - 145, Y_ROWACTB - 100, centre(n_a) + 145, Y_ROWACTB + 100)
-    cell.box("m3", centre(n_w) - 145, Y_WLB - 100, x_wlb + 145, Y_WLB + 100)
+    cell.box("m3", x_rowactb - 145, Y_ROWACTB - 100, x_join_a + 145, Y_ROWACTB + 100)
+    cell.box("m3", x_join_w - 145, Y_WLB - 100, x_wlb + 145, Y_WLB + 100)
 
     # supplies: straps to the edge rails, VDD and GND straps through the whole pitch at the driver
     strap(cell, centre(n_ad), [R0], 0)
-    strap(cell, centre(n_a2), [R0], 0)
-    strap(cell, centre(n_w2), [R0], 0)
+    strap(cell, centre(n_a), [R0], 0)
+    strap(cell, centre(n_w), [R0], 0)
     strap(cell, centre(n_d), [R0, R2], 0, through=True)
     strap(cell, centre(p_ad), [R0], H)
     strap(cell, centre(p_a), [R0, R2], H)
