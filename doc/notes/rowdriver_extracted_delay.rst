@@ -21,7 +21,46 @@ The control waits a fixed time from C1 to C2 for the woken rails and from C3 to 
 wordline to close, and neither window left room for the drawn driver. The first drawing, with
 both NAND outputs on Metal3 all the way, was 20 ps slower again.
 
-**Fix.** Open. The layout gives back little more at this pitch, and the schematic is kept as it
-is while the leaf can be drawn. Either the ROWACT path and the WLEN pull-up of the row driver are
-made stronger, or the control's C1 to C2 and C3 to C4 stages are timed on the extracted row
-driver; both need the wake, access and energy rows run again.
+**Fix.** The row driver is stronger where its wiring costs time, at the same row pitch of
+1.62 um and now 19.12 um long (17.02 um before). In both NAND3 gates the late input (ACTIVE or
+WLEN) now switches the NMOS next to the output, so the predecode part of the stack is already
+discharged when it arrives. The sizes that changed are listed below, with the reason for each
+beside its device in the schematic.
+
+===============================================  ===========  ========
+Device                                           Before (um)  Now (um)
+===============================================  ===========  ========
+ROWACT NAND3, P0 and P1 NMOS (xan_n0, xan_n1)    0.45         1.35
+ROWACT NAND3, ACTIVE NMOS (xan_n2)               0.45         0.6
+ROWACT inverter PMOS (xad_p)                     0.6          1.2
+Wordline NAND3, P0 and P1 NMOS (xrn_n0, xrn_n1)  0.45         0.6
+Wordline NAND3, WLEN PMOS (xrn_p2)               0.3          0.6
+===============================================  ===========  ========
+
+In a copy of the wordline testbench with these edges measured by hand, at ss and 0 C on the
+extracted leaf, ACTIVE to ROWACT is now 161 ps,
+WLEN to the far end of the wordline 337 ps and the wordline's fall 280 ps (schematic of the old
+sizes 177, 333 and 361 ps). In the macro at ss and 0 C, ACTIVE to ROWACT15 was 286 ps on the
+old schematic and the wordline crossed VDD/2 34 ps after SAE rose. With the new leaf extracted,
+it crosses 8 ps before SAE. The access testbench reads as follows, with the drawn column
+leaves extracted in both cases.
+
+==============  ==============  ===============  ========  ==========
+Point at ss     Row driver      Rail error (mV)  Dip (mV)  Split (mV)
+==============  ==============  ===============  ========  ==========
+0 C, state 0    old schematic   5.17             30.9      466
+0 C, state 0    new, extracted  1.34             6.8       383
+0 C, state 9    new, extracted  2.41             4.8       199
+70 C, state 15  new, extracted  1.22             3.5       226
+==============  ==============  ===============  ========  ==========
+
+The wake rows read 0.535 ns at 0 C and 0.530 ns at 70 C (limits 0.7 and 0.8 ns). The standby
+current of the periphery on VDD at ff, state 0 and data 0 rises from 497.5 nA (old schematic)
+to 531.0 nA, mostly through the wider ROWACT PMOS, which is off in every row in standby. The
+energy testbench at tt reads 4.135 pJ with the new leaf extracted and 4.131 pJ with its
+schematic, over the 4 pJ limit in both cases because of the column leaves (see the note on
+energy with the drawn column leaves).
+
+Note that the predecodes do not settle at the clock edge, as the first schematic assumed. At ss
+and 0 C, P0_3 and P1_3 cross VDD/2 only 20 to 40 ps before ACTIVE does, so ACTIVE is still the
+last input to the ROWACT gate, but only just.
