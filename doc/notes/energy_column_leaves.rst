@@ -8,6 +8,9 @@ precharge, write driver and output latch simulated from their extracted layouts,
 all of it on VDD (2.971 to 3.208 pJ). The drawn row driver adds 0.003 pJ on top (4.135 pJ
 with all four leaves extracted).
 
+The note on the drawn sense amplifier in the macro records the same 4.124 pJ with the sense
+amplifier on its schematic.
+
 **Cause.** Not yet traced. Every column leaf switches in every access and is repeated 16 times,
 so their extracted wiring adds to the energy in full, and the write driver and the precharge
 swing the bitlines, where most of the increase lies.
