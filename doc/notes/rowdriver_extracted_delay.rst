@@ -54,7 +54,8 @@ Point at ss     Row driver      Rail error (mV)  Dip (mV)  Split (mV)
 70 C, state 15  new, extracted  1.22             3.5       226
 ==============  ==============  ===============  ========  ==========
 
-The wake rows read 0.535 ns at 0 C and 0.530 ns at 70 C (limits 0.7 and 0.8 ns). The standby
+States 3, 6, 12 and 15 at 0 C read at most 1.45 mV of rail error and a 6.5 mV dip, with a
+split of at least 177 mV. The wake rows read 0.535 ns at 0 C and 0.530 ns at 70 C (limits 0.7 and 0.8 ns). The standby
 current of the periphery on VDD at ff, state 0 and data 0 rises from 497.5 nA (old schematic)
 to 531.0 nA, mostly through the wider ROWACT PMOS, which is off in every row in standby. The
 energy testbench at tt reads 4.135 pJ with the new leaf extracted and 4.131 pJ with its
