@@ -22,7 +22,7 @@ The macro is assembled in a later phase. The leaves are drawn for this floorplan
               +------------------------------+
               | precharge      3.41 um       |
               | write driver   9.68 um       |  one slice under each column,
-              | sense amp      SENSE_HEIGHT  |  3.42 um wide, odd columns mirrored
+              | sense amp     31.13 um       |  3.42 um wide, odd columns mirrored
               | output latch   7.69 um       |
               +------------------------------+
 
@@ -33,9 +33,21 @@ mirror images, as in the array, so neighbouring slices share their N-well bands 
 Signals common to all 16 columns (PCB, WREN, SAE) and the supplies cross each slice from edge to
 edge, so sixteen slices abut into one horizontal line each. Nothing else reaches the side edges.
 
-| Leaf | Size | Area | Extracted wiring | Own row | Figure (worst corner) | Limit |
-|---|---|---|---|---|---|---|
-LEAF_TABLE
+Each leaf's figures below come from ``signoff run signoff/LEAF.toml`` on the extracted cell
+(the worst corner of its own row).
+
+============  ===============  ========  ==========  ===========================  ==========
+Leaf          Size (um)        Area      Own row     Worst figure                 Limit
+============  ===============  ========  ==========  ===========================  ==========
+precharge     3.42 x 3.41      11.7      restore     0.243 ns (ss, 70 C)          0.6 ns
+writedriver   3.42 x 9.68      33.1      fall        0.145 ns (ss)                0.28 ns
+senseamp      3.42 x 31.13     106.5     offset      -39.1 mV, 3 sigma (ff)       40 mV
+outlatch      3.42 x 7.69      26.3      delay       0.351 ns (ss)                0.37 ns
+rowdriver     19.12 x 1.62     31.0      WL rise     337 ps (ss, 0 C)             460 ps
+============  ===============  ========  ==========  ===========================  ==========
+
+The row driver's area is its pitch box. Signoff reports 44.4 um2, because shapes on the shared
+edges reach into the neighbouring rows.
 
 The row driver is one row of the decoder (two NAND3 gates and their drivers) at the row pitch of
 1.62 um. It is placed beside the left edge of the core, odd rows mirrored in y as in the array,
@@ -58,7 +70,36 @@ carry ``pre_layout=0`` on every device, so the wiring is counted once, by the ex
 Sense amplifier matching
 ------------------------
 
-SENSE_MATCHING
+The amplifier decides on a few tens of millivolts, so its two halves must match in devices and
+in wiring. Every matched pair is drawn as its own image under a half turn with the nets swapped,
+so OUTN and OUTP, XL and XR, and BL and BLB have the same neighbours and the same wires.
+
+- The input pair is one stack of 0.5 um fingers, AABBBBAA, between two dummies whose gate,
+  source and drain sit on TAIL. BL and BLB reach their fingers through mirrored poly blocks, two
+  contacts and two Via1 cuts each, onto their own Metal2 strip.
+- The cross-coupled NMOS pair is four single-finger islands, A B A B, with the upper two turned
+  over, so each device has one finger of each orientation. Each end row holds two half-width
+  dummies, XR on the left and XL on the right, so both inner nodes meet the same rows above and
+  below.
+- The PMOS latch pair is interdigitated, AABBAABB, between dummies on VDD.
+- The BL fingers drain to the right-hand inner track, so each bitline runs beside the latch node
+  that stays high when it is the high bitline. TAIL climbs on Metal1 under a grounded Metal2
+  line, which keeps the bitlines' coupling to TAIL at 0.5 fF.
+- The XL and XR reset vias are 0.26 um apart. Magic merges Via1 cuts 0.22 um apart into one
+  contact, which once shorted XL to XR, although the PDK's DRC deck passed it.
+
+On the extracted cell at tt the systematic offset is +0.2 mV (it was -17.8 mV on the first
+drawing, whose latch nodes carried unequal wiring), and OUTN and OUTP carry 1.843 and 1.842 fF
+to their inner nodes. The input pair and the latch NMOS are interdigitated rather than strictly
+common-centroid in both directions; the mismatch runs have no gradients, and a gradient along
+the stack is cancelled only to first order.
+
+The drawn amplifier is 31 um tall, and its 20 um latch and bitline lines (9.7 fF on OUTN and
+OUTP, 9.1 fF on XL and XR, 8.1 fF on each bitline) cost the macro 0.8 pJ a read. A compact
+redraw (3.42 x 17.6 um, each half in a column of its own) carried half that wiring but missed
+the offset row at every corner (-54.2 mV at ff), because this amplifier's offset falls as its
+inner nodes carry more capacitance. The macro therefore simulates the schematic amplifier for
+now (``signoff/pending``, drawn_leaves_in_macro).
 
 Budgets
 -------

@@ -11,9 +11,20 @@ with all four leaves extracted).
 The note on the drawn sense amplifier in the macro records the same 4.124 pJ with the sense
 amplifier on its schematic.
 
-**Cause.** Not yet traced. Every column leaf switches in every access and is repeated 16 times,
-so their extracted wiring adds to the energy in full, and the write driver and the precharge
-swing the bitlines, where most of the increase lies.
+**Cause.** Each leaf was put in alone (the other two on their schematics, the row driver on
+its schematic): the precharge adds 0.008 pJ, the output latch 0.055 pJ and the write driver
+0.232 pJ, all of the write driver's in the write (1.801 to 2.013 pJ). Its extracted wiring is
+2.8 fF on WREN, 2.2 fF on WRENB, 2.2 fF on DIN, 1.7 fF on DINB, 2.0 and 1.7 fF on BL and BLB and
+1.3 fF on each driver output, about 10 fF a column that switches in every write. Splitting the
+supply of the macro by block in a copy of the testbench (all three column leaves drawn) gives
+the control 0.98 pJ, the sense amplifiers 1.00 pJ, VDD_HI 0.99 pJ, the flops 0.46 pJ, the write
+drivers 0.26 pJ, the output latches 0.24 pJ and the predecoder and row drivers 0.17 pJ. Holding
+the precharge off until WREN has fallen, which ends a 60 to 80 ps overlap of the precharge and
+the write driver at the end of a write, saved only 0.05 pJ in the same copy.
 
-**Fix.** Open. The row driver is not the cause, and the column leaves' wiring has to be
-looked at (the write driver's drive of BL and BLB first).
+**Fix.** The macro simulates the drawn precharge, output latch and row driver (3.88 pJ) and the
+write driver and the sense amplifier from their schematics. Both are drawn and pass alone. The
+energy needs a design change before they can go in: a write driver that pulls only the low
+bitline through NMOS pass gates, without the transmission gates' PMOS and the WRENB inverter of
+every column, and a sense amplifier with less gate charge at the same offset. The item stands in
+``signoff/pending`` as drawn_leaves_in_macro.
