@@ -111,3 +111,8 @@ def tie(cell, kind, x1, x2, y):
     cell.box("m1", xs[0] - 230, y - 100, xs[-1] + 230, y + 100)
     if kind == "p":
         cell.box("psd", x1 - SELECT, y - 150 - SELECT, x2 + SELECT, y + 150 + SELECT)
+
+
+def vbar(cell, x, y1, y2):
+    """A Metal1 strap 160 nm wide from y1 to y2 at x."""
+    cell.box("m1", x - 80, min(y1, y2), x + 80, max(y1, y2))

@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from draw import Cell, Mos, gate_contact, tie
+from draw import Cell, Mos, gate_contact, tie, vbar
 
 # device widths in nm, as in spice/writedriver.spice
 DRIVER, GATE_N, GATE_P = 1000, 1000, 600        # bitline inverters and transmission gates
@@ -145,11 +145,6 @@ def main():
     cell.label("m1", "GND", 400, Y_GND)
     out = cell.write()
     print(f"wrote {out.name}: {W / 1000:.2f} x {H / 1000:.2f} um")
-
-
-def vbar(cell, x, y1, y2):
-    """A Metal1 strap 160 nm wide from y1 to y2 at x."""
-    cell.box("m1", x - 80, min(y1, y2), x + 80, max(y1, y2))
 
 
 if __name__ == "__main__":
