@@ -80,10 +80,10 @@ Two commands do all the set-up on a fresh machine, from the root of a clone:
 | Command | What it does |
 |---|---|
 | `make run` | main job: writes the checkerboard and its inverse and reads both back at the typical corner (`signoff sim signoff/novarail.toml function --corner tt`), printing `bit_errors` |
-| `bash .ci/run` | installs the Python packages into `build/venv` (and the klayout module if the EDA Python lacks it) and runs `make test`: regenerates the netlists and decks and checks them against the committed ones, runs the pytest suite, draws the core, runs `signoff run` on `signoff/core.toml` (one core) beside `signoff/novarail.toml` (seven cores), and prints `signoff/pending` |
+| `bash .ci/run` | installs the Python packages into `build/venv` (and the klayout module if the EDA Python lacks it) and runs `make test`: regenerates the netlists and decks and checks them against the committed ones, runs the pytest suite, draws the core and the periphery leaves, runs `signoff run` on the configuration of each drawn leaf (`signoff/core.toml` and the five periphery leaves, one after another on one core) beside `signoff/novarail.toml` (seven cores), and prints `signoff/pending` |
 
 Other targets, outside CI: `make lint`, `make reset` and `make flow` (the BIST, `doc/bist.rst`),
-`make layout` (the core's GDS in `build/gds/`), `make picture` (`doc/core_layout.png`), `make
+`make layout` (the GDS of every drawn leaf in `build/gds/`), `make picture` (`doc/LEAF_layout.png`), `make
 crossings` (the crossing runs of `doc/crossings.rst`), `make vtune-curve` (repair against the
 tuning voltage), `make clocking` (shortest CLK high time and cycle), `make repair-yield` (the BIST
 on the model over 20 dies) and `make datasheet-plots` (the plots of `doc/datasheet.md` from
@@ -91,7 +91,7 @@ on the model over 20 dies) and `make datasheet-plots` (the plots of `doc/datashe
 
 The project needs these tools on the machine: `signoff`, the sign-off command, which runs
 ngspice 45, Magic, Netgen and KLayout on the IHP SG13G2 kit under `$PDK_ROOT`; a Python with the
-klayout module (`$PYTHON_EXE`) for the layout script; Icarus Verilog 13 for the model, the BIST
+klayout module (`$PYTHON_EXE`) for the layout scripts; Icarus Verilog 13 for the model, the BIST
 and their testbenches; Yosys, OpenROAD and the stock OpenROAD-flow-scripts under `$FLOW_HOME`
 (default `/opt/orfs/flow`) for the BIST's flow; Verilator for `make lint`; Python 3.11 with numpy,
 scipy, matplotlib and pytest (`requirements.txt`); GNU make and git. Only a `signoff run` whose last line is `SIGNOFF PASS`
@@ -102,15 +102,15 @@ is signed off. `SIGNOFF OPEN` means that every failed item is on the pending lis
 
 | Path | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block; `generate.py` writes the decoder, the core and the top level |
+| `spice/` | one hand-written subcircuit a block; `generate.py` writes the core and the top level |
 | `benches/` | ngspice testbenches; `generate.py` writes the macro decks, `sample.py` and `retention.py` are command benches, `*_post.py` read the decks' rawfiles |
-| `layout/` | `core.py` draws the core's GDS (`make layout`), `picture.py` renders `doc/core_layout.png` (`make picture`) |
+| `layout/` | one klayout.db script a drawn leaf (`core.py`, `precharge.py`, `writedriver.py`, `senseamp.py`, `outlatch.py`, `rowdriver.py`; `make layout`), the shapes and transistors they share (`draw.py`), and `picture.py`, which renders `doc/LEAF_layout.png` (`make picture`) |
 | `rtl/` | `novarail.sv`, the real-number model (`doc/model.rst`); `novarail_bist.sv`, the March C- BIST with its repair (`doc/bist.rst`); `generate.py` writes `repair_table.svh` from `benches/repair_table.json`; `tb/` holds the model's access testbench and the bist testbench (`doc/bist_bench.rst`) |
 | `flow/` | configuration, constraints and STA script of the BIST's OpenROAD flow, which `benches/flow.py` runs (`make flow`) |
 | `python/novarail/` | measurement code: butterflies, margins, repair and drop counts, supply integrals, rawfile and log reading |
 | `tests/` | pytest suite; `tests/cases/` holds inputs written by the project |
-| `signoff/` | `novarail.toml`, the locked `novarail.limits.toml`, `core.toml` for the drawn core alone, and the pending list |
-| `doc/` | the datasheet, design review, core layout, model, BIST and bist testbench, crossings, notes on each design failure, the records of sizing attempts, `results/` with the recorded runs behind the datasheet, and `plots.py`, which writes its plots |
+| `signoff/` | `novarail.toml`, the locked `novarail.limits.toml`, one configuration a drawn leaf (`core.toml`, `precharge.toml`, `writedriver.toml`, `senseamp.toml`, `outlatch.toml`, `rowdriver.toml`), and the pending list |
+| `doc/` | the datasheet, design review, core and periphery layout, model, BIST and bist testbench, crossings, notes on each design failure, the records of sizing attempts, `results/` with the recorded runs behind the datasheet, and `plots.py`, which writes its plots |
 
 ## Blocks
 
@@ -124,28 +124,36 @@ is signed off. `SIGNOFF OPEN` means that every failed item is on the pending lis
 | writedriver | `spice/writedriver.spice` | inverters on BL and BLB, joined to them by transmission gates while WREN is high |
 | senseamp | `spice/senseamp.spice` | latch-type amplifier with gate inputs (pair 2 x 0.4 um, latch 3.5 x 0.4 um), fired by SAE, buffered outputs OUT and OUTB |
 | outlatch | `spice/outlatch.spice` | NOR set-reset latch on OUT and OUTB that holds DOUT from read to read |
-| decoder | `spice/decoder.spice` | two 2-to-4 NAND predecoders, NAND3 with WLEN and a wordline driver per row, NAND3 with ACTIVE and a ROWACT driver per row |
+| predecoder | `spice/predecoder.spice` | address complements and two 2-to-4 NAND predecoders, active high (P0_k, P1_k) |
+| rowdriver | `spice/rowdriver.spice` | one row, repeated 16 times: NAND3 of P0, P1 and WLEN with a 2.0/1.0 um wordline driver, NAND3 of P0, P1 and ACTIVE with a 1.2/0.3 um ROWACT driver (`layout/rowdriver.py`) |
 | flop | `spice/flop.spice` | static master-slave flop for ADDR, DIN, CS and WE |
 | control | `spice/control.spice` | self-timed from the rising CLK edge: internal clock latch, five-tap delay line that resets in two gates, ACTIVE, PCB, WLEN, WREN, SAE |
 
-`spice/generate.py` writes the decoder, the core and the top level `novarail`. No port of the
+`spice/generate.py` writes the core and the top level `novarail`. No port of the
 core is named like a parameter: ngspice 45 replaces such a port at position 100 or later by the
 parameter's value below the kit's MOS subcircuits (`doc/notes/port_named_like_parameter.rst`).
 
 ## Layout
 
-The core is drawn by `layout/core.py`, a klayout.db script that `make layout` runs in CI, and
-checked alone by `signoff/core.toml`: the kit's DRC deck, LVS against `spice/core.spice`,
-capacitance extraction, and the own row `tune_map` on the extracted netlist. Every macro testbench
-of `signoff/novarail.toml` simulates that extracted core; the periphery is simulated on its
-schematic. The floorplan, the bitcell and the wiring are described in `doc/core_layout.rst`.
+The core and five periphery leaves are drawn, each by a klayout.db script that `make layout` runs
+in CI, and each is checked alone by its own configuration of kind analog: the kit's DRC deck on
+one thread, LVS against its subcircuit, capacitance extraction, and one row on the extracted
+cell. The core's row is the tuning map; the precharge's the restore time, the write driver's the
+fall of a bitline, the sense amplifier's its offset over 30 samples, the output latch's its delay
+and the row driver's the far-end wordline rise. The macro testbenches of `signoff/novarail.toml`
+simulate the extracted core, precharge, output latch and row driver. The write driver and the
+sense amplifier are drawn and pass alone but are still simulated on their schematics in the
+macro, because extracted they put the energy over its limit (`signoff/pending`,
+drawn_leaves_in_macro). The floorplan and the bitcell are described in `doc/core_layout.rst`,
+the periphery leaves, their pitches, the sense amplifier's matching and the budgets of their rows
+in `doc/layout.rst`.
 
 ![core layout](doc/core_layout.png)
 
 ## Operation
 
 An access starts at the rising edge of CLK, when the flops capture ADDR, DIN, CS and WE. The
-registered CS raises ACTIVE, which applies the TUNE bits to the headers. The decoder raises
+registered CS raises ACTIVE, which applies the TUNE bits to the headers. The row driver raises
 ROWACT of the addressed row only, which applies the TUNE bits to the two footers of that row;
 every other GND rail stays on GND_HI. In standby (registered CS low) every VDD rail sits on
 VDD_LO and every GND rail on GND_HI whatever the TUNE bits.
