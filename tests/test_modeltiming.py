@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -131,3 +132,12 @@ def test_row_deck_tunes_gnd_rails_by_state():
     block = deck.split("row_04.raw")[0].split("row_03.raw")[1]
     assert "alter etune_gndl gain=1.08" in block and "alter etune_gndr gain=0" in block
     assert "alter vvddl dc=1.08" in block
+
+
+def test_path_deck_starts_the_control_at_rest_and_decodes_row_15(tmp_path):
+    setting = SimpleNamespace(header=str(tmp_path / "header.spice"), netlist=str(tmp_path / "cells.spice"))
+    deck = modeltiming.path_deck(setting, 25e-15)
+    assert ".ic v(xcontrol.lq)=0 v(xcontrol.lqb)={vdd}" in deck
+    assert ".nodeset v(xcontrol.iclk)=0 v(xcontrol.iclkb)={vdd} v(xcontrol.acc)=0 v(xcontrol.accn)={vdd}" in deck
+    assert "xpredecoder ADDR ADDR ADDR ADDR P0_0 P0_1 P0_2 P0_3 P1_0 P1_1 P1_2 P1_3 VDD GND_LO predecoder" in deck
+    assert "xrowdriver15 P0_3 P1_3 WLEN ACTIVE WL15 ROWACT15 VDD GND_LO rowdriver" in deck

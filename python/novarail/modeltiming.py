@@ -289,6 +289,9 @@ def path_deck(setting, wordline_capacitance):
     lines.append("* metastable points, where the operating point met a singular matrix at ff")
     lines += [f".ic v(xlatch{c}.q)=0 v(xlatch{c}.qb)={{vdd}}" for c in range(COLUMNS)]
     lines.append(".ic v(xcontrol.lq)=0 v(xcontrol.lqb)={vdd}")
+    lines.append("* the internal clock's buffers and the access qualifier start at rest too; at sf the first")
+    lines.append("* Newton step from zero met a singular matrix at xcontrol.acc with the drawn row drivers")
+    lines.append(".nodeset v(xcontrol.iclk)=0 v(xcontrol.iclkb)={vdd} v(xcontrol.acc)=0 v(xcontrol.accn)={vdd}")
     saves = ["v(CLK)", "v(WLEN)", f"v(WL{ACCESS_ROW})", "v(SAE)"]
     saves += [f"v(so{c})" for c in range(COLUMNS)] + [f"v(sob{c})" for c in range(COLUMNS)]
     lines += ["", ".control", "save " + " ".join(saves), f"tran 5p {number(PATH_STOP)} 0 20p",
