@@ -46,6 +46,17 @@ outlatch      3.42 x 7.69      26.3      delay       0.351 ns (ss)              
 rowdriver     19.12 x 1.62     31.0      WL rise     337 ps (ss, 0 C)             460 ps
 ============  ===============  ========  ==========  ===========================  ==========
 
+.. image:: precharge_layout.png
+   :width: 18%
+.. image:: writedriver_layout.png
+   :width: 18%
+.. image:: senseamp_layout.png
+   :width: 18%
+.. image:: outlatch_layout.png
+   :width: 18%
+
+.. image:: rowdriver_layout.png
+
 The row driver's area is its pitch box. Signoff reports 44.4 um2, because shapes on the shared
 edges reach into the neighbouring rows.
 
@@ -54,7 +65,7 @@ The row driver is one row of the decoder (two NAND3 gates and their drivers) at 
 so that neighbouring rows share the supply rails, N-wells and ties on their common edge. WL leaves
 on Metal3 at the height of the core's WL pin (y = 0.81 um in its row). ROWACT leaves on Metal4,
 which the array leaves free, because the footers that ROWACT wakes are on the far (right) side of
-the core; the last two micrometres into the footer's ROWACT link need Metal5 or a gap in the
+the core. The last two micrometres into the footer's ROWACT link need Metal5 or a gap in the
 footers' Metal4 rail jogs, and are drawn with the assembly. WLEN, ACTIVE and the supplies run
 vertically through the stacked row drivers; P0 and P1 are pins inside each row, reached by the
 predecoder's vertical tracks in the assembly.
@@ -66,6 +77,22 @@ Every device has the size of its subcircuit. A wide device is split into equal p
 whose widths add up exactly, which LVS merges. Every gate in a leaf runs horizontally, so every
 transistor of a column slice has the same orientation as the bitcell's. The extracted netlists
 carry ``pre_layout=0`` on every device, so the wiring is counted once, by the extraction.
+
+Checks and planted faults
+-------------------------
+
+``make test`` runs the six leaf configurations one after another on one core beside the macro's
+sign-off; in the CI run of 742488f they took about 15 minutes together, most of it the core's
+tuning map (7 minutes) and the amplifier's 90 offset runs (6 minutes). Two planted layout faults
+come with the periphery, each a patch to a leaf's script that ``signoff`` applies to a copy and
+must see fail:
+
+=========================  ===========  ====================================================  ======
+Fault                      Leaf         Patch                                                 Caught
+=========================  ===========  ====================================================  ======
+equaliser_on_one_bitline   precharge    the equaliser's BLB contact wired to the BL strip     LVS
+senseamp_inputs_crossed    senseamp     one pair of BL input fingers contacted from BLB       LVS
+=========================  ===========  ====================================================  ======
 
 Sense amplifier matching
 ------------------------

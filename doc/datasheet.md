@@ -75,13 +75,13 @@ inverter.
 
 | Parameter | ss, 1.08 V, 0 C | ss, 1.08 V, 70 C | Run |
 |---|---|---|---|
-| Clock to DOUT, CLK high 0.5 ns | 2.76 ns | 2.90 ns | clocking testbench, 5 ns cycle, tuning 15, extracted, commit c4998da |
-| Clock to DOUT, CLK low 0.5 ns | 2.90 ns | 3.11 ns | same |
+| Clock to DOUT, CLK high 0.5 ns | 2.82 ns | 2.97 ns | clocking testbench, 5 ns cycle, tuning 15, extracted core, precharge, output latch and row driver, CI run of 742488f |
+| Clock to DOUT, CLK low 0.5 ns | 2.95 ns | 3.17 ns | same |
 | Bit errors at a 5 ns cycle, CLK high 0.5 ns or low 0.5 ns | 0 | 0 | same |
-| Read access, wordline to sense output | 0.86 to 0.88 ns | 0.95 to 0.97 ns | access testbench of the CI run of b482f74, extracted |
+| Read access, wordline to sense output | 0.78 to 0.81 ns | 0.87 to 0.89 ns | access testbench of the same run, 16 states |
 
-At ff, 1.08 V and 70 C the same clocking point gives 2.00 ns and no bit error (record of the
-crossings). The sweep of `make clocking` (CLK high and low times down to 0.5 ns, the cycle down
+At ff, 1.08 V and 70 C the clocking point gave 2.00 ns and no bit error before the periphery
+was drawn (record of the crossings). The sweep of `make clocking` (CLK high and low times down to 0.5 ns, the cycle down
 to its first failure) was not run on the self-timed control; `doc/results/clocking.csv` still
 holds the sweep of the first control, which needed CLK high for 2.5 ns and a 5.5 ns cycle at ss
 and 70 C. Setup and hold times of the inputs against CLK are not characterised.
@@ -116,12 +116,15 @@ bits (tt, 1.2 V, 27 C, sign-off `energy`, extracted).
 
 | Cycle | Energy |
 |---|---|
-| Write (inverts all sixteen bits) | 1.73 pJ |
-| Read | 2.03 pJ |
-| Write plus read | 3.76 pJ (limit 4 pJ) |
+| Write (inverts all sixteen bits) | 1.83 pJ |
+| Read | 2.07 pJ |
+| Write plus read | 3.90 pJ (limit 4 pJ) |
 
-These figures come from `signoff sim signoff/novarail.toml energy --corner tt` on the core with
-the redrawn footer (3.758 pJ: 1.730 write, 2.028 read).
+These figures come from the energy testbench of the CI run of 742488f, with the drawn core,
+precharge, output latch and row driver extracted and the write driver and sense amplifier on
+their schematics (VDD 3.05 pJ, VDD_HI 0.88 pJ). With the drawn write driver extracted too the
+sum is 4.12 pJ, and with the drawn sense amplifier 4.60 pJ, over the limit, which is why the
+macro does not simulate them extracted yet (`doc/notes/energy_column_leaves.rst`).
 
 ## Standby leakage
 
@@ -132,7 +135,7 @@ moves the figure very little. The periphery supply VDD is given apart.
 
 | Corner | Array, headers, footers, precharge | Periphery (VDD) | Run |
 |---|---|---|---|
-| ff, 1.32 V, 70 C | 440 to 471 nA (limit 500 nA) | 493 nA | `signoff sim signoff/novarail.toml leakage --corner ff`, 16 states, both data values |
+| ff, 1.32 V, 70 C | 439 to 471 nA (limit 500 nA) | 532 nA | leakage testbench of the CI run of 742488f, 16 states, both data values; the periphery was 493 nA before the row driver's ROWACT PMOS grew to 1.2 um |
 | tt, 1.2 V, 27 C | 20.1 to 21.7 nA | 12.1 nA | `signoff sim signoff/novarail.toml leakage --corner tt --at tuning=0,15 --at data=0,1` |
 | ss, 1.08 V, 0 C | 1.66 to 1.83 nA | 0.66 nA | the same at ss |
 
