@@ -37,6 +37,9 @@ cwire_blb BLB 0 7.5f
 
 * both bitlines precharged when the first write starts
 .ic v(BL)={vdd} v(BLB)={vdd}
+* the inner node of a stack whose two devices are both off (BLB's at the start) rests near GND
+* on leakage; without this hint the operating point at ss needed gmin stepping
+.nodeset v(xwritedriver.nbl)=0 v(xwritedriver.nblb)=0
 .ic v(xcell0.d)={vdd} v(xcell0.db)=0 v(xcell1.d)={vdd} v(xcell1.db)=0
 .ic v(xcell2.d)={vdd} v(xcell2.db)=0 v(xcell3.d)={vdd} v(xcell3.db)=0
 .ic v(xcell4.d)={vdd} v(xcell4.db)=0 v(xcell5.d)={vdd} v(xcell5.db)=0

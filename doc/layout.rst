@@ -21,7 +21,7 @@ The macro is assembled in a later phase. The leaves are drawn for this floorplan
     16 x 1.62 |  3.42 x 1.62 um each         |
               +------------------------------+
               | precharge      3.41 um       |
-              | write driver   9.68 um       |  one slice under each column,
+              | write driver   5.83 um       |  one slice under each column,
               | sense amp     31.13 um       |  3.42 um wide, odd columns mirrored
               | output latch   7.69 um       |
               +------------------------------+
@@ -40,7 +40,7 @@ Each leaf's figures below come from ``signoff run signoff/LEAF.toml`` on the ext
 Leaf          Size (um)        Area      Own row     Worst figure                 Limit
 ============  ===============  ========  ==========  ===========================  ==========
 precharge     3.42 x 3.41      11.7      restore     0.243 ns (ss, 70 C)          0.6 ns
-writedriver   3.42 x 9.68      33.1      fall        0.145 ns (ss)                0.28 ns
+writedriver   3.42 x 5.83      19.9      fall        0.132 ns (ss)                0.28 ns
 senseamp      3.42 x 31.13     106.5     offset      -39.1 mV, 3 sigma (ff)       40 mV
 outlatch      3.42 x 7.69      26.3      delay       0.351 ns (ss)                0.37 ns
 rowdriver     19.12 x 1.62     31.0      WL rise     337 ps (ss, 0 C)             460 ps
@@ -93,6 +93,25 @@ Fault                      Leaf         Patch                                   
 equaliser_on_one_bitline   precharge    the equaliser's BLB contact wired to the BL strip     LVS
 senseamp_inputs_crossed    senseamp     one pair of BL input fingers contacted from BLB       LVS
 =========================  ===========  ====================================================  ======
+
+Write driver
+------------
+
+The write driver is two NMOS stacks, mirror images about the slice centre: on each side a data
+device on GND (DINB for BL, DIN for BLB) under a WREN device on the bitline. WREN is one poly
+line through both stacks, contacted between them and taken across the slice on Metal3; DIN comes
+down on Metal4 to the BLB stack's data gate, and DINB from the small inverter above the VDD rail
+on Metal2 to the BL stack's. The WREN device sits on the bitline so that a change of DIN between
+writes moves only the inner node of a stack, never the bitline. Extracted, BL carries one 1 um
+drain and 1.18 fF of wiring, BLB the same drain and 0.80 fF (BL runs nearer the GND strap and the
+DINB line), and WREN 0.94 fF a column. The control's WREN driver was resized with it, so that
+the write's bitline fall sits between WLEN and the wordline about where it did before (note on the
+faster write driver and the rails at WLEN).
+
+The first drawn write driver was an inverter on each bitline joined to it by a transmission gate
+(3.42 x 9.68 um). Its extracted WREN, WRENB and DIN wiring, about 10 fF a column switched in every
+write, put the macro's energy over its limit, and the stacks replaced it (the note on the energy
+of the column leaves).
 
 Sense amplifier matching
 ------------------------

@@ -7,27 +7,26 @@ import klayout.db as db
 from draw import Cell, Mos, gate_contact, tie, vbar
 
 # device widths in nm, as in spice/writedriver.spice
-DRIVER, GATE_N, GATE_P = 1000, 1000, 600        # bitline inverters and transmission gates
-SMALL_N, SMALL_P = 150, 300                      # WREN and DIN inverters
+STACK = 1000                    # each NMOS of the two bitline stacks
+SMALL_N, SMALL_P = 150, 300     # DIN inverter
 
 W = 3420
 BL, BLB = 620, W - 620
-# Contact columns of the bitline stack, which has its gates vertical: BL, DBL, source, DBLB, BLB.
-# The gates between them are WREN (WRENB on the PMOS), DINB, DIN and WREN again.
-COLUMNS = [690, 1200, 1710, 2220, 2730]
-GATES = [945, 1455, 1965, 2475]
-
+# The two stacks are mirror images about the slice centre, gates horizontal: GND row, data gate,
+# inner node (no contacts), WREN gate, bitline row. The 270 nm to each side edge keeps the gate
+# end caps 180 nm from a mirrored neighbour's.
+STACK_X = (270, W - 270 - STACK)
 Y_GND = 450
-Y_WREN = 965                    # WREN contacts under the NMOS stack
-Y_N = 1700                      # NMOS stack centre
-Y_DIN, Y_DINB = 2435, 3035      # DIN and DINB contacts between the stacks
-Y_P = 3270                      # bottom of the driver PMOS
-Y_GATE_P = Y_P + DRIVER + 260   # bottom of the transmission gate PMOS, a row of their own
-Y_WRENB = Y_GATE_P + GATE_P + 265   # WRENB contacts over the transmission gates
-Y_VDD = Y_WRENB + 485
-Y_SMALL = Y_VDD + 850           # first contact row of the two small inverters
-SMALL_PITCH = 1190              # room for a gate contact between two crossing rows
-H = Y_SMALL + 2 * SMALL_PITCH + 570
+Y_STACK = 1350                  # GND row of the stacks
+X_WREN, X_WREN_VIA = W // 2, 1900
+Y_WREN_LINE = 2450              # WREN on Metal3, above the DIN via's pads
+X_DIN = 1850                    # DIN gate contact between the stacks, and its Metal4 line
+X_DINB, Y_DINB_PAD = 1560, 1060     # DINB gate contact, below the data gates
+X_DINB_LINE = 1350              # DINB on Metal2 up to its inverter
+Y_VDD = 3220                    # VDD rail, 0.31 um of N-well clear of the stacks
+Y_SMALL = Y_VDD + 850           # DINB row of the inverter
+SMALL_PITCH = 1190              # room for the gate contact between the inverter's rows
+H = Y_SMALL + SMALL_PITCH + 570
 
 
 def main():
@@ -35,112 +34,79 @@ def main():
     layout.dbu = 0.001
     cell = Cell(layout, "writedriver")
 
-    # The bitline stack is drawn with Mos in a frame with x and y exchanged and placed through
-    # the 45 degree mirror, so that its gates run up the slice.
-    stack = Cell(layout, "writedriver_stack")
-    cell.cell.insert(db.CellInstArray(stack.cell.cell_index(), db.Trans(db.Trans.M45)))
-    Mos(stack, "n", Y_N - DRIVER // 2, COLUMNS[0], DRIVER, 130, fingers=4)
-    Mos(stack, "p", Y_P, COLUMNS[1], DRIVER, 130, fingers=2)
-    # Transmission gate PMOS in a row of their own above the drivers: beside the wider driver
-    # diffusion their gate end would come within 70 nm of it.
-    Mos(stack, "p", Y_GATE_P, COLUMNS[0], GATE_P, 130)
-    Mos(stack, "p", Y_GATE_P, COLUMNS[3], GATE_P, 130)
-    cell.box("psd", COLUMNS[0] - 450, Y_P - 300, COLUMNS[4] + 450, Y_GATE_P + GATE_P + 300)
-
-    # rails: GND at the bottom, VDD over the PMOS stack, the N-well band shared with the neighbours
+    # rails: GND at the bottom, VDD between the stacks and the inverter, with its N-well band
     tie(cell, "p", 400, W - 400, Y_GND)
     cell.box("m1", 0, Y_GND - 150, W, Y_GND + 150)
     tie(cell, "n", 400, W - 400, Y_VDD)
     cell.box("m1", 0, Y_VDD - 150, W, Y_VDD + 150)
-    cell.box("nwell", 0, Y_N + DRIVER // 2 + 310, W, Y_VDD + 390)
 
-    # sources to the rails
-    vbar(cell, COLUMNS[2], Y_GND, Y_N)
-    vbar(cell, COLUMNS[2], Y_P + DRIVER // 2, Y_VDD)
-
-    # bitlines: both stacks' outer columns drop onto the Metal2 strips
-    y_gate_contact = Y_GATE_P + GATE_P // 2
-    for x_column, x_strip in ((COLUMNS[0], BL), (COLUMNS[4], BLB)):
-        for y in (Y_N, y_gate_contact):
-            cell.box("m1", min(x_column, x_strip) - 105, y - 145, max(x_column, x_strip) + 105, y + 145)
-            cell.stack(x_strip, y, 2, m2=(200, 290))
+    # the two stacks; their GND rows drop to the rail, their top rows onto the bitline strips
+    stacks = [Mos(cell, "n", x1, Y_STACK, STACK, 130, fingers=2, bare=(1,)) for x1 in STACK_X]
+    y_source, _, y_drain = stacks[0].rows
+    y_data, y_wren = stacks[0].gates
+    cell.box("nwell", 0, stacks[0].top + 310, W, Y_VDD + 390)
+    for mos, x_strip in zip(stacks, (BL, BLB)):
+        vbar(cell, (mos.x1 + mos.x2) // 2, Y_GND, y_source)
+        cell.stack(x_strip, y_drain, 2, m2=(200, 290))
+    for x_strip in (BL, BLB):
         cell.box("m2", x_strip - 100, 0, x_strip + 100, H)
 
-    # DBL and DBLB from the NMOS to the PMOS on Metal2, and on to the transmission gates
-    for x in (COLUMNS[1], COLUMNS[3]):
-        vbar(cell, x, Y_P + DRIVER // 2, y_gate_contact)
-        cell.stack(x, Y_N, 2, m1=(210, 290), m2=(200, 290))
-        cell.stack(x, Y_P + DRIVER // 2, 2, m1=(210, 290), m2=(200, 290))
-        cell.box("m2", x - 100, Y_N, x + 100, Y_P + DRIVER // 2)
+    # WREN: one poly line through both stacks, contacted between them, on Metal3 across the slice
+    cell.box("poly", STACK_X[0] + STACK, y_wren - 65, STACK_X[1], y_wren + 65)
+    gate_contact(cell, X_WREN, y_wren)
+    cell.box("m1", X_WREN - 155, y_wren - 100, X_WREN_VIA + 105, y_wren + 100)
+    cell.box("m1", X_WREN_VIA - 105, y_wren, X_WREN_VIA + 105, Y_WREN_LINE)
+    cell.stack(X_WREN_VIA, Y_WREN_LINE, 3, m2=(380, 380))
+    cell.box("m3", 0, Y_WREN_LINE - 100, W, Y_WREN_LINE + 100)
 
-    # DINB and DIN gates run through from the NMOS to the PMOS, with their contacts between
-    for x in (GATES[1], GATES[2]):
-        cell.box("poly", x - 65, Y_N, x + 65, Y_P + DRIVER // 2)
-    x_mid = COLUMNS[2]
-    gate_contact(cell, GATES[2], Y_DIN)
-    cell.box("m1", x_mid - 105, Y_DIN - 100, GATES[2], Y_DIN + 100)
-    cell.stack(x_mid, Y_DIN, 4, m1=(210, 290), m2=(380, 380), m3=(380, 380))
-    gate_contact(cell, GATES[1], Y_DINB)
-    cell.box("m1", GATES[1], Y_DINB - 100, x_mid + 105, Y_DINB + 100)
-    cell.stack(x_mid, Y_DINB, 2, m1=(210, 290), m2=(380, 380))
+    # DIN gate of the BLB stack, contacted beside it and taken up on Metal4
+    cell.box("poly", X_DIN, y_data - 65, STACK_X[1], y_data + 65)
+    gate_contact(cell, X_DIN, y_data)
+    cell.stack(X_DIN, y_data, 4, m2=(380, 380), m3=(380, 380))
 
-    # WREN under the NMOS and WRENB over the PMOS, each pair joined on Metal3
-    x_links = (1075, 2345)
-    for y, gate_end in ((Y_WREN, Y_N - DRIVER // 2), (Y_WRENB, Y_GATE_P + GATE_P)):
-        for x_gate, x_link in zip((GATES[0], GATES[3]), x_links):
-            gate_contact(cell, x_gate, y, poly_to=(x_gate, gate_end))
-            cell.box("m1", min(x_gate, x_link) - 105, y - 100, max(x_gate, x_link) + 105, y + 100)
-            cell.stack(x_link, y, 3, m1=(210, 290), m2=(200, 720))
-        cell.box("m3", x_links[0] - 145, y - 100, x_links[1] + 145, y + 100)
+    # DINB gate of the BL stack: a poly bar down beside the stack to a contact under the data
+    # gates, then Metal2 to the line that comes down from the inverter
+    x_bar = STACK_X[0] + STACK + 140
+    cell.box("poly", x_bar - 65, Y_DINB_PAD, x_bar + 65, y_data + 65)
+    cell.box("poly", STACK_X[0] + STACK, y_data - 65, x_bar + 65, y_data + 65)
+    gate_contact(cell, X_DINB, Y_DINB_PAD, poly_to=(x_bar, Y_DINB_PAD))
+    cell.stack(X_DINB, Y_DINB_PAD, 2)
+    cell.box("m2", X_DINB_LINE - 100, Y_DINB_PAD - 100, X_DINB + 145, Y_DINB_PAD + 100)
 
-    # WREN and DIN inverters, gates horizontal: NMOS left, PMOS right, rows DINB, source, WRENB
-    small_n = Mos(cell, "n", 1000, Y_SMALL, SMALL_N, 130, fingers=2, clearance=(SMALL_PITCH - 130) // 2)
-    small_p = Mos(cell, "p", 1950, Y_SMALL, SMALL_P, 130, fingers=2, clearance=(SMALL_PITCH - 130) // 2)
-    y_dinb, y_source, y_wrenb = small_n.rows
-    y_din, y_wren = small_n.gates
-    cell.box("nwell", 1640, Y_VDD, W, y_wrenb + 460)
+    # DIN inverter, gate horizontal: NMOS left, PMOS right; rows DINB and source
+    small_n = Mos(cell, "n", 1000, Y_SMALL, SMALL_N, 130, clearance=(SMALL_PITCH - 130) // 2)
+    small_p = Mos(cell, "p", 1950, Y_SMALL, SMALL_P, 130, clearance=(SMALL_PITCH - 130) // 2)
+    y_dinb, y_small_source = small_n.rows
+    y_din = small_n.gates[0]
+    cell.box("nwell", 1640, Y_VDD, W, y_small_source + 460)
     x_pad = 1550
-    for y in (y_din, y_wren):
-        cell.box("poly", small_n.x2, y - 65, small_p.x1, y + 65)
-        gate_contact(cell, x_pad, y)
-    for y in (y_dinb, y_wrenb):
-        cell.box("m1", 1300, y - 100, 2450, y + 100)
+    cell.box("poly", small_n.x2, y_din - 65, small_p.x1, y_din + 65)
+    gate_contact(cell, x_pad, y_din)
+    cell.box("m1", 1300, y_dinb - 100, 2450, y_dinb + 100)
 
-    # Small inverter sources: GND on a Metal3 strap at the left edge, VDD down to its rail. A Metal2
-    # strap there put 1.6 fF on BL and none on BLB.
+    # DINB from the inverter down to the BL stack's gate on Metal2
+    cell.stack(X_DINB_LINE, y_dinb, 2, m2=(200, 290))
+    cell.box("m2", X_DINB_LINE - 100, Y_DINB_PAD - 100, X_DINB_LINE + 100, y_dinb)
+
+    # inverter sources: GND on a Metal4 strap at the left edge (Metal2 there would load BL, and
+    # WREN holds Metal3 across the slice), VDD down to its rail
     x_gnd = 210
-    cell.box("m1", x_gnd - 105, y_source - 100, 1300, y_source + 100)
-    cell.box("m1", 2200, y_source - 100, 3080, y_source + 100)
-    vbar(cell, 3000, Y_VDD, y_source)
-    cell.box("m3", x_gnd - 100, Y_GND - 145, x_gnd + 100, y_source + 145)
-    for y in (Y_GND, y_source):
-        cell.stack(x_gnd, y, 3, m1=(210, 290), m2=(200, 720), m3=(200, 290))
+    cell.box("m1", x_gnd - 105, y_small_source - 100, 1300, y_small_source + 100)
+    cell.box("m1", 2200, y_small_source - 100, 3080, y_small_source + 100)
+    vbar(cell, 3000, Y_VDD, y_small_source)
+    cell.box("m4", x_gnd - 145, Y_GND - 145, x_gnd + 145, y_small_source + 145)
+    for y in (Y_GND, y_small_source):
+        cell.stack(x_gnd, y, 4, m1=(210, 290), m2=(200, 720), m3=(200, 720))
 
-    # DINB down to its gate contact on Metal2
-    cell.stack(x_mid, y_dinb, 2, m1=(210, 290), m2=(380, 380))
-    cell.box("m2", x_mid - 100, Y_DINB, x_mid + 100, y_dinb)
-
-    # DIN from the small inverter's gate down to the bitline stack on Metal4
+    # DIN from the inverter's gate to the BLB stack's data gate on Metal4
     cell.stack(x_pad, y_din, 4, m1=(310, 310), m2=(380, 380), m3=(380, 380))
-    cell.box("m4", x_pad - 145, y_din - 100, x_mid + 100, y_din + 100)
-    cell.box("m4", x_mid - 100, Y_DIN, x_mid + 100, y_din + 100)
-
-    # WREN across the slice on Metal3, down to the transmission gates on Metal4
-    cell.stack(x_pad, y_wren, 3, m1=(310, 310), m2=(380, 380))
-    cell.box("m3", 0, y_wren - 100, W, y_wren + 100)
-    for y in (y_wren, Y_WREN):
-        cell.stack(x_links[0], y, 4, bottom=3)
-    cell.box("m4", x_links[0] - 100, Y_WREN, x_links[0] + 100, y_wren)
-
-    # WRENB from the small inverter up on Metal4 to the transmission gates
-    cell.stack(x_links[1], y_wrenb, 4, m1=(210, 290), m2=(200, 720), m3=(380, 380))
-    cell.stack(x_links[1], Y_WRENB, 4, bottom=3)
-    cell.box("m4", x_links[1] - 100, Y_WRENB, x_links[1] + 100, y_wrenb)
+    cell.box("m4", x_pad - 145, y_din - 100, X_DIN + 100, y_din + 100)
+    cell.box("m4", X_DIN - 100, y_data, X_DIN + 100, y_din + 100)
 
     cell.label("m2", "BL", BL, H // 2)
     cell.label("m2", "BLB", BLB, H // 2)
-    cell.label("m4", "DIN", x_mid, (Y_VDD + y_dinb) // 2)
-    cell.label("m3", "WREN", 400, y_wren)
+    cell.label("m4", "DIN", X_DIN, (Y_WREN_LINE + Y_VDD) // 2)
+    cell.label("m3", "WREN", 400, Y_WREN_LINE)
     cell.label("m1", "VDD", 400, Y_VDD)
     cell.label("m1", "GND", 400, Y_GND)
     out = cell.write()

@@ -169,6 +169,12 @@ xrn_pa WRN WREN_EN VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xrn_pd WRN C1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 xrn_na WRN WREN_EN RN1 GND sg13_lv_nmos w=0.60u l=0.13u
 xrn_nd RN1 C1 GND GND sg13_lv_nmos w=0.60u l=0.13u
-xrb_p WREN WRN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-xrb_n WREN WRN GND GND sg13_lv_nmos w=1.0u l=0.13u
+* The driver loads 32 WREN gates of 1 um and their wiring. Its size places the write's bitline
+* fall between WLEN and the wordline: the fall couples about 30 mV into the column VDD rails at
+* its peak, so the earlier it starts, the further the rails are off at WLEN (rails_at_wlen, 10 mV),
+* and the later, the less of the bitline is down when the wordline opens. 1.4/0.7 um gives 7.4 mV
+* and the bitline below 10 % 92 ps before WL15 crosses VDD/2 at ss (74 ps at sf); 2.0/1.0 um gave
+* 12.9 mV and 144 ps.
+xrb_p WREN WRN VDD VDD sg13_lv_pmos w=1.4u l=0.13u
+xrb_n WREN WRN GND GND sg13_lv_nmos w=0.7u l=0.13u
 .ends control

@@ -141,3 +141,7 @@ def test_path_deck_starts_the_control_at_rest_and_decodes_row_15(tmp_path):
     assert ".nodeset v(xcontrol.iclk)=0 v(xcontrol.iclkb)={vdd} v(xcontrol.acc)=0 v(xcontrol.accn)={vdd}" in deck
     assert "xpredecoder ADDR ADDR ADDR ADDR P0_0 P0_1 P0_2 P0_3 P1_0 P1_1 P1_2 P1_3 VDD GND_LO predecoder" in deck
     assert "xrowdriver15 P0_3 P1_3 WLEN ACTIVE WL15 ROWACT15 VDD GND_LO rowdriver" in deck
+    # only the addressed row starts awake, and every wordline starts low
+    assert ".nodeset v(xrowdriver15.wlb)={vdd} v(xrowdriver15.rowactb)=0" in deck
+    assert ".nodeset v(xrowdriver0.wlb)={vdd} v(xrowdriver0.rowactb)={vdd}" in deck
+    assert deck.count("rowactb)=0") == 1

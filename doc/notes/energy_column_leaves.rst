@@ -22,9 +22,19 @@ drivers 0.26 pJ, the output latches 0.24 pJ and the predecoder and row drivers 0
 the precharge off until WREN has fallen, which ends a 60 to 80 ps overlap of the precharge and
 the write driver at the end of a write, saved only 0.05 pJ in the same copy.
 
-**Fix.** The macro simulates the drawn precharge, output latch and row driver (3.88 pJ) and the
-write driver and the sense amplifier from their schematics. Both are drawn and pass alone. The
-energy needs a design change before they can go in: a write driver that pulls only the low
-bitline through NMOS pass gates, without the transmission gates' PMOS and the WRENB inverter of
-every column, and a sense amplifier with less gate charge at the same offset. The item stands in
-``signoff/pending`` as drawn_leaves_in_macro.
+**First fix.** The macro simulated the drawn precharge, output latch and row driver (3.88 pJ)
+and the write driver and the sense amplifier from their schematics, while both passed alone.
+
+**Second fix.** The write driver is now two NMOS stacks, a WREN device on each bitline over a
+data device on GND (DINB for BL, DIN for BLB), and the small DIN inverter. The side that is to
+hold 0 is pulled low and the other bitline keeps its precharge; there is no WRENB inverter, no
+PMOS on the bitlines and no inverter that swings with the data. On its schematic the macro's
+energy at tt is 3.711 pJ (write 1.646 pJ), and with the redrawn cell (3.42 x 5.83 um) extracted
+3.767 pJ (write 1.694 pJ), with 0.94 fF of wiring on WREN and 1.18 and 0.80 fF on BL and BLB. Its
+own row gives 0.132 ns at ss and 0.118 ns at sf against 0.28 ns (0.145 and 0.128 ns before).
+The faster bitline fall then took rails_at_wlen over its limit, and the control's WREN driver
+went from 2.0 / 1.0 um to 1.4 / 0.7 um (note on the faster write driver and the rails at WLEN);
+the energy with both changes is 3.770 pJ (write 1.696 pJ, read 2.074 pJ). The macro now
+simulates the drawn write driver. The sense amplifier still needs less gate charge
+at the same offset before it can go in; it stands in ``signoff/pending`` as
+drawn_leaves_in_macro.

@@ -19,3 +19,12 @@ the C2 tap of the control delay line falls, after the step control had grown the
 0.27 ns in a quiet stretch. Neither ``rshunt`` nor looser tolerances moved the failure. With the
 largest step held to 0.2 ns the runs went through, but sf read one word wrong; with 0.1 ns both
 ss and sf read every bit right. Every macro testbench now runs with a largest step of 0.1 ns.
+
+**Since.** The write driver is again a pair of stacks, now NMOS only (a WREN device on each
+bitline over a data device on GND), because the inverters and transmission gates cost the energy
+row its margin once drawn (note on the energy of the column leaves). With both devices of a stack
+off, its inner node floats again. Run by hand at ff and 70 C with DIN toggling and the bitlines
+swinging as in reads and writes, the inner nodes stayed between -0.18 and +0.18 V, where the
+junctions barely conduct; the 0.1 ns largest step of every macro testbench stays. The write
+driver's own testbench sets the inner nodes to 0 V as a .nodeset, since at ss its operating point
+needed gmin stepping without it.

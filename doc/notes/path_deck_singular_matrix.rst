@@ -15,3 +15,13 @@ enough to show it.
 **Fix.** The deck now also sets .nodeset values for the internal clock's buffers (ICLK, ICLKB)
 and the qualifier (ACC, ACCN) at their rest levels. Rerun by hand on a copy of the failing sf
 deck, the operating point needs no singular step and the run completes.
+
+**Seen again, at ss.** With those .nodeset values the path deck at ss (states 0 and 15) met
+"Warning: singular matrix: check node n.xrowdriver0.x12.nsg13_lv_pmos#NOI" during its gmin
+stepping, so the model testbench gave no figure there. Without them ss stepped through and sf
+failed; the row drivers' own gate nodes were still left to the solver.
+
+**Second fix.** The deck also sets every row driver's WLB to VDD (every wordline low at the
+start) and its ROWACTB to VDD, except in the addressed row, where it is 0. The path deck was run
+by hand with the corner lines of each of the five corners (tt, ss, ff, sf and fs): each operating
+point completed its gmin stepping with no singular matrix.

@@ -15,3 +15,7 @@ the self-timed control does not keep that order.
 **Fix.** Open. Holding PCB high until WREN has fallen (a NAND of the PCB gate and an inverted
 copy of the WREN line) was tried in a copy of the energy testbench at tt and saved only 0.05 pJ a
 write and read, so the overlap costs little energy. It goes with the next change of the control.
+
+**Since.** The write driver is now two NMOS stacks and the WREN driver 1.4 / 0.7 um, so the
+WREN line and its driver are both lighter than when this was measured. The order of PCB and WREN
+at the end of a write has not been measured again.

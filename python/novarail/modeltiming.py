@@ -292,6 +292,10 @@ def path_deck(setting, wordline_capacitance):
     lines.append("* the internal clock's buffers and the access qualifier start at rest too; at sf the first")
     lines.append("* Newton step from zero met a singular matrix at xcontrol.acc with the drawn row drivers")
     lines.append(".nodeset v(xcontrol.iclk)=0 v(xcontrol.iclkb)={vdd} v(xcontrol.acc)=0 v(xcontrol.accn)={vdd}")
+    lines.append("* and so do the row drivers' gate nodes, with the addressed row awake and every wordline low;")
+    lines.append("* at ss gmin stepping met a singular matrix in a row driver's PMOS without them")
+    lines += [f".nodeset v(xrowdriver{r}.wlb)={{vdd}} v(xrowdriver{r}.rowactb)={0 if r == ACCESS_ROW else '{vdd}'}"
+              for r in range(ROWS)]
     saves = ["v(CLK)", "v(WLEN)", f"v(WL{ACCESS_ROW})", "v(SAE)"]
     saves += [f"v(so{c})" for c in range(COLUMNS)] + [f"v(sob{c})" for c in range(COLUMNS)]
     lines += ["", ".control", "save " + " ".join(saves), f"tran 5p {number(PATH_STOP)} 0 20p",

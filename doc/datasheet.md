@@ -147,7 +147,7 @@ with both data values.
 | Block | Size | Source |
 |---|---|---|
 | Core (bitcells, 32 headers, 32 footers) | 159.2 x 47.6 um (7,578 um2) | `layout/core.py`, DRC and LVS clean in `signoff/core.toml` |
-| Column slice, 16 of them (precharge 3.42 x 3.41 um, write driver 3.42 x 9.68 um, sense amplifier 3.42 x 31.13 um, output latch 3.42 x 7.69 um) | 3.42 x 51.9 um (177.4 um2) | `layout/*.py`, each DRC and LVS clean in its own configuration (`doc/layout.rst`) |
+| Column slice, 16 of them (precharge 3.42 x 3.41 um, write driver 3.42 x 5.83 um, sense amplifier 3.42 x 31.13 um, output latch 3.42 x 7.69 um) | 3.42 x 48.1 um (164.4 um2) | `layout/*.py`, each DRC and LVS clean in its own configuration (`doc/layout.rst`) |
 | Row driver, 16 of them | 19.12 x 1.62 um (31.0 um2) | `layout/rowdriver.py`, DRC and LVS clean in `signoff/rowdriver.toml` |
 | Predecoder, control, flops | not drawn | schematic only |
 | BIST | 1,400 cells, 22,139 um2 of cells on a 264.3 x 264.3 um block | stock OpenROAD flow at 5 ns, `make flow` |
