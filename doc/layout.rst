@@ -82,7 +82,7 @@ Checks and planted faults
 -------------------------
 
 ``make test`` runs the six leaf configurations one after another on one core beside the macro's
-sign-off; in the CI run of 742488f they took about 15 minutes together, most of it the core's
+sign-off; in the CI run of 43e4598 they took about 15 minutes together, most of it the core's
 tuning map (7 minutes) and the amplifier's 90 offset runs (6 minutes). Two planted layout faults
 come with the periphery, each a patch to a leaf's script that ``signoff`` applies to a copy and
 must see fail:

@@ -27,47 +27,57 @@ retuned against its partner at the crossing of its row and column.
 
 ## Results
 
-The figures below come from the clean-clone run of `bash .ci/run` on commit b482f74 (49 minutes
-on 8 cores, `signoff run` of `signoff/core.toml` beside `signoff/novarail.toml`), read from its
-`spec/values.csv`, except where a row names another run. That run did not sign off: signoff's
-spec check stopped at `repair_dropped`, because it reads the locked out-of-reach record of that
-row as file names, and judged none of the later rows or the planted faults (see
-`signoff/pending`). Every value it wrote was held to its row's limits by the stand-in
-`benches/rows_standin.py`, which found one miss, clock to DOUT at 0 C with CLK low for 0.5 ns
-(3.016 ns against 3.0 ns). The commit after it (c4998da) shortens the control's wake and sense
-stages, and the clocking and access rows marked *c4998da* come from `signoff sim` runs of that
-control at ss. The core alone ended `SIGNOFF PASS` (DRC, LVS, extraction, tuning map with 0
-wrong rails, both layout and netlist faults caught).
+The figures below come from the clean-clone run of `bash .ci/run` on commit 43e4598 (48 minutes
+on 8 cores: every drawn leaf's configuration in turn on one core, beside `signoff run` of
+`signoff/novarail.toml` on seven), read from `spec/values.csv` of the macro and from each leaf's
+own report. That run does not sign the macro off: signoff's spec check stops at
+`repair_dropped`, because it reads the locked out-of-reach record of that row as file names, and
+judges none of the later rows or the planted faults (see `signoff/pending`). Every value it wrote
+was held to its row's limits by the stand-in `benches/rows_standin.py`, which found no miss. The
+core and the five periphery leaves each ended `SIGNOFF PASS` (DRC, LVS, extraction, their own
+row, and the planted layout faults of the core, the precharge and the sense amplifier caught).
 
-*Extracted* means the drawn core extracted with its wiring capacitance and the periphery on its
-schematic; *schematic* means schematic cells; *model* the real-number model. Only a last line of
-`SIGNOFF PASS` is signed off.
+*Extracted* means the macro with the drawn core, precharge, write driver, output latch and row
+driver extracted with their wiring capacitance, and the sense amplifier, predecoder, control and
+flops on their schematics; *schematic* means schematic cells; *model* the real-number model;
+*leaf* the drawn leaf alone, extracted. Only a last line of `SIGNOFF PASS` is signed off.
 
 | Row | Limit | Figure | Simulated on |
 |---|---|---|---|
 | function_tt, function (bit errors, 5 corners, 5 ns cycle) | 0 | 0 at every corner | extracted |
-| read_access (ss, 0 and 70 C, 16 states) | at most 5 ns | 0.861 to 0.966 ns | extracted |
+| read_access (ss, 0 and 70 C, 16 states) | at most 5 ns | 0.781 to 0.889 ns | extracted |
 | read_snm (ss, 0 and 70 C, 2 dies) | at least 60 mV | 167.7 to 179.8 mV | schematic |
 | repair_lifted | at least 60 % | 78.75 to 82.5 % | schematic |
 | repair_dropped (out of reach) | 0 cells | 765 to 838 cells, unmet | schematic |
 | retention (stretch, tt) | at most 0.7 V | 0.1322 to 0.1326 V | schematic |
-| model_access (5 corners, states 0 and 15) | at most 15 % | 3.3 to 7.2 % | model against extracted |
-| leakage (ff, 16 states, both data) | at most 500 nA | 439.7 to 471.4 nA (periphery 500 nA apart) | extracted |
-| energy (tt) | at most 4 pJ | 3.82 pJ | extracted |
+| model_access (5 corners, states 0 and 15) | at most 15 % | 1.3 to 3.5 % | model against extracted |
+| leakage (ff, 16 states, both data) | at most 500 nA | 415.5 to 447.2 nA (periphery apart) | extracted |
+| energy (tt) | at most 4 pJ | 3.77 pJ | extracted |
 | bist_bench, bist_reset | 0 | 0, 0 | model; Icarus |
 | flow_violations, flow_slack_slow, flow_slack_fast (5 ns clock) | 0; at least 0 | 0; 0.275 ns; 0.116 ns | OpenROAD flow |
 | address_pattern (ss) | 0 | 0 | extracted |
-| gnd_rise_l, gnd_rise_r (ff) | at most 30 mV | 24.5 to 27.0 mV | extracted |
-| rails_at_wlen (ss, 32 points) | at most 10 mV | 2.5 to 4.9 mV; 3.8 to 6.5 mV in states 0 and 9 (*c4998da*) | extracted |
-| bitline_split (ss, 32 points) | at least 120 mV | 281 to 622 mV | extracted |
-| bitline_dip_ss, bitline_dip_ff | at most 50 mV | 1.7 to 11.8 mV, 15.0 to 19.9 mV; up to 27.4 mV at ss (*c4998da*) | extracted |
-| read_mismatch (3 samples) | at most 5 ns | 0.877 to 0.898 ns | extracted |
+| gnd_rise_l, gnd_rise_r (ff) | at most 30 mV | 23.5 to 27.1 mV | extracted |
+| rails_at_wlen (ss, 32 points) | at most 10 mV | 4.5 to 7.7 mV | extracted |
+| bitline_split (ss, 32 points) | at least 120 mV | 191 to 461 mV | extracted |
+| bitline_dip_ss, bitline_dip_ff | at most 50 mV | 1.9 to 11.4 mV, 17.0 to 22.3 mV | extracted |
+| read_mismatch (3 samples) | at most 5 ns | 0.812 to 0.822 ns | extracted |
 | senseamp_offset, senseamp_decision | 40 mV; 0.5 ns | -35.2 / +30.2 mV; at most 0.448 ns | schematic |
 | control_second_pulses, control_missed_windows (5 corners, CLK high 0.5 and 4 ns) | 0 | 0, 0 | schematic |
 | clock_phases (ss, 0 and 70 C, CLK high 0.5 and 4.5 ns) | 0 bits | 0 | extracted |
-| clock_to_dout_cold, clock_to_dout_hot | 3.0 ns; 3.5 ns | 2.76 to 2.90 ns; 2.90 to 3.11 ns (*c4998da*) | extracted |
-| model_read_split | at least 120 mV | 281.6 mV | extracted |
-| wake_cold, wake_hot (states 0 and 3) | 0.7 ns; 0.8 ns | 0.565 ns; 0.553 ns | extracted |
+| clock_to_dout_cold, clock_to_dout_hot | 3.0 ns; 3.5 ns | 2.80 to 2.95 ns; 2.97 to 3.17 ns | extracted |
+| model_read_split | at least 120 mV | 196.2 mV | extracted |
+| wake_cold, wake_hot (states 0 and 3) | 0.7 ns; 0.8 ns | 0.533 to 0.535 ns; 0.529 to 0.530 ns | extracted |
+| tune_map (core) | 0 rails | 0 | leaf |
+| precharge_restore | at most 0.6 ns | 0.117 to 0.243 ns (worst ss, 70 C) | leaf |
+| writedriver_fall | at most 0.28 ns | 0.069 to 0.132 ns (worst ss; sf 0.118 ns) | leaf |
+| offset (sense amplifier, 30 samples, 3 sigma) | 40 mV | -39.1 / +27.9 mV (worst ff) | leaf |
+| outlatch_delay | at most 0.37 ns | 0.147 to 0.351 ns (worst ss) | leaf |
+| wordline_rise (ss, 0 and 70 C) | at most 460 ps | 335 to 337 ps | leaf |
+
+Before the periphery was drawn (clean-clone run of b482f74 and `signoff sim` runs of c4998da),
+the same macro on its schematic periphery read 0.861 to 0.966 ns of read access, 3.82 pJ and
+439.7 to 471.4 nA. The drawn sense amplifier would put the energy at 4.58 pJ, so the macro
+simulates it on its schematic for now (`signoff/pending`, drawn_leaves_in_macro).
 
 The access is self-timed: at ss a 5 ns cycle reads every bit right with CLK high for 0.5 ns and
 with CLK low for 0.5 ns, at 0 and 70 C. The datasheet is `doc/datasheet.md`; its figures that
@@ -121,7 +131,7 @@ is signed off. `SIGNOFF OPEN` means that every failed item is on the pending lis
 | footer | `spice/footer.spice` | one GND rail, 26 um NMOS to GND_LO and 24 um NMOS to GND_HI, NAND(ROWACT, not TUNE) select with a 1.0/1.5 um pull-down and a stacked 2 x 2.4 um select PMOS |
 | core | `spice/core.spice` | the 16 x 16 bitcells with their 32 headers and 32 footers, one drawn leaf cell of 133 ports (`layout/core.py`) |
 | precharge | `spice/precharge.spice` | two PMOS to VDD_HI and an equaliser, PCB low active |
-| writedriver | `spice/writedriver.spice` | inverters on BL and BLB, joined to them by transmission gates while WREN is high |
+| writedriver | `spice/writedriver.spice` | two NMOS stacks of 1.0 um devices, WREN on the bitline over the data, which pull the bitline that is to hold 0 while WREN is high; the other keeps its precharge (`layout/writedriver.py`) |
 | senseamp | `spice/senseamp.spice` | latch-type amplifier with gate inputs (pair 2 x 0.4 um, latch 3.5 x 0.4 um), fired by SAE, buffered outputs OUT and OUTB |
 | outlatch | `spice/outlatch.spice` | NOR set-reset latch on OUT and OUTB that holds DOUT from read to read |
 | predecoder | `spice/predecoder.spice` | address complements and two 2-to-4 NAND predecoders, active high (P0_k, P1_k) |
@@ -141,12 +151,11 @@ one thread, LVS against its subcircuit, capacitance extraction, and one row on t
 cell. The core's row is the tuning map; the precharge's the restore time, the write driver's the
 fall of a bitline, the sense amplifier's its offset over 30 samples, the output latch's its delay
 and the row driver's the far-end wordline rise. The macro testbenches of `signoff/novarail.toml`
-simulate the extracted core, precharge, output latch and row driver. The write driver and the
-sense amplifier are drawn and pass alone but are still simulated on their schematics in the
-macro, because extracted they put the energy over its limit (`signoff/pending`,
-drawn_leaves_in_macro). The floorplan and the bitcell are described in `doc/core_layout.rst`,
-the periphery leaves, their pitches, the sense amplifier's matching and the budgets of their rows
-in `doc/layout.rst`.
+simulate the extracted core, precharge, write driver, output latch and row driver. The sense
+amplifier is drawn and passes alone but is still simulated on its schematic in the macro,
+because extracted it puts the energy over its limit (`signoff/pending`, drawn_leaves_in_macro).
+The floorplan and the bitcell are described in `doc/core_layout.rst`, the periphery leaves, their
+pitches, the sense amplifier's matching and the budgets of their rows in `doc/layout.rst`.
 
 ![core layout](doc/core_layout.png)
 

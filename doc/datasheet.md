@@ -9,9 +9,11 @@ after "Crosshairs SRAM, an adaptive memory for mitigating parametric failures", 
 March C- BIST finds the weak cells and sets the TUNE bits.
 
 Every figure below names the run that made it and what it simulates: **extracted** means the
-drawn core extracted with its wiring capacitance and the periphery on its schematic,
-**schematic** means schematic cells with estimated wire loads, and **model** means the
-real-number SystemVerilog model. Unless a figure says otherwise it comes from the clean-clone
+drawn cells extracted with their wiring capacitance and the rest on its schematic (in the runs of
+43e4598 the core, precharge, write driver, output latch and row driver are extracted, and the
+sense amplifier, predecoder, control and flops are schematics; in earlier runs, only the cells
+that the figure names), **schematic** means schematic cells with estimated wire loads, and
+**model** means the real-number SystemVerilog model. Unless a figure says otherwise it comes from the clean-clone
 CI run of commit 7c85289 (`bash .ci/run`, `signoff run` on `signoff/novarail.toml`) or from the
 runs named beside it.
 
@@ -75,7 +77,7 @@ inverter.
 
 | Parameter | ss, 1.08 V, 0 C | ss, 1.08 V, 70 C | Run |
 |---|---|---|---|
-| Clock to DOUT, CLK high 0.5 ns | 2.82 ns | 2.97 ns | clocking testbench, 5 ns cycle, tuning 15, extracted core, precharge, output latch and row driver, CI run of 742488f |
+| Clock to DOUT, CLK high 0.5 ns | 2.80 ns | 2.97 ns | clocking testbench, 5 ns cycle, tuning 15, extracted core, precharge, write driver, output latch and row driver, CI run of 43e4598 |
 | Clock to DOUT, CLK low 0.5 ns | 2.95 ns | 3.17 ns | same |
 | Bit errors at a 5 ns cycle, CLK high 0.5 ns or low 0.5 ns | 0 | 0 | same |
 | Read access, wordline to sense output | 0.78 to 0.81 ns | 0.87 to 0.89 ns | access testbench of the same run, 16 states |
@@ -116,15 +118,15 @@ bits (tt, 1.2 V, 27 C, sign-off `energy`, extracted).
 
 | Cycle | Energy |
 |---|---|
-| Write (inverts all sixteen bits) | 1.83 pJ |
+| Write (inverts all sixteen bits) | 1.70 pJ |
 | Read | 2.07 pJ |
-| Write plus read | 3.90 pJ (limit 4 pJ) |
+| Write plus read | 3.77 pJ (limit 4 pJ) |
 
-These figures come from the energy testbench of the CI run of 742488f, with the drawn core,
-precharge, output latch and row driver extracted and the write driver and sense amplifier on
-their schematics (VDD 3.05 pJ, VDD_HI 0.88 pJ). With the drawn write driver extracted too the
-sum is 4.12 pJ, and with the drawn sense amplifier 4.60 pJ, over the limit, which is why the
-macro does not simulate them extracted yet (`doc/notes/energy_column_leaves.rst`).
+These figures come from the energy testbench of the CI run of 43e4598, with the drawn core,
+precharge, write driver, output latch and row driver extracted and the sense amplifier on its
+schematic (VDD 2.81 pJ, VDD_HI 0.99 pJ). With the drawn sense amplifier extracted too the sum is
+4.58 pJ, over the limit, which is why the macro does not simulate it extracted yet
+(`doc/notes/energy_column_leaves.rst`).
 
 ## Standby leakage
 
@@ -135,7 +137,7 @@ moves the figure very little. The periphery supply VDD is given apart.
 
 | Corner | Array, headers, footers, precharge | Periphery (VDD) | Run |
 |---|---|---|---|
-| ff, 1.32 V, 70 C | 439 to 471 nA (limit 500 nA) | 532 nA | leakage testbench of the CI run of 742488f, 16 states, both data values; the periphery was 493 nA before the row driver's ROWACT PMOS grew to 1.2 um |
+| ff, 1.32 V, 70 C | 416 to 447 nA (limit 500 nA) | 466 nA | leakage testbench of the CI run of 43e4598, 16 states, both data values; the periphery was 532 nA with the write driver of inverters and transmission gates |
 | tt, 1.2 V, 27 C | 20.1 to 21.7 nA | 12.1 nA | `signoff sim signoff/novarail.toml leakage --corner tt --at tuning=0,15 --at data=0,1` |
 | ss, 1.08 V, 0 C | 1.66 to 1.83 nA | 0.66 nA | the same at ss |
 
