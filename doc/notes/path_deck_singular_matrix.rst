@@ -18,8 +18,9 @@ deck, the operating point needs no singular step and the run completes.
 
 **Seen again, at ss.** With those .nodeset values the path deck at ss (states 0 and 15) met
 "Warning: singular matrix: check node n.xrowdriver0.x12.nsg13_lv_pmos#NOI" during its gmin
-stepping, so the model testbench gave no figure there. Without them ss stepped through and sf
-failed; the row drivers' own gate nodes were still left to the solver.
+stepping, so the model testbench gave no figure there. Without the control's .nodeset values ss
+stepped through and sf failed; with or without them, the row drivers' own gate nodes were left to
+the solver.
 
 **Second fix.** The deck also sets every row driver's WLB to VDD (every wordline low at the
 start) and its ROWACTB to VDD, except in the addressed row, where it is 0. The path deck was run
