@@ -141,7 +141,7 @@ moves the figure very little. The periphery supply VDD is given apart.
 | tt, 1.2 V, 27 C | 20.1 to 21.7 nA | 12.1 nA | `signoff sim signoff/novarail.toml leakage --corner tt --at tuning=0,15 --at data=0,1` |
 | ss, 1.08 V, 0 C | 1.66 to 1.83 nA | 0.66 nA | the same at ss |
 
-The tt and ss rows were run on commit 7c85289, the commit of the CI run, in states 0 and 15
+The tt and ss rows were run on commit 7c85289, before the periphery was drawn, in states 0 and 15
 with both data values.
 
 ## Area
@@ -236,14 +236,15 @@ The real-number SystemVerilog model (`rtl/novarail.sv`, `doc/model.rst`) takes i
 block simulations at the corner of its run and its cell margins from a simulated die. Its read
 access is the wordline on-time before SAE plus the sense amplifier's decision time, which falls
 with the log of the bitline split that the cell current of the access's tuning state develops
-on the bitline capacitance. Against the extracted transistors its read access is within
-1.2 to 10.9 % at every corner in states 0 and 15 (sign-off `model_access`, limit 15 %).
+on the bitline capacitance. Against the transistors (drawn core, precharge, write driver,
+output latch and row driver extracted) its read access is within 1.3 to 3.5 % at every corner in
+states 0 and 15 (sign-off `model_access`, limit 15 %, CI run of 43e4598).
 
 ## Rows not met
 
 | Item | Best figure | Reason |
 |---|---|---|
-| Dropped cells (specification) | 769 to 838 of 2,000 cells drop in the CI run, 724 with the 20 um footer (schematic) | every half-tuning moves the other data value by 35 to 69 mV while the neighbours lie 49 to 84 to a sigma above the percentile; three recorded attempts, out of reach |
+| Dropped cells (specification) | 765 to 838 of 2,000 cells drop in the CI run of 43e4598, 724 with the 20 um footer (schematic) | every half-tuning moves the other data value by 35 to 69 mV while the neighbours lie 49 to 84 to a sigma above the percentile; three recorded attempts, out of reach |
 | Sense amplifier offset at ff, 1.08 V, 70 C | -44.5 mV against 40 mV (3 sigma; `make crossings`, schematic) | three attempts recorded, best -40.5 mV; the split there is at least 345 mV |
 | BIST block density | density rules fail on the block alone (`make flow`, the kit's DRC on the routed block) | the kit fills only inside a seal ring |
 
