@@ -52,7 +52,7 @@ flops on their schematics; *schematic* means schematic cells; *model* the real-n
 | retention (stretch, tt) | at most 0.7 V | 0.1322 to 0.1326 V | schematic |
 | model_access (5 corners, states 0 and 15) | at most 15 % | 1.3 to 3.5 % | model against extracted |
 | leakage (ff, 16 states, both data) | at most 500 nA | 415.5 to 447.2 nA (periphery apart) | extracted |
-| energy (tt) | at most 4 pJ | 3.77 pJ with the sense amplifier on its schematic; 4.58 pJ with the drawn one (`signoff sim` of `energy` at tt on 43e4598), unmet | extracted |
+| energy (tt) | at most 4 pJ | 3.77 pJ with the sense amplifier on its schematic; 4.58 pJ with the drawn one, unmet (`signoff sim` of `energy` at tt with the drawn amplifier added, recorded with 43e4598) | extracted |
 | bist_bench, bist_reset | 0 | 0, 0 | model; Icarus |
 | flow_violations, flow_slack_slow, flow_slack_fast (5 ns clock) | 0; at least 0 | 0; 0.275 ns; 0.116 ns | OpenROAD flow |
 | address_pattern (ss) | 0 | 0 | extracted |

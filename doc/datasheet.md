@@ -125,9 +125,9 @@ bits (tt, 1.2 V, 27 C, sign-off `energy`, extracted).
 These figures come from the energy testbench of the CI run of 43e4598, with the drawn core,
 precharge, write driver, output latch and row driver extracted and the sense amplifier on its
 schematic (VDD 2.81 pJ, VDD_HI 0.99 pJ). With the drawn sense amplifier extracted too
-(`signoff sim` of `energy` on 43e4598) the sum is 4.58 pJ, over the limit, which is why the
-macro does not simulate it extracted yet (`doc/notes/energy_column_leaves.rst`, and "Rows not
-met" below).
+(`signoff sim` of `energy` at tt with the drawn amplifier added, recorded with 43e4598) the sum
+is 4.58 pJ, over the limit, which is why the macro does not simulate it extracted yet
+(`doc/notes/energy_column_leaves.rst`, and "Rows not met" below).
 
 ## Standby leakage
 
@@ -247,7 +247,7 @@ states 0 and 15 (sign-off `model_access`, limit 15 %, CI run of 43e4598).
 |---|---|---|
 | Dropped cells (specification) | 765 to 838 of 2,000 cells drop in the CI run of 43e4598, 724 with the 20 um footer (schematic) | every half-tuning moves the other data value by 35 to 69 mV while the neighbours lie 49 to 84 to a sigma above the percentile; three recorded attempts, out of reach |
 | Sense amplifier offset at ff, 1.08 V, 70 C | -44.5 mV against 40 mV (3 sigma; `make crossings`, schematic) | three attempts recorded, best -40.5 mV; the split there is at least 345 mV |
-| Energy with the drawn sense amplifier (specification) | 4.58 pJ against 4 pJ at tt (extracted; `signoff sim` of `energy` on 43e4598) | the drawn amplifier's latch, inner-node and bitline wiring; the macro's sign-off configuration simulates the amplifier's schematic |
+| Energy with the drawn sense amplifier (specification) | 4.58 pJ against 4 pJ at tt (extracted; the run named under Energy) | the drawn amplifier's latch, inner-node and bitline wiring; the macro's sign-off configuration simulates the amplifier's schematic |
 | BIST block density | density rules fail on the block alone (`make flow`, the kit's DRC on the routed block) | the kit fills only inside a seal ring |
 
 These are kept with their reasons in `signoff/pending`.
