@@ -63,7 +63,6 @@ signoff: generate layout
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$log: no passing verdict"; exit 1; }; \
 	done; \
 	test $$macro -eq 0 && test $$leaves_status -eq 0
-	$(PYTHON) benches/rows_standin.py build/signoff/novarail
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -168,56 +168,10 @@ combined repair beside it (59 to 65 of 80 weak cells lifted on the six dies).
 Dropped cells
 -------------
 
-No table drops no cell. Three attempts were recorded, each on the margins above.
-
-**Attempt 1, the table.** Among the tables that lift 60 % on all six dies, "both GND halves for
-ZERO, GNDL for ONE" drops the fewest: 373 and 430 cells on the seed-11 dies, 494 to 519 on CI's
-points, at 62.5 to 71.2 % lifted. The fewest drops of any table are 46 to 92 cells, from "nothing
-for ZERO, both GND halves for ONE", which lifts 17.5 to 32.5 %. The chosen table drops 650 to 797.
-
-**Attempt 2, cell sizing.** Two sizings were run in a scratch copy of the project with the
-chosen table, on the seed-11 dies at 0 C. The bitcell in the repository is unchanged.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bitcell (PD, PG, PU in um)
-     - read SNM mean / sigma (mV)
-     - write margin mean / sigma (mV)
-     - GNDR cost to read ONE (mV)
-     - lifted
-     - dropped
-   * - 0.30/0.13, 0.15/0.13, 0.15/0.13 (current)
-     - 217.0 / 12.5 and 12.7
-     - 430.2 / 14.1
-     - -51.5
-     - 83.8 %, 77.5 %
-     - 650, 760
-   * - PD 0.45/0.13
-     - 237.2 / 11.3 and 11.1
-     - 420.0 / 13.8
-     - -56.1
-     - 63.8 %, 55.0 %
-     - 830, 913
-   * - PG 0.15/0.18
-     - 220.5 / 10.9 and 10.8
-     - 416.1 / 18.1
-     - -57.8
-     - 75.0 %, 65.0 %
-     - 822, 919
-
-Both sizings raise the read SNM, but they also narrow its spread and make the GND half cost the
-other lobe more, so more neighbours drop and fewer weak cells are lifted. Neither meets either
-row, and neither is taken.
-
-**Attempt 3, weak-cell priority.** A BIST can retest a cell after tuning its row and keep the
-tuning only when the cell then passes. Weak cells that the table cannot lift then tune nothing.
-With the chosen table this leaves the lift as it is and drops 652, 680, 670 and 682 cells on
-CI's points (568 and 604 on the seed-11 dies), against 724 to 797. Repairing only the read-weak
-cells drops 422 to 440 cells at 35.0 to 38.8 % lifted, and only the write-weak cells 400 to 429
-cells at 46.2 to 48.8 %. Every weak cell that is tuned costs about nine neighbours, so the drops
-fall only with the number of repairs, and a table with no drop would lift nothing. The priority
-rule is not in the testbench, since the figure repairs every weak cell on its own.
+No table drops no cell. Three attempts were recorded, each on the margins files of the runs
+above, and each in a record of its own: "Dropped cells, attempt 1: the repair table", "Dropped
+cells, attempt 2: bitcell sizing" and "Dropped cells, attempt 3: weak-cell priority". The locked
+limits name these three records as the row's out-of-reach record.
 
 **Why the row is out of reach.** Each 256-cell macro holds about ten weak cells, and 1,339 to
 1,430 of the 2,000 cells share only a row or only a column with one of them. Just above the 2nd
@@ -226,8 +180,8 @@ data value, as ``benches/repair_tables.py`` prints for every die. The first neig
 drops at a shift of about 0.2 mV, while every half that moves a failing margin moves the other
 value by 35 to 69 mV, three to five sigma. The chosen table touches only the row neighbours of
 the weak cells (912 to 1,024 cells on CI's points), and about four in five of them drop (724 to
-797 cells, and 650 to 760 on the seed-11 dies). The row stays open as out of reach, and its record is these three attempts and
-this analysis.
+797 cells, and 650 to 760 on the seed-11 dies). The row stays open as out of reach, printed
+unmet with its figure.
 
 First cut
 ---------

@@ -12,5 +12,7 @@ sigma above the 2nd percentile for each data value. The drops fall only with the
 repairs, about nine for every tuned weak cell.
 
 **Fix, none.** The table, two bitcell sizings and a weak-cell priority rule were tried, each with
-its figures in the record of the repair attempts. The row repair_dropped stays pending, and its
-three attempts and the analysis are the record for an ``out_of_reach`` entry in the locked limits.
+its figures in a record of its own ("Dropped cells, attempt 1: the repair table", "attempt 2:
+bitcell sizing" and "attempt 3: weak-cell priority"), and the analysis is in the record "Repair
+rows at ss", section "Dropped cells". The row repair_dropped stays pending as out of reach, and the
+locked limits name the three records as its ``out_of_reach`` entry.
