@@ -27,15 +27,19 @@ retuned against its partner at the crossing of its row and column.
 
 ## Results
 
-The figures below come from the clean-clone run of `bash .ci/run` on commit 43e4598 (48 minutes
+The figures below come from the clean-clone run of `bash .ci/run` on commit 31f8fed (104 minutes
 on 8 cores: every drawn leaf's configuration in turn on one core, beside `signoff run` of
 `signoff/novarail.toml` on seven), read from `spec/values.csv` of the macro and from each leaf's
-own report. That run does not sign the macro off: signoff's spec check stops at
-`repair_dropped`, because it reads the locked out-of-reach record of that row as file names, and
-judges none of the later rows or the planted faults (see `signoff/pending`). Every value it wrote
-was held to its row's limits by the stand-in `benches/rows_standin.py`, which found no miss. The
-core and the five periphery leaves each ended `SIGNOFF PASS` (DRC, LVS, extraction, their own
-row, and the planted layout faults of the core, the precharge and the sense amplifier caught).
+own report. In that run signoff judged every row of the macro and its three planted faults itself.
+Every row passed but `repair_dropped`, which it printed unmet and out of reach, naming the three
+records of its attempts. The faults `skip_last_word` and `precharge_on_clk` were caught;
+`read_window_short` was not, because the model bench then fails its access measure and prints no
+figure, so that run ended `SIGNOFF FAIL`. The macro is not signed off: that fault and the rows in
+`signoff/pending` stand open. The stretch row `retention` gave no value in that run, as both of its
+runs passed the bench's 15-minute time-out; its figure below is from the clean-clone run of
+43e4598. The core and the five periphery leaves each ended `SIGNOFF PASS` (DRC, LVS, extraction,
+their own row, and the planted layout faults of the core, the precharge and the sense amplifier
+caught).
 
 *Extracted* means the macro with the drawn core, precharge, write driver, output latch and row
 driver extracted with their wiring capacitance, and the sense amplifier, predecoder, control and
@@ -49,7 +53,7 @@ flops on their schematics; *schematic* means schematic cells; *model* the real-n
 | read_snm (ss, 0 and 70 C, 2 dies) | at least 60 mV | 167.7 to 179.8 mV | schematic |
 | repair_lifted | at least 60 % | 78.75 to 82.5 % | schematic |
 | repair_dropped (out of reach) | 0 cells | 765 to 838 cells, unmet | schematic |
-| retention (stretch, tt) | at most 0.7 V | 0.1322 to 0.1326 V | schematic |
+| retention (stretch, tt) | at most 0.7 V | 0.1322 to 0.1326 V (clean-clone run of 43e4598; no value in that of 31f8fed, time-out) | schematic |
 | model_access (5 corners, states 0 and 15) | at most 15 % | 1.3 to 3.5 % | model against extracted |
 | leakage (ff, 16 states, both data) | at most 500 nA | 415.5 to 447.2 nA (periphery apart) | extracted |
 | energy (tt) | at most 4 pJ | 3.77 pJ with the sense amplifier on its schematic; 4.58 pJ with the drawn one, unmet (`signoff sim` of `energy` at tt with the drawn amplifier added, recorded with 43e4598) | extracted |
