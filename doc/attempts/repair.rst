@@ -168,8 +168,8 @@ combined repair beside it (59 to 65 of 80 weak cells lifted on the six dies).
 Dropped cells
 -------------
 
-No table drops no cell. Three attempts were recorded, each on the margins files of the runs
-above, and each in a record of its own: "Dropped cells, attempt 1: the repair table", "Dropped
+No table drops no cell. Three attempts were recorded, each scored on margins files of the sample
+testbench, and each in a record of its own: "Dropped cells, attempt 1: the repair table", "Dropped
 cells, attempt 2: bitcell sizing" and "Dropped cells, attempt 3: weak-cell priority". The locked
 limits name these three records as the row's out-of-reach record.
 
