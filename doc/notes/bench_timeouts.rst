@@ -10,7 +10,7 @@ sample runs took 18.3 to 19.7 minutes (that one 19.4) and finished.
 **Cause.** The benches took 1.25 to 1.6 times their run-minutes of the clean-clone CI of 660744f
 (614.6 against 415.1 in all), with every ngspice on one thread at full load, while retention
 already took 14.1 of its 15 minutes there and the sample bench 13.7 of its 20. Why the machine
-ran slower was not found. It is not the load: the ngspice deck of the sample run at ss, 0 C,
+ran slower was not found. The load explains little of it: the ngspice deck of the sample run at ss, 0 C,
 die 1 (from the CI of 31f8fed), run again alone on an idle machine, took 17.8 minutes (1,064 s of
 CPU), against 19.3 minutes beside seven other runs. Its work is in the device models: a 200-cell
 cut of the same deck spent 57 of its 62 seconds of analysis loading the matrix, at 5 Newton
